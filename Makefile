@@ -1,0 +1,82 @@
+# Oxflo: every target names a view. `make` builds every view of every built cell;
+# `make check` runs the unit tests, the views and `signoff run` whole.
+
+CELLS  = oxf_inv_x1 oxf_buf_x2 oxf_tap
+PYTHON ?= python3
+MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF_CONFIG = signoff/oxflo.toml
+NPROC := $(shell nproc 2>/dev/null || echo 1)
+
+# What the generator reads besides a cell's own source: the package and the rule table.
+OXFLO_PY    := $(shell find oxflo -name '*.py' 2>/dev/null)
+RULES       := $(wildcard rules/*.toml)
+VIEWS_TCL   := oxflo/magic/views.tcl
+
+SCHEMATICS := $(CELLS:%=cells/%.spice)
+MAGS       := $(CELLS:%=build/mag/%.mag)
+GDS        := $(CELLS:%=build/gds/%.gds)
+LEF        := $(CELLS:%=build/lef/%.lef)
+EXT        := $(CELLS:%=build/ext/%.spice)
+SITE_LEF   := build/lef/oxf_site.lef
+
+.DEFAULT_GOAL := views
+.DELETE_ON_ERROR:
+.SECONDARY:
+.PHONY: views schematics mag gds lef ext site update-views test check clean
+
+views: schematics mag gds lef ext site
+
+schematics: $(SCHEMATICS)
+mag: $(MAGS)
+gds: $(GDS)
+lef: $(LEF)
+ext: $(EXT)
+site: $(SITE_LEF)
+
+# Schematic (committed): cells/<cell>.toml -> cells/<cell>.spice
+cells/%.spice: cells/%.toml $(OXFLO_PY)
+	$(PYTHON) -m oxflo.circuits $< -o $@
+
+# Layout: placer and router from the schematic -> build/mag/<cell>.mag
+build/mag/%.mag: cells/%.toml cells/%.spice $(OXFLO_PY) $(RULES)
+	@mkdir -p $(@D)
+	$(PYTHON) -m oxflo.cli layout $< -o $@
+
+# One Magic run per cell writes GDS, the LEF abstract and the C-only extraction.
+build/gds/%.gds build/lef/%.lef build/ext/%.spice: build/mag/%.mag $(VIEWS_TCL)
+	@mkdir -p build/gds build/lef build/ext build/log
+	(cd build/mag && CELL=$* OUT=$(abspath build) $(MAGIC) $(abspath $(VIEWS_TCL)) \
+	  < /dev/null > ../log/$*.magic.log 2>&1) \
+	  || { tail -n 40 build/log/$*.magic.log; echo "magic failed on $*: build/log/$*.magic.log"; exit 1; }
+	@for f in build/gds/$*.gds build/lef/$*.lef build/ext/$*.spice; do \
+	  test -s $$f || { echo "magic wrote no $$f: build/log/$*.magic.log"; exit 1; }; done
+
+$(VIEWS_TCL):
+	@echo "$@ is missing: the Magic batch script that writes GDS, LEF and extraction"; exit 1
+
+# Site LEF
+$(SITE_LEF): $(OXFLO_PY)
+	@mkdir -p $(@D)
+	$(PYTHON) -m oxflo.cli site -o $@
+
+# Committed LEF (lef/) from the built one; [[rebuilt]] holds the two equal.
+update-views: $(LEF) $(SITE_LEF)
+	cp $^ lef/
+
+test:
+	$(PYTHON) -m pytest -q
+
+# Each step runs even when one before it failed; check fails when any step fails.
+# The date +%s lines give each step's time for the CI budget.
+STEP = s=$$(date +%s); echo "check: $(1) start $$s"; $(2); r=$$?; \
+       e=$$(date +%s); echo "check: $(1) end $$e, $$((e - s)) s, exit $$r"; [ $$r -eq 0 ] || rc=1
+
+check:
+	@rc=0; t0=$$(date +%s); \
+	$(call STEP,test,$(MAKE) --no-print-directory test); \
+	$(call STEP,views,$(MAKE) --no-print-directory -k -j$(NPROC) views); \
+	$(call STEP,signoff,signoff run $(SIGNOFF_CONFIG)); \
+	t1=$$(date +%s); echo "check: total $$((t1 - t0)) s, exit $$rc"; exit $$rc
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+"""The width check every topology runs before it builds its devices.
+
+In: a topology's devices (device name -> kind) and a width vector (device name -> width in um).
+Out: the widths as floats on the 0.01 um grid and the finger count of each device, or a
+`WidthError` naming the cell, the device and each problem. Grid and minimum comparisons are done
+in integer hundredths (and thousandths for the finger limit), never on floats.
+"""
+from decimal import Decimal, InvalidOperation
+
+from oxflo import template as T
+
+
+class WidthError(ValueError):
+    """A width vector that does not fit its topology; `problems` lists (device, problem)."""
+
+    def __init__(self, cell: str, problems: list[tuple[str, str]]):
+        self.cell = cell
+        self.problems = problems
+        text = "; ".join(f"{dev}: {why}" for dev, why in problems)
+        super().__init__(f"cell {cell}: {text}")
+
+
+def _exact(x) -> Decimal:
+    """A width as an exact decimal (from its printed form, so 0.425 stays 0.425)."""
+    if isinstance(x, bool) or not isinstance(x, (int, float)):
+        raise TypeError(f"{x!r} is not a number")
+    try:
+        d = Decimal(repr(x)) if isinstance(x, float) else Decimal(x)
+    except InvalidOperation as e:                     # nan, inf
+        raise TypeError(f"{x!r} is not a finite number") from e
+    if not d.is_finite():
+        raise TypeError(f"{x!r} is not a finite number")
+    return d
+
+
+_W_GRID = Decimal(repr(T.W_GRID))
+
+
+def _hundredths(d: Decimal) -> int:
+    return int(d / _W_GRID)
+
+
+def finger_count(kind: str, hundredths: int) -> int:
+    """Fingers for a total width (in 0.01 um): ceil(w / template.MAX_FINGER_W[kind])."""
+    max_thousandths = int(Decimal(repr(T.MAX_FINGER_W[kind])) * 1000)
+    return -(-hundredths * 10 // max_thousandths)
+
+
+def check_widths(topology_devices: dict[str, str], widths: dict, *, cell: str
+                 ) -> tuple[dict[str, float], dict[str, int]]:
+    """Check `widths` against `topology_devices` (name -> kind) for cell `cell`.
+
+    Fails on: a name that names no device of the topology, a device with no width, a width that
+    is not a number, off the template.W_GRID grid, below template.W_MIN[kind], or whose fingers
+    (split by template.MAX_FINGER_W[kind]) would fall below template.W_MIN[kind].
+    Returns (width in um per device, finger count per device).
+    """
+    problems: list[tuple[str, str]] = []
+    if not isinstance(widths, dict):
+        raise WidthError(cell, [("(all)", f"the width vector is a {type(widths).__name__}, "
+                                          "not a table of device -> width")])
+    for name in sorted(set(widths) - set(topology_devices), key=str):
+        problems.append((str(name), "names no device of the topology "
+                                    f"(devices: {', '.join(topology_devices) or 'none'})"))
+    out_w: dict[str, float] = {}
+    out_f: dict[str, int] = {}
+    for name, kind in topology_devices.items():
+        if kind not in T.W_MIN:
+            problems.append((name, f"kind {kind!r} has no minimum width in the template"))
+            continue
+        if name not in widths:
+            problems.append((name, "has no width"))
+            continue
+        try:
+            d = _exact(widths[name])
+        except TypeError as e:
+            problems.append((name, f"width {e}"))
+            continue
+        if d % _W_GRID != 0:
+            problems.append((name, f"width {d} um is off the {T.W_GRID} um grid"))
+            continue
+        w_min = Decimal(repr(T.W_MIN[kind]))
+        if d < w_min:
+            problems.append((name, f"width {d} um is below the {kind} minimum {w_min} um"))
+            continue
+        h = _hundredths(d)
+        n = finger_count(kind, h)
+        if n > 1 and Decimal(h // n) * _W_GRID < w_min:
+            problems.append((name, f"width {d} um splits into {n} fingers of "
+                                   f"{Decimal(h // n) * _W_GRID} um, below the {kind} "
+                                   f"minimum {w_min} um"))
+            continue
+        out_w[name] = h / 100
+        out_f[name] = n
+    if problems:
+        raise WidthError(cell, problems)
+    return out_w, out_f

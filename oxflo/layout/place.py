@@ -1,0 +1,291 @@
+"""Placement by CP-SAT (architecture section 5.3).
+
+In: a `Circuit` (its devices split into fingers). Out: a `Placement`: for each finger its gate
+slot, its source/drain flip and whether it shares diffusion with its right neighbour, the gate
+x positions and the cell width in sites. Two diffusion rows, P above the midline and N below;
+a slot holds at most one finger per row, and a P and an N finger share a slot (a poly column)
+only when their gates are on one net. Between neighbours in a row there is either a shared
+diffusion (facing terminals on one net) or two islands. Two lexicographic solves: the cell width
+in sites, then the number of breaks. One worker, a fixed seed, limits by deterministic work;
+anything but OPTIMAL stops the build (section 5.5).
+"""
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from oxflo import template as T
+from oxflo.circuits.model import Circuit
+from oxflo.layout.solver import SolveError, solve
+
+# Pitches in Magic units (0.005 um), from the rule table's values (see rules/sky130.toml):
+# gate to contact column: poly.1a/2 + licon.11 + licon.1/2 = 0.075 + 0.055 + 0.085 = 0.215
+# (licon.11 is 0.05 in the tech file; 0.055 keeps the contact centre on the 0.005 grid).
+G2C = 43
+# two contacted poly columns with their contact pads in one track row: pad 0.27 + poly.2 0.21.
+GATE_PITCH = 96
+# two end contact columns of separate islands, as distinct li1 lanes: li.1 + li.3 = 0.34 um.
+C2C_LI = 68
+# two end contact columns whose islands keep diff/tap.3: 0.27 + 2 * (0.085 + licon.5a 0.04) = 0.52.
+C2C_DIFF = 104
+# from a last gate to the cell edge: 0.215 + 0.085 + 0.04 + 0.135 (half of diff/tap.3).
+EDGE = 95
+SITE = 96
+
+PLACE_LIMIT = 20.0     # deterministic work units per solve
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str          # device name, with "#i" for the i-th finger
+    device: str
+    row: str           # "N" or "P"
+    kind: str
+    gate: str
+    src: str
+    drn: str
+    w: float
+
+    @property
+    def signature(self):
+        return (self.row, self.kind, self.gate, self.src, self.drn, self.w)
+
+
+@dataclass
+class Placement:
+    cell: str
+    fingers: list[Finger]
+    slot: dict[str, int]           # finger name -> slot
+    flip: dict[str, bool]          # True: drain on the left
+    share: dict[tuple[str, int], bool]   # (row, s) -> shares diffusion with slot s+1
+    gate_x: list[int]              # per used slot, Magic units
+    sites: int
+    breaks: int
+    work: list[float] = field(default_factory=list)   # deterministic work of each solve
+
+    def at(self, row: str, s: int):
+        for f in self.fingers:
+            if f.row == row and self.slot[f.name] == s:
+                return f
+        return None
+
+    def left_net(self, f: Finger) -> str:
+        return f.drn if self.flip[f.name] else f.src
+
+    def right_net(self, f: Finger) -> str:
+        return f.src if self.flip[f.name] else f.drn
+
+    @property
+    def width_um(self) -> float:
+        return round(self.sites * T.SITE_WIDTH, 3)
+
+
+def fingers_of(circuit: Circuit) -> list[Finger]:
+    out = []
+    for d in circuit.devices:
+        ws = d.finger_widths()
+        for i, w in enumerate(ws):
+            name = d.name if len(ws) == 1 else f"{d.name}#{i}"
+            out.append(Finger(name, d.name, T.ROW_OF[d.kind], d.kind, d.g, d.s, d.d, w))
+    return out
+
+
+class PlaceModel:
+    """The CP-SAT placement model of one cell; constraints are added by named functions."""
+
+    def __init__(self, circuit: Circuit, fingers: list[Finger]):
+        self.circuit = circuit
+        self.f = fingers
+        self.rows = ("N", "P")
+        self.S = max(1, len(fingers))
+        m = self.m = cp_model.CpModel()
+        S = self.S
+        nets = sorted({x for f in fingers for x in (f.src, f.drn)})
+        self.net_id = {n: i + 1 for i, n in enumerate(nets)}
+        self.a = {(f.name, s): m.NewBoolVar(f"a[{f.name},{s}]") for f in fingers for s in range(S)}
+        self.flip = {f.name: m.NewBoolVar(f"flip[{f.name}]") for f in fingers}
+        for f in fingers:
+            m.AddExactlyOne(self.a[f.name, s] for s in range(S))
+        self.occ, self.L, self.R = {}, {}, {}
+        for r in self.rows:
+            fr = [f for f in fingers if f.row == r]
+            for s in range(S):
+                occ = m.NewBoolVar(f"occ[{r},{s}]")
+                m.Add(sum(self.a[f.name, s] for f in fr) == occ)
+                self.occ[r, s] = occ
+                L = m.NewIntVar(0, len(nets), f"L[{r},{s}]")
+                R = m.NewIntVar(0, len(nets), f"R[{r},{s}]")
+                zl, zr = [], []
+                for f in fr:
+                    z0 = m.NewBoolVar("")
+                    z1 = m.NewBoolVar("")
+                    m.AddBoolAnd([self.a[f.name, s], self.flip[f.name].Not()]).OnlyEnforceIf(z0)
+                    m.AddBoolOr([self.a[f.name, s].Not(), self.flip[f.name]]).OnlyEnforceIf(z0.Not())
+                    m.AddBoolAnd([self.a[f.name, s], self.flip[f.name]]).OnlyEnforceIf(z1)
+                    m.AddBoolOr([self.a[f.name, s].Not(), self.flip[f.name].Not()]).OnlyEnforceIf(z1.Not())
+                    zl += [(z0, self.net_id[f.src]), (z1, self.net_id[f.drn])]
+                    zr += [(z0, self.net_id[f.drn]), (z1, self.net_id[f.src])]
+                m.Add(L == sum(z * n for z, n in zl))
+                m.Add(R == sum(z * n for z, n in zr))
+                self.L[r, s], self.R[r, s] = L, R
+        # a P and an N finger share a slot only on one gate net
+        for p in [f for f in fingers if f.row == "P"]:
+            for n in [f for f in fingers if f.row == "N"]:
+                if p.gate != n.gate:
+                    for s in range(S):
+                        m.AddBoolOr([self.a[p.name, s].Not(), self.a[n.name, s].Not()])
+        # used slots are contiguous from slot 0
+        self.used = {}
+        for s in range(S):
+            u = m.NewBoolVar(f"used[{s}]")
+            m.AddMaxEquality(u, [self.occ["N", s], self.occ["P", s]])
+            self.used[s] = u
+        for s in range(S - 1):
+            m.AddImplication(self.used[s + 1], self.used[s])
+        # sharing and breaks at each boundary s|s+1 of each row
+        self.share, self.brk, self.gap = {}, {}, {}
+        for r in self.rows:
+            for s in range(S - 1):
+                sh = m.NewBoolVar(f"share[{r},{s}]")
+                m.AddImplication(sh, self.occ[r, s])
+                m.AddImplication(sh, self.occ[r, s + 1])
+                m.Add(self.R[r, s] == self.L[r, s + 1]).OnlyEnforceIf(sh)
+                m.Add(self.R[r, s] >= 1).OnlyEnforceIf(sh)
+                b = m.NewBoolVar(f"break[{r},{s}]")
+                m.AddBoolOr([self.occ[r, s].Not(), self.occ[r, s + 1].Not(), sh, b])
+                m.AddImplication(b, self.occ[r, s])
+                m.AddImplication(b, self.occ[r, s + 1])
+                m.AddImplication(b, sh.Not())
+                self.share[r, s], self.brk[r, s] = sh, b
+            for s in range(S - 2):
+                g = m.NewBoolVar(f"gap[{r},{s}]")
+                m.AddBoolAnd([self.occ[r, s], self.occ[r, s + 1].Not(), self.occ[r, s + 2]]).OnlyEnforceIf(g)
+                m.AddBoolOr([self.occ[r, s].Not(), self.occ[r, s + 1], self.occ[r, s + 2].Not()]).OnlyEnforceIf(g.Not())
+                self.gap[r, s] = g
+        # gate x positions and the cell width
+        xmax = EDGE + S * (G2C * 2 + C2C_DIFF) + EDGE + SITE
+        self.X = [m.NewIntVar(0, xmax, f"X[{s}]") for s in range(S)]
+        m.Add(self.X[0] >= EDGE)
+        for s in range(S - 1):
+            m.Add(self.X[s + 1] - self.X[s] >= GATE_PITCH).OnlyEnforceIf(self.used[s + 1])
+            m.Add(self.X[s + 1] == self.X[s]).OnlyEnforceIf(self.used[s + 1].Not())
+        self.sites = m.NewIntVar(1, xmax // SITE + 1, "sites")
+        for s in range(S):
+            m.Add(self.X[s] + EDGE <= SITE * self.sites).OnlyEnforceIf(self.used[s])
+        self.nbreaks = sum(self.brk.values()) + sum(self.gap.values())
+        self.break_pitch = GATE_PITCH   # raised by the constraint functions below
+
+
+def add_end_contact_constraint(pm: PlaceModel) -> None:
+    """Separate islands each end in their own contact column: the two end contacts of a break
+    (or of islands on either side of an empty slot) stand at least li.1 + li.3 apart, so the
+    router sees them as two lanes."""
+    m, X = pm.m, pm.X
+    pm.break_pitch = max(pm.break_pitch, 2 * G2C + C2C_LI)
+    for r in pm.rows:
+        for s in range(pm.S - 1):
+            m.Add(X[s + 1] - X[s] >= 2 * G2C + C2C_LI).OnlyEnforceIf(pm.brk[r, s])
+        for s in range(pm.S - 2):
+            m.Add(X[s + 2] - X[s] >= 2 * G2C + C2C_LI).OnlyEnforceIf(pm.gap[r, s])
+
+
+def add_diffusion_break_constraint(pm: PlaceModel) -> None:
+    """The diffusion break: the end contacts of two separate islands stand far enough apart
+    that the islands keep diff/tap.3 (0.27 um) between them."""
+    m, X = pm.m, pm.X
+    pm.break_pitch = max(pm.break_pitch, 2 * G2C + C2C_DIFF)
+    for r in pm.rows:
+        for s in range(pm.S - 1):
+            m.Add(X[s + 1] - X[s] >= 2 * G2C + C2C_DIFF).OnlyEnforceIf(pm.brk[r, s])
+        for s in range(pm.S - 2):
+            m.Add(X[s + 2] - X[s] >= 2 * G2C + C2C_DIFF).OnlyEnforceIf(pm.gap[r, s])
+
+
+def _signature_terms(pm: PlaceModel, sol: dict, mirror: bool):
+    """Literals that hold for the solution `sol` (or its mirror image), up to swaps of
+    identical fingers: for each slot and row, the signature and orientation found there."""
+    m = pm.m
+    used = sol["used"]
+    lits = []
+    for (r, s), (sig, fl) in sol["cells"].items():
+        t = used - 1 - s if mirror else s
+        fl_t = (not fl) if mirror else fl
+        same = [f for f in pm.f if f.row == r and f.signature == sig]
+        lit = m.NewBoolVar("")
+        terms = []
+        for f in same:
+            z = m.NewBoolVar("")
+            m.AddBoolAnd([pm.a[f.name, t], pm.flip[f.name] if fl_t else pm.flip[f.name].Not()]).OnlyEnforceIf(z)
+            m.AddBoolOr([pm.a[f.name, t].Not(), pm.flip[f.name].Not() if fl_t else pm.flip[f.name]]).OnlyEnforceIf(z.Not())
+            terms.append(z)
+        m.AddMaxEquality(lit, terms)
+        lits.append(lit)
+    return lits
+
+
+def add_no_good(pm: PlaceModel, sol: dict) -> None:
+    """Exclude a placement whose routing was proven infeasible, its mirror image and swaps of
+    identical fingers, at that width; the same order stays open at a greater width."""
+    wider = pm.m.NewBoolVar("")
+    pm.m.Add(pm.sites >= sol["sites"] + 1).OnlyEnforceIf(wider)
+    pm.m.Add(pm.sites <= sol["sites"]).OnlyEnforceIf(wider.Not())
+    for mirror in (False, True):
+        lits = _signature_terms(pm, sol, mirror)
+        pm.m.AddBoolOr([wider] + [x.Not() for x in lits])
+
+
+def solve_placement(pm: PlaceModel, cell: str, limit: float = PLACE_LIMIT) -> Placement:
+    """Two lexicographic solves; returns the Placement with gates packed from the left."""
+    work = []
+    pm.m.Minimize(pm.sites)
+    st, sv = solve(pm.m, limit, cell, "place:width", need_optimal=True)
+    work.append(sv.ResponseProto().deterministic_time)
+    sites = sv.Value(pm.sites)
+    pm.m.Add(pm.sites == sites)
+    pm.m.Minimize(pm.nbreaks)
+    st, sv = solve(pm.m, limit, cell, "place:breaks", need_optimal=True)
+    work.append(sv.ResponseProto().deterministic_time)
+    return _read(pm, sv, cell, sites, work)
+
+
+def _read(pm: PlaceModel, sv, cell: str, sites: int, work) -> Placement:
+    slot = {f.name: next(s for s in range(pm.S) if sv.Value(pm.a[f.name, s])) for f in pm.f}
+    flip = {f.name: bool(sv.Value(pm.flip[f.name])) for f in pm.f}
+    used = sum(sv.Value(pm.used[s]) for s in range(pm.S))
+    share = {(r, s): bool(sv.Value(pm.share[r, s])) for r in pm.rows for s in range(pm.S - 1)}
+    brk = {(r, s): bool(sv.Value(pm.brk[r, s])) for r in pm.rows for s in range(pm.S - 1)}
+    gap = {(r, s): bool(sv.Value(pm.gap[r, s])) for r in pm.rows for s in range(pm.S - 2)}
+    # Pack from the left with the least pitches that the constraints in force give the
+    # solution's structure; the packed gates fit in the solver's width, as its own did.
+    gx = [EDGE]
+    for s in range(1, used):
+        need = GATE_PITCH
+        for r in pm.rows:
+            if brk[r, s - 1]:
+                need = max(need, pm.break_pitch)
+            if s >= 2 and gap[r, s - 2]:
+                need = max(need, pm.break_pitch - (gx[s - 1] - gx[s - 2]))
+        gx.append(gx[-1] + need)
+    if gx[-1] + EDGE > SITE * sites:
+        raise SolveError(cell, "place:pack", "packed gates exceed the solved width", 0.0)
+    nb = sum(brk.values()) + sum(gap.values())
+    return Placement(cell, pm.f, slot, flip, share, gx, sites, nb, work)
+
+
+def solution_key(p: Placement) -> dict:
+    """The placement as the no-good cut reads it."""
+    used = len(p.gate_x)
+    cells = {}
+    for f in p.fingers:
+        cells[f.row, p.slot[f.name]] = (f.signature, p.flip[f.name])
+    return {"used": used, "cells": cells, "sites": p.sites}
+
+
+def place(circuit: Circuit, limit: float = PLACE_LIMIT, cuts=()) -> Placement:
+    """Build the model with both named constraints, add earlier no-good cuts, and solve."""
+    fingers = fingers_of(circuit)
+    pm = PlaceModel(circuit, fingers)
+    add_end_contact_constraint(pm)
+    add_diffusion_break_constraint(pm)
+    for c in cuts:
+        add_no_good(pm, c)
+    return solve_placement(pm, circuit.name, limit)

@@ -1,0 +1,432 @@
+"""Routing by CP-SAT (architecture section 5.4): a satisfaction model on the li1/met1/mcon grid,
+with poly and poly contacts in the middle band.
+
+In: a `Frame` (fixed geometry of a placed cell) and the `Circuit`. Out: `Routing`: for each net
+its shapes per layer, the poly and diffusion contact cuts, the mcon cuts and one pin access
+point per signal port. The grid: lanes (x ranges from the frame) by track rows (section 1);
+li1 and met1 nodes on rows 1..7, poly nodes on the poly-contact rows; li1 runs both ways, met1
+only along its tracks, poly both ways in the middle band. Each net is a connected tree by a flow
+formulation; elements of two nets that would break a spacing rule exclude each other. Wire length
+is bounded by a stated cap, not minimised, so a found route is final. INFEASIBLE is returned as a
+proof (the caller rejects the placement); any other end but OPTIMAL raises SolveError.
+"""
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from oxflo import template as T
+from oxflo.layout.geometry import Frame, Rect, u
+from oxflo.layout.solver import solve
+
+ROUTE_LIMIT = 60.0        # deterministic work units
+LENGTH_CAP_FACTOR = 0.6   # cap = factor * sum over nets of (terminals) * (lanes + rows)
+COST = {"li": 1, "po": 2, "m1": 3, "licon": 1, "mcon": 3, "virt": 0}
+SPACE_RULE = {"li": "li.3", "po": "poly.2", "m1": "m1.2", "mcon": "ct.2", "licon": "licon.2"}
+POWER = ("VGND", "VPWR", "VPB", "VNB")
+
+
+@dataclass
+class Routing:
+    cell: str
+    shapes: dict          # net -> list of (layer, Rect)
+    cuts: list            # (kind, net, Rect): kind "polycont" or "viali"
+    pins: dict            # port -> Rect on li1
+    status: str
+    work: float
+    length: int
+    cap: int
+
+
+class RouteInfeasible(Exception):
+    def __init__(self, cell, work):
+        super().__init__(f"{cell}: routing proven INFEASIBLE")
+        self.cell, self.work = cell, work
+
+
+@dataclass
+class Elem:
+    key: tuple
+    layer: str            # li, po, m1 (geometry layer) or "cut" layers mcon / licon
+    rects: dict           # layer -> Rect (a via has a rect on several layers)
+    fixed_net: str = None
+
+
+def _rows():
+    li = [r for r in T.ROUTE_ROWS]
+    po = list(T.POLY_CONTACT_ROWS)
+    return li, po
+
+
+class Grid:
+    """Nodes, edges and vias of the routing grid, each with its geometry."""
+
+    def __init__(self, fr: Frame, rules):
+        self.fr, self.r = fr, rules
+        hl = u(rules["li.1"]) // 2
+        hp = u(rules["poly.1a"]) // 2
+        hm = u(rules["m1.1"]) // 2
+        c = u(rules["ct.1"]) // 2
+        m1e = u(rules["m1.4"])
+        m1d = u(rules["m1.5"])
+        pe = u(rules["licon.8"])
+        pd = u(rules["licon.8a"])
+        le = u(rules["li.5"])
+        edge_li = u(rules["li.3"]) // 2
+        edge_po = u(rules["poly.2"]) // 2
+        edge_m1 = u(rules["m1.2"]) // 2
+        W = fr.width
+        li_rows, po_rows = _rows()
+        self.li_rows, self.po_rows = li_rows, po_rows
+        Y = {j: u(T.track_y(j)) for j in range(T.M1_TRACKS)}
+        self.Y = Y
+        L = fr.lanes
+        self.nodes, self.edges = {}, {}   # key -> Elem ; edge key -> (Elem, a, b, cost)
+
+        def ok(lo, hi, half, margin):
+            return lo - half >= margin and hi + half <= W - margin
+
+        for i, (lo, hi, cx, px) in enumerate(L):
+            for j in li_rows:
+                if ok(lo, hi, hl, edge_li):
+                    self.nodes["li", i, j] = Elem(("li", i, j), "li", {"li": Rect(lo - hl, Y[j] - hl, hi + hl, Y[j] + hl)})
+                if ok(cx, cx, c + m1d, edge_m1):
+                    self.nodes["m1", i, j] = Elem(("m1", i, j), "m1", {"m1": Rect(cx - hm, Y[j] - hm, cx + hm, Y[j] + hm)})
+            for j in po_rows:
+                if ok(px, px, hp, edge_po):
+                    self.nodes["po", i, j] = Elem(("po", i, j), "po", {"po": Rect(px - hp, Y[j] - hp, px + hp, Y[j] + hp)})
+
+        def add_edge(kind, a, b, rects, cost):
+            if a in self.nodes and b in self.nodes:
+                k = (kind, a, b)
+                self.edges[k] = (Elem(k, kind, rects), a, b, cost)
+
+        for i, (lo, hi, cx, px) in enumerate(L):
+            for j in li_rows:
+                if i + 1 < len(L):
+                    lo2, hi2 = L[i + 1][0], L[i + 1][1]
+                    add_edge("li", ("li", i, j), ("li", i + 1, j),
+                             {"li": Rect(lo - hl, Y[j] - hl, hi2 + hl, Y[j] + hl)}, COST["li"])
+                    add_edge("m1", ("m1", i, j), ("m1", i + 1, j),
+                             {"m1": Rect(cx - hm, Y[j] - hm, L[i + 1][2] + hm, Y[j] + hm)}, COST["m1"])
+                if j + 1 in li_rows:
+                    add_edge("li", ("li", i, j), ("li", i, j + 1),
+                             {"li": Rect(lo - hl, Y[j] - hl, hi + hl, Y[j + 1] + hl)}, COST["li"])
+                # mcon: li1 node to met1 node; li1 covers the cut, met1 pad m1.4/m1.5 around it
+                add_edge("mcon", ("li", i, j), ("m1", i, j),
+                         {"mcon": Rect(cx - c, Y[j] - c, cx + c, Y[j] + c),
+                          "li": Rect(cx - c, Y[j] - c, cx + c, Y[j] + c),
+                          "m1": Rect(cx - c - m1d, Y[j] - c - m1e, cx + c + m1d, Y[j] + c + m1e)},
+                         COST["mcon"])
+            for j in po_rows:
+                if i + 1 < len(L):
+                    add_edge("po", ("po", i, j), ("po", i + 1, j),
+                             {"po": Rect(px - hp, Y[j] - hp, L[i + 1][3] + hp, Y[j] + hp)}, COST["po"])
+                if j + 1 in po_rows:
+                    add_edge("po", ("po", i, j), ("po", i, j + 1),
+                             {"po": Rect(px - hp, Y[j] - hp, px + hp, Y[j + 1] + hp)}, COST["po"])
+                # licon on poly: poly pad licon.8 / licon.8a (along y); the li1 pad takes li.5
+                # along x ("licon-h") or along y ("licon-v")
+                if ok(px, px, c + pe, edge_po):
+                    cut = Rect(px - c, Y[j] - c, px + c, Y[j] + c)
+                    ppad = Rect(px - c - pe, Y[j] - c - pd, px + c + pe, Y[j] + c + pd)
+                    if ok(px, px, c + le, edge_li):
+                        add_edge("licon-h", ("po", i, j), ("li", i, j),
+                                 {"licon": cut, "po": ppad,
+                                  "li": Rect(px - c - le, Y[j] - c, px + c + le, Y[j] + c)}, COST["licon"])
+                    if ok(px, px, c, edge_li):
+                        add_edge("licon-v", ("po", i, j), ("li", i, j),
+                                 {"licon": cut, "po": ppad,
+                                  "li": Rect(px - c, Y[j] - c - le, px + c, Y[j] + c + le)}, COST["licon"])
+
+
+def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT) -> Routing:
+    g = Grid(fr, rules)
+    cell = fr.cell
+    m = cp_model.CpModel()
+    # fixed shapes: strips (li1), gate lines (poly), rails (li1, met1)
+    fixed = []
+    for col in fr.columns:
+        fixed.append(("li", col.strip, col.net))
+    for gl in fr.gates:
+        fixed.append(("po", gl.poly, gl.net))
+    H = fr.height
+    rh = u(T.RAIL_HALF)
+    for net, y in (("VGND", 0), ("VPWR", H)):
+        for lay in ("li", "m1"):
+            fixed.append((lay, Rect(0, y - rh, fr.width, y + rh), net))
+    # terminals: each contact column and gate line of a routed net
+    nets = sorted({c.net for c in fr.columns} | {gl.net for gl in fr.gates}
+                  | {p for p in circuit.signal_ports})
+    nets = [n for n in nets if n not in POWER]
+    term = {n: [] for n in nets}       # net -> list of (term id, [owned node keys])
+    owned = {}                         # node key -> net
+    for k, col in enumerate(fr.columns):
+        if col.net not in term:
+            continue
+        keys = [key for key, e in g.nodes.items() if key[0] == "li" and e.rects["li"].overlaps(col.strip)]
+        if not keys:
+            raise_missing(cell, f"contact column at x={col.x / 200:.3f} um reaches no li1 node")
+        term[col.net].append((("T", "col", k), keys))
+    for k, gl in enumerate(fr.gates):
+        keys = [key for key, e in g.nodes.items() if key[0] == "po" and e.rects["po"].overlaps(gl.poly)]
+        if not keys:
+            raise_missing(cell, f"gate line at x={gl.x / 200:.3f} um reaches no poly node")
+        term[gl.net].append((("T", "gate", k), keys))
+    for n, ts in term.items():
+        for _, keys in ts:
+            for key in keys:
+                if owned.get(key, n) != n:
+                    raise_missing(cell, f"node {key} is owned by {owned[key]} and {n}")
+                owned[key] = n
+    pin_nets = [p for p in circuit.signal_ports]
+    tracks = {u(t) for t in T.li_x_tracks(fr.width / 200)}
+    # variables
+    x = {}       # (net, elem key) -> bool
+    for n in nets:
+        for key in g.nodes:
+            x[n, key] = m.NewBoolVar(f"x[{n},{key}]")
+        for key in g.edges:
+            x[n, key] = m.NewBoolVar(f"u[{n},{key}]")
+    for key, n in owned.items():
+        m.Add(x[n, key] == 1)
+    for key in g.nodes:
+        m.AddAtMostOne(x[n, key] for n in nets)
+    # no mcon on a node over a diffusion contact strip (no stacked contacts)
+    for key, (e, a, b, cost) in g.edges.items():
+        if key[0] == "mcon" and a in owned:
+            for n in nets:
+                m.Add(x[n, key] == 0)
+    # flow per net
+    total_len = []
+    cap = 0
+    pin_rect = {}
+    pinacc = {}
+    for n in nets:
+        ts = term[n]
+        has_pin = n in pin_nets
+        K = len(ts) + (1 if has_pin else 0)
+        if K == 0:
+            continue
+        cap += int(LENGTH_CAP_FACTOR * K * (len(fr.lanes) + len(g.li_rows)))
+        arcs = []      # (tail, head, usage literal or None, cost, elem key)
+        for key, (e, a, b, cost) in g.edges.items():
+            arcs.append((a, b, x[n, key], cost, key))
+        for tid, keys in ts:
+            for key in keys:
+                arcs.append((tid, key, None, 0, None))
+        if has_pin:
+            pv = ("P", n)
+            cands = [key for key in g.nodes if key[0] == "li" and g.fr.lanes[key[1]][2] in tracks]
+            for key in cands:
+                pa = m.NewBoolVar(f"pin[{n},{key}]")
+                pinacc[n, key] = pa
+                m.AddImplication(pa, x[n, key])
+                arcs.append((key, pv, pa, 0, None))
+            m.AddExactlyOne(pinacc[n, k] for k in cands)
+        # flows
+        bal = {}
+        flows = []
+        depth_max = len(g.nodes) + len(ts) + 2
+        depth = {}
+
+        def dvar(v):
+            if v not in depth:
+                depth[v] = m.NewIntVar(0, depth_max, "")
+            return depth[v]
+        for (a, b, lit, cost, key) in arcs:
+            f1 = m.NewIntVar(0, max(K - 1, 1), "")
+            f2 = m.NewIntVar(0, max(K - 1, 1), "")
+            fwd = m.NewBoolVar("")
+            # flow runs one way along an arc; along it the depth grows, so no used element
+            # lies on a cycle of flow and every used element carries flow to a terminal
+            m.Add(f2 == 0).OnlyEnforceIf(fwd)
+            m.Add(f1 == 0).OnlyEnforceIf(fwd.Not())
+            on1 = m.NewBoolVar("")
+            on2 = m.NewBoolVar("")
+            m.Add(f1 >= 1).OnlyEnforceIf(on1)
+            m.Add(f1 == 0).OnlyEnforceIf(on1.Not())
+            m.Add(f2 >= 1).OnlyEnforceIf(on2)
+            m.Add(f2 == 0).OnlyEnforceIf(on2.Not())
+            m.Add(dvar(b) >= dvar(a) + 1).OnlyEnforceIf(on1)
+            m.Add(dvar(a) >= dvar(b) + 1).OnlyEnforceIf(on2)
+            if lit is not None:
+                m.Add(f1 + f2 <= (K - 1) * lit)
+                if key is not None:
+                    m.Add(f1 + f2 >= lit)
+                    total_len.append(cost * lit)
+            else:
+                m.Add(f1 + f2 <= K - 1)
+            bal.setdefault(a, []).append((f1, -1))
+            bal.setdefault(a, []).append((f2, 1))
+            bal.setdefault(b, []).append((f1, 1))
+            bal.setdefault(b, []).append((f2, -1))
+            flows.append((a, b, f1, f2))
+        terms_ids = [t for t, _ in ts] + ([("P", n)] if has_pin else [])
+        root = terms_ids[0]
+        for v, lst in bal.items():
+            demand = 0
+            if v == root:
+                demand = -(K - 1)
+            elif v in terms_ids:
+                demand = 1
+            m.Add(sum(f * s for f, s in lst) == demand)
+        # a node is used only with a used incident element (or when owned)
+        inc = {}
+        for key, (e, a, b, cost) in g.edges.items():
+            inc.setdefault(a, []).append(x[n, key])
+            inc.setdefault(b, []).append(x[n, key])
+            m.AddImplication(x[n, key], x[n, a])
+            m.AddImplication(x[n, key], x[n, b])
+        for key in g.nodes:
+            if owned.get(key) == n:
+                continue
+            m.Add(x[n, key] <= sum(inc.get(key, [])))
+        # a net with no pin and one terminal uses nothing beyond what it owns
+    # spacing: elements of two nets closer than the layer's rule exclude each other
+    elems = [(key, e) for key, e in g.nodes.items()] + [(key, t[0]) for key, t in g.edges.items()]
+    space = {lay: u(rules[SPACE_RULE[lay]]) for lay in SPACE_RULE}
+    by_layer = {}
+    for key, e in elems:
+        for lay, rc in e.rects.items():
+            by_layer.setdefault(lay, []).append((key, rc))
+    for lay, fx in ((lay, [(rc, n) for (l2, rc, n) in fixed if l2 == lay]) for lay in ("li", "po", "m1")):
+        for key, rc in by_layer.get(lay, []):
+            for frc, fn in fx:
+                if rc.gap(frc) < space[lay]:
+                    for n in nets:
+                        if n != fn and not (owned.get(key) == n):
+                            m.Add(x[n, key] == 0)
+    for lay, lst in by_layer.items():
+        lst.sort(key=lambda t: t[1].x1)
+        for ia in range(len(lst)):
+            ka, ra = lst[ia]
+            for ib in range(ia + 1, len(lst)):
+                kb, rb = lst[ib]
+                if rb.x1 - ra.x2 >= space[lay]:
+                    break
+                if ka == kb or ra.gap(rb) >= space[lay]:
+                    continue
+                if lay in ("mcon", "licon"):
+                    # cut spacing holds whatever the nets
+                    m.AddAtMostOne([x[n, ka] for n in nets] + [x[n, kb] for n in nets])
+                    continue
+                if _incident(ka, kb, g):
+                    continue
+                for n in nets:
+                    ob = [x[mm, kb] for mm in nets if mm != n]
+                    if ob:
+                        m.Add(x[n, ka] + sum(ob) <= 1)
+    # pin access: the met1 around an access point is free of other nets
+    for (n, key), pa in pinacc.items():
+        _, i, j = key
+        cx = fr.lanes[i][2]
+        c = u(rules["ct.1"]) // 2
+        pad = Rect(cx - c - u(rules["m1.5"]), g.Y[j] - c - u(rules["m1.4"]),
+                   cx + c + u(rules["m1.5"]), g.Y[j] + c + u(rules["m1.4"]))
+        for k2, rc in by_layer.get("m1", []):
+            if rc.gap(pad) < space["m1"]:
+                for mm in nets:
+                    if mm != n:
+                        m.AddImplication(pa, x[mm, k2].Not())
+    m.Add(sum(total_len) <= cap)
+    # search: decide element by element, trying 'unused' first (a satisfaction search; the
+    # length cap above is the only bound on wire length)
+    order = [x[n, k] for n in nets for k in list(g.edges) + list(g.nodes)]
+    m.AddDecisionStrategy(order, cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
+    status, sv = solve(m, limit, cell, "route", need_optimal=False, allow_infeasible=True,
+                       fixed_search=True)
+    work = sv.ResponseProto().deterministic_time
+    if status == "INFEASIBLE":
+        raise RouteInfeasible(cell, work)
+    shapes, cuts, pins = {}, [], {}
+    for n in nets:
+        for key, e in g.nodes.items():
+            if sv.Value(x[n, key]):
+                for lay, rc in e.rects.items():
+                    shapes.setdefault(n, []).append((lay, rc))
+        for key, (e, a, b, cost) in g.edges.items():
+            if sv.Value(x[n, key]):
+                for lay, rc in e.rects.items():
+                    if lay in ("mcon", "licon"):
+                        cuts.append(("viali" if lay == "mcon" else "polycont", n, rc))
+                    else:
+                        shapes.setdefault(n, []).append((lay, rc))
+    for (n, key), pa in pinacc.items():
+        if sv.Value(pa):
+            _, i, j = key
+            cx = fr.lanes[i][2]
+            h = u(rules["li.1"]) // 2
+            pins[n] = Rect(cx - h, g.Y[j] - h, cx + h, g.Y[j] + h)
+    length = int(sum(sv.Value(t) for t in total_len)) if total_len else 0
+    # the fixed shapes of each routed net join its notch filling
+    for lay, rc, n in fixed:
+        if n in shapes:
+            shapes[n].append((lay, rc))
+    shapes = fill_notches(shapes, rules)
+    return Routing(cell, shapes, cuts, pins, status, work, length, cap)
+
+
+def _incident(ka, kb, g: Grid) -> bool:
+    """Two elements that share a node: they are one net whenever both are used."""
+    def ends(k):
+        if k in g.nodes:
+            return {k}
+        _, a, b, _ = g.edges[k][0], g.edges[k][1], g.edges[k][2], g.edges[k][3]
+        return {a, b}
+    return bool(ends(ka) & ends(kb))
+
+
+def raise_missing(cell, what):
+    raise ValueError(f"{cell}: {what}")
+
+
+def fill_notches(shapes: dict, rules) -> dict:
+    """Close gaps narrower than the layer's spacing between shapes of one net (a notch is a
+    spacing error even on one net): add the rectangle between two shapes that face each other.
+    Shapes that meet only corner to corner get the rectangle spanning both corners' gap."""
+    space = {lay: u(rules[SPACE_RULE[lay]]) for lay in ("li", "po", "m1")}
+    out = {}
+    for net, lst in shapes.items():
+        by = {}
+        for lay, rc in lst:
+            by.setdefault(lay, []).append(rc)
+        res = []
+        for lay, rects in by.items():
+            rects = list(dict.fromkeys(rects))
+            changed = True
+            while changed:
+                changed = False
+                for ia in range(len(rects)):
+                    for ib in range(ia + 1, len(rects)):
+                        a, b = rects[ia], rects[ib]
+                        gp = a.gap(b)
+                        if not (0 < gp < space[lay]):
+                            continue
+                        xo = (max(a.x1, b.x1), min(a.x2, b.x2))
+                        yo = (max(a.y1, b.y1), min(a.y2, b.y2))
+                        if xo[0] < xo[1]:
+                            br = Rect(xo[0], min(a.y2, b.y2), xo[1], max(a.y1, b.y1))
+                        elif yo[0] < yo[1]:
+                            br = Rect(min(a.x2, b.x2), yo[0], max(a.x1, b.x1), yo[1])
+                        else:
+                            br = Rect(min(a.x2, b.x2), min(a.y2, b.y2), max(a.x1, b.x1), max(a.y1, b.y1))
+                        if br.x1 >= br.x2 or br.y1 >= br.y2 or br in rects:
+                            continue
+                        rects.append(br)
+                        changed = True
+                        break
+                    if changed:
+                        break
+            res += [(lay, r) for r in rects]
+        out[net] = res
+    return out
+
+
+def _covered(a: Rect, b: Rect, rects) -> bool:
+    """True when some other shape already joins a and b (overlaps both)."""
+    for c in rects:
+        if c is a or c is b:
+            continue
+        if (c.overlaps(a) or c.gap(a) <= 0) and (c.overlaps(b) or c.gap(b) <= 0) and c.gap(a) <= 0 and c.gap(b) <= 0:
+            return True
+    return False

@@ -1,0 +1,3 @@
+cell = "oxf_badtopo"
+topology = "ring"
+[widths]

@@ -1,0 +1,2 @@
+cell = "oxf_garbled
+topology = inverter

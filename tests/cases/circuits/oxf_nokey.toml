@@ -1,0 +1,2 @@
+cell = "oxf_nokey"
+[widths]

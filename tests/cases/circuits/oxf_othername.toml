@@ -1,0 +1,3 @@
+cell = "oxf_x"
+topology = "tap"
+[widths]

@@ -1,0 +1,2 @@
+[rules]
+"poly.2" = 0.21

@@ -1,0 +1,2 @@
+[rules."poly.2"
+value = 0.21

@@ -1,0 +1,76 @@
+"""Placer (CP-SAT): a known optimum, sharing against breaks, and the dropped diffusion break
+(finding DR5)."""
+import pytest
+
+from oxflo.circuits.model import Circuit, Device
+from oxflo.layout import place as P
+from oxflo.layout.geometry import build_frame
+from oxflo.rules import load_rules
+
+DIRS = {"VGND": "inout", "VNB": "inout", "VPB": "inout", "VPWR": "inout"}
+
+
+def cell(name, devices, ins=(), outs=()):
+    ports = sorted(set(ins) | set(outs) | set(DIRS))
+    dirs = dict(DIRS, **{p: "input" for p in ins}, **{p: "output" for p in outs})
+    return Circuit(name, ports, dirs, devices)
+
+
+def inv(tag, a, y, wn=0.52, wp=0.74):
+    return [Device(f"{tag}.n", "nfet", y, a, "VGND", "VNB", wn),
+            Device(f"{tag}.p", "pfet", y, a, "VPWR", "VPB", wp)]
+
+
+def test_two_inverters_known_optimum():
+    # Y1 | A | VGND/VPWR shared | B | Y2: two gates at one pitch, no break, 3 sites
+    p = P.place(cell("two_inv", inv("i1", "A", "Y1") + inv("i2", "B", "Y2"), ["A", "B"], ["Y1", "Y2"]))
+    assert (p.sites, p.breaks) == (3, 0)
+    assert p.gate_x == [P.EDGE, P.EDGE + P.GATE_PITCH]
+
+
+def test_sharing_and_break_compete():
+    # The N row chains only in the order A-B-C, the P row only in A-C-B; a slot holds one gate
+    # net, so one row must break once.
+    devs = [Device("a.n", "nfet", "n1", "A", "n2", "VNB", 0.52),
+            Device("b.n", "nfet", "n2", "B", "n3", "VNB", 0.52),
+            Device("c.n", "nfet", "n3", "C", "n4", "VNB", 0.52),
+            Device("a.p", "pfet", "p1", "A", "p2", "VPB", 0.74),
+            Device("c.p", "pfet", "p2", "C", "p3", "VPB", 0.74),
+            Device("b.p", "pfet", "p3", "B", "p4", "VPB", 0.74)]
+    p = P.place(cell("compete", devs, ["A", "B", "C"]))
+    assert p.breaks == 1
+    # three gates, one pitch 0.48 um and one break of 0.95 um: 2.38 um, 5 sites
+    assert p.sites == 5
+
+
+def _islands_gap(monkeypatch, drop_break):
+    if drop_break:
+        monkeypatch.setattr(P, "add_diffusion_break_constraint", lambda pm: None)
+    devs = [Device("a.n", "nfet", "n1", "A", "n2", "VNB", 0.52),
+            Device("b.n", "nfet", "n3", "B", "n4", "VNB", 0.52)]
+    c = cell("islands", devs, ["A", "B"])
+    p = P.place(c)
+    fr = build_frame(p, c)
+    (_, r1, _), (_, r2, _) = sorted(fr.diffs, key=lambda d: d[1].x1)
+    return p, (r2.x1 - r1.x2) / 200
+
+
+def test_break_keeps_diff_spacing(monkeypatch):
+    p, gap = _islands_gap(monkeypatch, drop_break=False)
+    assert p.breaks == 1
+    assert gap >= load_rules()["difftap.3"]
+
+
+def test_dropped_break_islands_apart_but_too_close(monkeypatch):
+    # DR5: without the break constraint the islands stay separate (each ends in its own
+    # contact column) but closer than diff/tap.3, so DRC, not LVS or the build, must fail.
+    p, gap = _islands_gap(monkeypatch, drop_break=True)
+    assert p.breaks == 1
+    assert 0 < gap < load_rules()["difftap.3"]
+
+
+def test_placement_limit_reached_fails():
+    devs = inv("i1", "A", "Y1") + inv("i2", "B", "Y2")
+    with pytest.raises(P.SolveError) as e:
+        P.place(cell("two_inv", devs, ["A", "B"], ["Y1", "Y2"]), limit=1e-9)
+    assert e.value.status != "OPTIMAL"

@@ -1,0 +1,90 @@
+"""The ngspice runner, and finding DR1 run against the kit's combined models."""
+import pytest
+
+from oxflo import template as T
+from oxflo.circuits.model import Circuit, Device
+from oxflo.circuits.schematic import write_schematic
+from oxflo.sim import SimError, run_deck
+
+
+def nfet_deck(title, subckt_text, cell):
+    """One DC point of a single nfet at VGS = VDS = 1.8 V; id is the current out of its source
+    (max over the single point: `find ... at=` fails on a one-point sweep)."""
+    return f"""{title}
+{subckt_text}Xdut d g s 0 {cell}
+VD d 0 1.8
+VG g 0 1.8
+VS s 0 0
+.dc VD 1.8 1.8 0.1
+.meas dc id max i(VS)
+.end
+"""
+
+
+def nfet_cell(w):
+    cell = f"dr1_n{round(w * 100):03d}"
+    c = Circuit(cell, ["D", "G", "S", "B"], dict.fromkeys("DGSB", "inout"),
+                [Device("m.n", "nfet", "D", "G", "S", "B", w)])
+    return cell, write_schematic(c, source="tests/test_sim.py")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("w,model", [(0.36, T.NFET_SPECIAL), (0.42, T.NFET)])
+def test_dr1_nfet_runs(tmp_path, w, model, corner):
+    cell, sub = nfet_cell(w)
+    assert f" {model} w={w} l=0.15" in sub
+    run = tmp_path / f"{cell}_{corner}"
+    res = run_deck(nfet_deck(f"DR1 {cell} {corner}", sub, cell), run, corner, measures=["id"])
+    print(f"DR1 | {cell} | {model} | {corner} | id = {res['id']:.4e} A | {run}")
+    # the right order: 100 to 1000 uA per um of width at VGS = VDS = 1.8 V
+    assert 1e-4 * w < res["id"] < 1e-3 * w
+    assert (run / ".spiceinit").read_text().endswith("set num_threads=1\n")
+
+
+def test_ngspice_error(tmp_path):
+    # DR1 itself: the plain nfet_01v8 model has no bin at 0.36 um
+    sub = f".subckt dr1_bad D G S B\nXm D G S B {T.NFET} w=0.36 l=0.15\n.ends\n"
+    run = tmp_path / "dr1_bad"
+    with pytest.raises(SimError, match="could not find a valid modelname") as e:
+        run_deck(nfet_deck("DR1 nfet_01v8 at 0.36", sub, "dr1_bad"), run, "tt")
+    assert str(run) in str(e.value)
+
+
+def test_failed_and_missing_measure(tmp_path):
+    cell, sub = nfet_cell(0.42)
+    deck = nfet_deck("missing vector", sub, cell).replace(
+        ".end\n", ".meas dc bad max i(Vnone)\n.end\n")
+    with pytest.raises(SimError, match="no such vector") as e:
+        run_deck(deck, tmp_path / "bad", "tt")
+    assert str(tmp_path / "bad") in str(e.value)
+    with pytest.raises(SimError, match="measure\\(s\\) missing from the output: idsat"):
+        run_deck(nfet_deck("absent", sub, cell), tmp_path / "absent", "tt", measures=["idsat"])
+
+
+def test_pdk_root(tmp_path, monkeypatch):
+    cell, sub = nfet_cell(0.42)
+    deck = nfet_deck("no kit", sub, cell)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimError, match="PDK_ROOT is not set"):
+        run_deck(deck, tmp_path / "a", "tt")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SimError, match="nokit/sky130A/libs.tech/combined/sky130.lib.spice is miss"):
+        run_deck(deck, tmp_path / "b", "tt")
+
+
+def test_refused_before_the_run(tmp_path):
+    cell, sub = nfet_cell(0.42)
+    deck = nfet_deck("refused", sub, cell)
+    with pytest.raises(SimError, match="corner 'hh' is not one of"):
+        run_deck(deck, tmp_path / "a", "hh")
+    used = tmp_path / "used"
+    used.mkdir()
+    (used / "deck.spice").write_text("old\n")
+    with pytest.raises(SimError, match="already used"):
+        run_deck(deck, used, "tt")
+    with pytest.raises(SimError, match="more than 100000 steps"):
+        run_deck(deck.replace(".dc VD 1.8 1.8 0.1", ".tran 1p 1u"), tmp_path / "b", "tt")
+    with pytest.raises(SimError, match="does not end with .end"):
+        run_deck(deck.replace(".end\n", ""), tmp_path / "c", "tt")
+    with pytest.raises(SimError, match="its own .lib"):
+        run_deck(deck.replace(".end\n", '.lib "x.lib" tt\n.end\n'), tmp_path / "d", "tt")

@@ -1,0 +1,52 @@
+# Oxflo
+
+Oxflo is a Python package and a Makefile flow that generates SKY130 standard cells, and later
+low-clock-load master-slave flip-flops with asynchronous set and reset, on its own 3.33 um template.
+Each cell's schematic is written from a width vector, placed and routed by CP-SAT and turned by
+Magic into GDS, a LEF abstract and an extracted netlist. The first cells are oxf_inv_x1, oxf_buf_x2 and oxf_tap.
+
+## Set-up on a fresh machine
+
+Build every view of every built cell:
+
+    pip install -e .[test] && make
+
+Test (the command that `.ci/run` calls):
+
+    make check
+
+`make check` runs the unit tests, builds the views, then runs `signoff run signoff/oxflo.toml`
+whole, and fails when any of them fails.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| Python >= 3.11 with `ortools` and `numpy` (pytest for the tests) | the `oxflo` package: circuits, CP-SAT placer and router, .mag writer |
+| GNU make | the flow |
+| Magic, with the kit's `sky130A.magicrc` | GDS, LEF and extraction from the .mag |
+| ngspice | simulation (`oxflo.sim`) |
+| Netgen, KLayout | used by `signoff` for LVS and DRC |
+| the SKY130 kit `sky130A` under `$PDK_ROOT` | models, Magic tech file, rules |
+| the machine's `signoff` command | sign-off: `signoff run signoff/oxflo.toml` |
+
+## Sign-off
+
+Only a last line `SIGNOFF PASS` of `signoff run signoff/oxflo.toml` is signed off. `SIGNOFF OPEN`
+means that every failure is on `signoff/pending`, the list of what is not built or not met yet,
+each with its reason; `.ci/run` prints it, and `tests/misses.txt`, at the end of every run.
+The specification's limits are `signoff/oxflo.limits.toml`, a locked copy that is never edited.
+
+## Views and targets
+
+| target | view | made from |
+|---|---|---|
+| `schematics` | `cells/<cell>.spice` (committed) | `cells/<cell>.toml` |
+| `mag` | `build/mag/<cell>.mag` | the toml and the schematic, by the placer and router |
+| `gds` `lef` `ext` | `build/gds/<cell>.gds`, `build/lef/<cell>.lef`, `build/ext/<cell>.spice` | one Magic run per cell on the .mag |
+| `site` | `build/lef/oxf_site.lef` | the template |
+| `views` (default) | all of the above, every cell | |
+| `update-views` | `lef/*.lef` (committed) | `build/lef/*.lef` |
+| `test` | | the unit tests |
+| `check` | | `test`, `views`, then `signoff run signoff/oxflo.toml` |
+| `clean` | | removes `build/` |
