@@ -22,7 +22,7 @@ SITE_LEF   := build/lef/oxf_site.lef
 .DEFAULT_GOAL := views
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: views schematics mag gds lef ext site update-views test check clean
+.PHONY: views schematics mag gds lef ext site update-views test check clean reproducible report
 
 views: schematics mag gds lef ext site
 
@@ -75,8 +75,30 @@ check:
 	@rc=0; t0=$$(date +%s); \
 	$(call STEP,test,$(MAKE) --no-print-directory test); \
 	$(call STEP,views,$(MAKE) --no-print-directory -k -j$(NPROC) views); \
+	$(call STEP,reproducible,$(MAKE) --no-print-directory reproducible); \
 	$(call STEP,signoff,signoff run $(SIGNOFF_CONFIG)); \
+	echo "== tests/misses.txt"; cat tests/misses.txt; \
 	t1=$$(date +%s); echo "check: total $$((t1 - t0)) s, exit $$rc"; exit $$rc
+
+# `make` twice in a row gives byte-equal .mag, LEF and schematics: the committed schematics
+# equal what the generator writes now, and a second build of the layouts equals the first.
+REPRO = build/repro
+reproducible: views
+	@rm -rf $(REPRO) && mkdir -p $(REPRO)/first
+	@for c in $(CELLS); do \
+	  $(PYTHON) -m oxflo.circuits cells/$$c.toml -o $(REPRO)/$$c.spice || exit 1; \
+	  cmp cells/$$c.spice $(REPRO)/$$c.spice || { echo "cells/$$c.spice differs from its generator's output"; exit 1; }; \
+	done
+	@cp $(MAGS) $(LEF) $(SITE_LEF) $(REPRO)/first/
+	@rm -rf build/mag build/lef build/gds build/ext
+	@$(MAKE) --no-print-directory -j$(NPROC) mag lef site > $(REPRO)/second.log 2>&1 || { cat $(REPRO)/second.log; exit 1; }
+	@for f in $(MAGS) $(LEF) $(SITE_LEF); do \
+	  cmp $(REPRO)/first/$$(basename $$f) $$f || { echo "$$f differs between two builds"; exit 1; }; \
+	done; echo "reproducible: schematics, .mag and LEF byte-equal over two builds"
+
+# The placer and router report (committed): statuses and deterministic work of every solve.
+report: $(MAGS)
+	$(PYTHON) -m oxflo.cli report $(CELLS:%=build/place/%.txt) -o docs/layout.md
 
 clean:
 	rm -rf build

@@ -34,7 +34,7 @@ def test_width_off_grid():
 
 def test_width_unknown_device():
     with pytest.raises(WidthError, match=r"cell oxf_t: inv.x: names no device") as e:
-        inverter("oxf_t", {"inv.n": 0.52, "inv.p": 0.78, "inv.x": 0.5})
+        inverter("oxf_t", {"inv.n": 0.52, "inv.p": 0.74, "inv.x": 0.5})
     assert e.value.problems == [("inv.x", e.value.problems[0][1])]
 
 
@@ -45,23 +45,23 @@ def test_width_missing_device():
 
 def test_width_not_a_number():
     with pytest.raises(WidthError, match=r"inv.n: width"):
-        inverter("oxf_t", {"inv.n": "0.52", "inv.p": 0.78})
+        inverter("oxf_t", {"inv.n": "0.52", "inv.p": 0.74})
 
 
 def test_finger_below_minimum():
-    # 0.80 um of pfet needs 2 fingers (max 0.785) of 0.40 um, under the 0.42 um minimum
+    # 0.80 um of pfet needs 2 fingers (max 0.74) of 0.40 um, under the 0.42 um minimum
     with pytest.raises(WidthError, match=r"inv.p: width 0.8 um splits into 2 fingers"):
         inverter("oxf_t", {"inv.n": 0.52, "inv.p": 0.80})
 
 
 def test_topologies():
     assert set(TOPOLOGIES) == {"inverter", "buffer", "tap"}
-    inv = inverter("oxf_t", {"inv.n": 0.52, "inv.p": 0.78})
+    inv = inverter("oxf_t", {"inv.n": 0.52, "inv.p": 0.74})
     assert inv.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert inv.signal_ports == ["A", "Y"]
     assert [(d.name, d.kind, d.d, d.g, d.s, d.b) for d in inv.devices] == [
         ("inv.n", "nfet", "Y", "A", "VGND", "VNB"), ("inv.p", "pfet", "Y", "A", "VPWR", "VPB")]
-    buf = buffer("oxf_b", {"in.n": 0.52, "in.p": 0.78, "out.n": 1.04, "out.p": 1.56})
+    buf = buffer("oxf_b", {"in.n": 0.52, "in.p": 0.74, "out.n": 1.04, "out.p": 1.48})
     assert buf.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
     assert {d.name: d.fingers for d in buf.devices} == {"in.n": 1, "in.p": 1, "out.n": 2,
                                                         "out.p": 2}

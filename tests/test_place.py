@@ -30,7 +30,9 @@ def test_two_inverters_known_optimum():
 
 def test_sharing_and_break_compete():
     # The N row chains only in the order A-B-C, the P row only in A-C-B; a slot holds one gate
-    # net, so one row must break once.
+    # net. Either one row breaks once (three slots, one break pitch: 2.38 um) or A's N and P
+    # fingers take slots of their own (four slots at one pitch: 2.39 um). Both fit 5 sites,
+    # so the second solve picks the one without a break.
     devs = [Device("a.n", "nfet", "n1", "A", "n2", "VNB", 0.52),
             Device("b.n", "nfet", "n2", "B", "n3", "VNB", 0.52),
             Device("c.n", "nfet", "n3", "C", "n4", "VNB", 0.52),
@@ -38,9 +40,17 @@ def test_sharing_and_break_compete():
             Device("c.p", "pfet", "p2", "C", "p3", "VPB", 0.74),
             Device("b.p", "pfet", "p3", "B", "p4", "VPB", 0.74)]
     p = P.place(cell("compete", devs, ["A", "B", "C"]))
+    assert (p.sites, p.breaks) == (5, 0)
+    assert p.slot["a.n"] != p.slot["a.p"]
+
+
+def test_width_first_then_breaks():
+    # Two unrelated nfets can only stand as two islands: the break is forced, one.
+    devs = [Device("a.n", "nfet", "n1", "A", "n2", "VNB", 0.52),
+            Device("b.n", "nfet", "n3", "B", "n4", "VNB", 0.52)]
+    p = P.place(cell("forced", devs, ["A", "B"]))
     assert p.breaks == 1
-    # three gates, one pitch 0.48 um and one break of 0.95 um: 2.38 um, 5 sites
-    assert p.sites == 5
+    assert p.gate_x[1] - p.gate_x[0] == 2 * P.G2C + P.C2C_DIFF
 
 
 def _islands_gap(monkeypatch, drop_break):
