@@ -57,6 +57,9 @@ IMPLANT_SPACE = 0.38
 N_STRIP_TOP_MAX = 1.04
 P_STRIP_BOTTOM_MIN = 2.29
 
+# Routing lanes whose x lie this close are one lane (a contact column beside an li1 track).
+LANE_MERGE = 0.06
+
 # Pins and ports
 POWER_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 INPUT_PINS = ("CLK", "D", "RESET_B", "SET_B", "A")

@@ -176,13 +176,13 @@ def build_frame(p: Placement, circuit) -> Frame:
             yb = u(T.track_y(rows[0])) + half_poly
         crossed = tuple(j for j in rows if ya <= u(T.track_y(j)) - half_poly and u(T.track_y(j)) + half_poly <= yb)
         gates.append(GateLine(s, X, f.gate, Rect(X - half_poly, ya, X + half_poly, yb), crossed))
-    # lanes: gate columns, contact columns and li1 x tracks, merged when closer than 0.06 um
+    # lanes: gate columns, contact columns and li1 x tracks, merged when closer than LANE_MERGE
     xs = sorted({g.x for g in gates} | {c.x for c in cols} |
                 {u(t) for t in T.li_x_tracks(W / U)})
     tracks = {u(t) for t in T.li_x_tracks(W / U)}
     lanes, cur = [], [xs[0]]
     for x in xs[1:]:
-        if x - cur[-1] <= u(0.06):
+        if x - cur[-1] <= u(T.LANE_MERGE):
             cur.append(x)
         else:
             lanes.append(cur)

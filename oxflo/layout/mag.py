@@ -9,6 +9,7 @@ back exactly what was meant. The timestamp is fixed, so two builds give equal fi
 """
 from oxflo import template as T
 from oxflo.layout.geometry import Rect, u
+from oxflo.rules import load_rules
 
 # Magic planes and the priority of each type in its plane (later wins)
 PLANES = {
@@ -70,6 +71,9 @@ def decompose(shapes, priority):
 def write_mag(fr, rt, circuit, extra=()) -> str:
     """extra: more (type, Rect) shapes (the tap cell's taps)."""
     W, H = fr.width, fr.height
+    rules = load_rules()
+    c = u(rules["ct.1"]) // 2          # half an mcon
+    lab = u(rules["li.1"])             # label square on the wells
     shapes = []     # (magic type, Rect)
     nb = u(T.NWELL_BOTTOM)
     side = u(T.NWELL_OVER_SIDE)
@@ -81,7 +85,6 @@ def write_mag(fr, rt, circuit, extra=()) -> str:
         shapes.append(("locali", Rect(0, y - rh, W, y + rh)))
         shapes.append(("metal1", Rect(0, y - rh, W, y + rh)))
         for tx in T.li_x_tracks(W / T.DBU_PER_UM):
-            c = u(0.085)
             shapes.append(("viali", Rect(u(tx) - c, y - c, u(tx) + c, y + c)))
     for row, r, f in fr.diffs:
         shapes.append(("ndiff" if row == "N" else "pdiff", r))
@@ -132,10 +135,10 @@ def write_mag(fr, rt, circuit, extra=()) -> str:
             cls = "ground" if p == "VGND" else "power"
             lines.append(f"port {idx[p]} nsew {cls} bidirectional abutment")
         elif p == "VPB":
-            lines.append(f"flabel nwell s 0 {H - rh} {u(0.17)} {H - rh + u(0.17)} 0 FreeSans 200 0 0 0 VPB")
+            lines.append(f"flabel nwell s 0 {H - rh} {lab} {H - rh + lab} 0 FreeSans 200 0 0 0 VPB")
             lines.append(f"port {idx[p]} nsew power bidirectional")
         elif p == "VNB":
-            lines.append(f"flabel pwell s 0 {rh} {u(0.17)} {rh + u(0.17)} 0 FreeSans 200 0 0 0 VNB")
+            lines.append(f"flabel pwell s 0 {rh} {lab} {rh + lab} 0 FreeSans 200 0 0 0 VNB")
             lines.append(f"port {idx[p]} nsew ground bidirectional")
         else:
             raise ValueError(f"{circuit.name}: port {p} has no pin shape")

@@ -16,20 +16,28 @@ from ortools.sat.python import cp_model
 from oxflo import template as T
 from oxflo.circuits.model import Circuit
 from oxflo.layout.solver import SolveError, solve
+from oxflo.rules import load_rules
 
-# Pitches in Magic units (0.005 um), from the rule table's values (see rules/sky130.toml):
-# gate to contact column: poly.1a/2 + licon.11 + licon.1/2 = 0.075 + 0.055 + 0.085 = 0.215
-# (licon.11 is 0.05 in the tech file; 0.055 keeps the contact centre on the 0.005 grid).
-G2C = 43
-# two contacted poly columns with their contact pads in one track row: pad 0.27 + poly.2 0.21.
-GATE_PITCH = 96
-# two end contact columns of separate islands, as distinct li1 lanes: li.1 + li.3 = 0.34 um.
-C2C_LI = 68
-# two end contact columns whose islands keep diff/tap.3: 0.27 + 2 * (0.085 + licon.5a 0.04) = 0.52.
-C2C_DIFF = 104
-# from a last gate to the cell edge: 0.215 + 0.085 + 0.04 + 0.135 (half of diff/tap.3).
-EDGE = 95
-SITE = 96
+# Pitches in Magic units (0.005 um), from the rule table (rules/sky130.toml):
+_R = load_rules()
+
+
+def _u(um: float) -> int:
+    return T.to_dbu(round(um, 3))
+
+
+# gate centre to contact centre: half a gate, licon.11, half a contact (0.075 + 0.05 + 0.085)
+G2C = _u(_R["poly.1a"] / 2 + _R["licon.11"] + _R["licon.1"] / 2)
+# two contacted gates with their poly contact pads in one track row: the pad
+# (licon.1 + 2 licon.8) and poly.2 (0.27 + 0.21)
+GATE_PITCH = _u(_R["licon.1"] + 2 * _R["licon.8"] + _R["poly.2"])
+# two end contact columns of separate islands as distinct li1 lanes: li.1 + li.3
+C2C_LI = _u(_R["li.1"] + _R["li.3"])
+# two end contact columns whose islands keep diff/tap.3: 0.27 + 2 (licon.1 / 2 + licon.5a)
+C2C_DIFF = _u(_R["difftap.3"] + 2 * (_R["licon.1"] / 2 + _R["licon.5a"]))
+# a last gate to the cell edge: G2C, half a contact, licon.5a, half of diff/tap.3
+EDGE = G2C + _u(_R["licon.1"] / 2 + _R["licon.5a"] + _R["difftap.3"] / 2)
+SITE = _u(T.SITE_WIDTH)
 
 PLACE_LIMIT = 20.0     # deterministic work units per solve
 
