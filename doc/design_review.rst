@@ -2,8 +2,8 @@ Cases from the second review of the plan
 ========================================
 
 Three cases were raised by a second reading of the plan ("Oxflo architecture") and the
-specification. None was simulated here: the flip-flops, the characteriser and the budget benches
-are not built yet. Each entry gives the case, whether it held for the plan as read, and what the
+specification. The flip-flops, the characteriser and the budget benches are not built yet; case 1
+was simulated on the cell that would be the local clock inverter, the others were read. Each entry gives the case, whether it held for the plan as read, and what the
 project did. Keys are those of ``signoff/pending``; rows are those of ``signoff/oxflo.toml``.
 
 1. Constraints at one slew let timing analysis pass failing paths
@@ -17,7 +17,13 @@ budget rows, all at 50 ps ramps, do not see it.
 
 **Held for the plan as read.** The arithmetic holds: a 1 ns CLK slew (20-80 %) is a 1.67 ns full
 ramp at 1.8 V, on which a 0.1 V threshold offset is about 93 ps; at a 100 ps slew it is about
-9 ps. Not simulated yet, because the flip-flop and the characteriser are not built.
+9 ps. The shortest run that shows it, oxf_inv_x1 (schematic, 5 fF) driven at 50 ps and 1 ns
+slews at tt and ss (docs/studies/clock_slew.md, from ``python benches/studies/run_clock_slew.py``),
+moves the inverter's output 50 % point against its input's by 91 to 201 ps between the two
+slews: the case's conclusion holds, and more strongly than stated. The cause is mostly the output's
+lag behind a slow input, common to both edges (133 ps at tt, 199 ps at ss); this inverter switches
+only 39 mV below VDD/2 at tt and 14 mV above it at ss, so the threshold term is the smaller part.
+The latch closing itself is not simulated: no flip-flop and no characteriser exist yet.
 
 **What the project did.** The rule is written into the pending row
 ``brief:charz:constraint_tables``, which stands for the characteriser until it is built: setup,

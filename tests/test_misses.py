@@ -1,6 +1,5 @@
 """tests/misses.txt names only tests that exist, each with a reason."""
 import ast
-from pathlib import Path
 
 import pytest
 

@@ -83,9 +83,12 @@ def main() -> None:
         rows += [("(tphl-tplh)/2", (shifts["tphl"] - shifts["tplh"]) / 2, 1),
                  ("(tphl+tplh)/2", (shifts["tphl"] + shifts["tplh"]) / 2, 0)]
         for edge, shift, sign in rows:
+            if not sign:
+                print(f"| {corner} | {edge} | {shift * 1e12:+.1f} | 0 | 0 | - | - |")
+                continue
             hand_full = sign * offset / vdd * SLEWS[slow] * RAMP_PER_SLEW
             hand = sign * offset / vdd * d_ramp
-            ratio = shift / hand if hand else float("inf")
+            ratio = shift / hand
             print(f"| {corner} | {edge} | {shift * 1e12:+.1f} | {hand_full * 1e12:+.1f} | "
                   f"{hand * 1e12:+.1f} | {ratio:+.2f} | {'yes' if 0.5 <= ratio <= 2 else 'no'} |")
 

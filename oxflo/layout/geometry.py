@@ -6,7 +6,7 @@ into finger rectangles, the contact columns (their net, contacts and li1 strip),
 (x ranges where li1, poly and met1 may run vertically or place a via). Every number comes from
 the template and the rule table.
 """
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from oxflo import template as T
 from oxflo.rules import load_rules
@@ -71,7 +71,6 @@ class Frame:
     columns: list[Column]
     gates: list[GateLine]
     lanes: list          # (lo, hi, centre, poly centre): x ranges of the routing lanes
-    rules: dict = field(default_factory=dict)
 
 
 class LayoutError(ValueError):
@@ -98,7 +97,6 @@ def build_frame(p: Placement, circuit) -> Frame:
     W = p.sites * u(T.SITE_WIDTH)
     nlo, nhi = u(T.N_BAND[0]), u(T.N_BAND[1])
     plo, phi = u(T.P_BAND[0]), u(T.P_BAND[1])
-    li_enc = u(r["li.5"]) + u(r["licon.1"]) // 2     # strip half-height past a contact centre
     half_li = u(r["li.1"]) // 2
     cap = u(r["poly.8"])
     half_poly = u(r["poly.1a"]) // 2
@@ -123,6 +121,8 @@ def build_frame(p: Placement, circuit) -> Frame:
             w = u(f.w)
             # fingers hang from the middle band's side of their band
             y1, y2 = (nhi - w, nhi) if row == "N" else (plo, plo + w)
+            if y1 < nlo or y2 > phi:
+                raise LayoutError(f"{p.cell}: {f.name} ({f.w} um) is wider than the {row} band")
             left_shared = s > 0 and p.share.get((row, s - 1), False)
             right_shared = p.share.get((row, s), False)
             x1 = X - (ext_shared if left_shared else ext_end)
@@ -195,4 +195,4 @@ def build_frame(p: Placement, circuit) -> Frame:
         centre = tr[0] if tr else grp[len(grp) // 2]
         gx = [x for x in grp if x in gxs]
         out.append((min(grp), max(grp), centre, gx[0] if gx else centre))
-    return Frame(p.cell, W, H, diffs, fets, cols, gates, out, dict(r.items()) if hasattr(r, "items") else {})
+    return Frame(p.cell, W, H, diffs, fets, cols, gates, out)

@@ -183,29 +183,28 @@ class PlaceModel:
         self.break_pitch = GATE_PITCH   # raised by the constraint functions below
 
 
-def add_end_contact_constraint(pm: PlaceModel) -> None:
-    """Separate islands each end in their own contact column: the two end contacts of a break
-    (or of islands on either side of an empty slot) stand at least li.1 + li.3 apart, so the
-    router sees them as two lanes."""
+def _break_pitch_at_least(pm: PlaceModel, pitch: int) -> None:
+    """Gates on either side of a break (or of an empty slot between two islands of a row)
+    stand at least `pitch` apart."""
     m, X = pm.m, pm.X
-    pm.break_pitch = max(pm.break_pitch, 2 * G2C + C2C_LI)
+    pm.break_pitch = max(pm.break_pitch, pitch)
     for r in pm.rows:
         for s in range(pm.S - 1):
-            m.Add(X[s + 1] - X[s] >= 2 * G2C + C2C_LI).OnlyEnforceIf(pm.brk[r, s])
+            m.Add(X[s + 1] - X[s] >= pitch).OnlyEnforceIf(pm.brk[r, s])
         for s in range(pm.S - 2):
-            m.Add(X[s + 2] - X[s] >= 2 * G2C + C2C_LI).OnlyEnforceIf(pm.gap[r, s])
+            m.Add(X[s + 2] - X[s] >= pitch).OnlyEnforceIf(pm.gap[r, s])
+
+
+def add_end_contact_constraint(pm: PlaceModel) -> None:
+    """Separate islands each end in their own contact column: the two end contacts of a break
+    stand at least li.1 + li.3 apart, so the router sees them as two lanes."""
+    _break_pitch_at_least(pm, 2 * G2C + C2C_LI)
 
 
 def add_diffusion_break_constraint(pm: PlaceModel) -> None:
     """The diffusion break: the end contacts of two separate islands stand far enough apart
     that the islands keep diff/tap.3 (0.27 um) between them."""
-    m, X = pm.m, pm.X
-    pm.break_pitch = max(pm.break_pitch, 2 * G2C + C2C_DIFF)
-    for r in pm.rows:
-        for s in range(pm.S - 1):
-            m.Add(X[s + 1] - X[s] >= 2 * G2C + C2C_DIFF).OnlyEnforceIf(pm.brk[r, s])
-        for s in range(pm.S - 2):
-            m.Add(X[s + 2] - X[s] >= 2 * G2C + C2C_DIFF).OnlyEnforceIf(pm.gap[r, s])
+    _break_pitch_at_least(pm, 2 * G2C + C2C_DIFF)
 
 
 def _signature_terms(pm: PlaceModel, sol: dict, mirror: bool):

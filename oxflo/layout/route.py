@@ -10,7 +10,7 @@ formulation; elements of two nets that would break a spacing rule exclude each o
 is bounded by a stated cap, not minimised, so a found route is final. INFEASIBLE is returned as a
 proof (the caller rejects the placement); any other end but OPTIMAL raises SolveError.
 """
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
@@ -20,9 +20,9 @@ from oxflo.layout.solver import solve
 
 ROUTE_LIMIT = 60.0        # deterministic work units
 LENGTH_CAP_FACTOR = 0.6   # cap = factor * sum over nets of (terminals) * (lanes + rows)
-COST = {"li": 1, "po": 2, "m1": 3, "licon": 1, "mcon": 3, "virt": 0}
+COST = {"li": 1, "po": 2, "m1": 3, "licon": 1, "mcon": 3}   # length units per grid step
 SPACE_RULE = {"li": "li.3", "po": "poly.2", "m1": "m1.2", "mcon": "ct.2", "licon": "licon.2"}
-POWER = ("VGND", "VPWR", "VPB", "VNB")
+POWER = T.POWER_PORTS
 
 
 @dataclass
@@ -48,13 +48,6 @@ class Elem:
     key: tuple
     layer: str            # li, po, m1 (geometry layer) or "cut" layers mcon / licon
     rects: dict           # layer -> Rect (a via has a rect on several layers)
-    fixed_net: str = None
-
-
-def _rows():
-    li = [r for r in T.ROUTE_ROWS]
-    po = list(T.POLY_CONTACT_ROWS)
-    return li, po
 
 
 class Grid:
@@ -75,7 +68,7 @@ class Grid:
         edge_po = u(rules["poly.2"]) // 2
         edge_m1 = u(rules["m1.2"]) // 2
         W = fr.width
-        li_rows, po_rows = _rows()
+        li_rows, po_rows = list(T.ROUTE_ROWS), list(T.POLY_CONTACT_ROWS)
         self.li_rows, self.po_rows = li_rows, po_rows
         Y = {j: u(T.track_y(j)) for j in range(T.M1_TRACKS)}
         self.Y = Y
@@ -103,7 +96,7 @@ class Grid:
         for i, (lo, hi, cx, px) in enumerate(L):
             for j in li_rows:
                 if i + 1 < len(L):
-                    lo2, hi2 = L[i + 1][0], L[i + 1][1]
+                    hi2 = L[i + 1][1]
                     add_edge("li", ("li", i, j), ("li", i + 1, j),
                              {"li": Rect(lo - hl, Y[j] - hl, hi2 + hl, Y[j] + hl)}, COST["li"])
                     add_edge("m1", ("m1", i, j), ("m1", i + 1, j),
@@ -139,54 +132,149 @@ class Grid:
                                   "li": Rect(px - c, Y[j] - c - le, px + c, Y[j] + c + le)}, COST["licon"])
 
 
-def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT) -> Routing:
-    g = Grid(fr, rules)
-    cell = fr.cell
-    m = cp_model.CpModel()
-    # fixed shapes: strips (li1), gate lines (poly), rails (li1, met1)
-    fixed = []
-    for col in fr.columns:
-        fixed.append(("li", col.strip, col.net))
-    for gl in fr.gates:
-        fixed.append(("po", gl.poly, gl.net))
-    H = fr.height
+def _fixed_shapes(fr: Frame):
+    """(layer, Rect, net) of what placement fixed: contact strips, gate lines, rails."""
+    fixed = [("li", col.strip, col.net) for col in fr.columns]
+    fixed += [("po", gl.poly, gl.net) for gl in fr.gates]
     rh = u(T.RAIL_HALF)
-    for net, y in (("VGND", 0), ("VPWR", H)):
+    for net, y in ((T.GROUND_RAIL, 0), (T.POWER_RAIL, fr.height)):
         for lay in ("li", "m1"):
             fixed.append((lay, Rect(0, y - rh, fr.width, y + rh), net))
-    # terminals: each contact column and gate line of a routed net
-    nets = sorted({c.net for c in fr.columns} | {gl.net for gl in fr.gates}
-                  | {p for p in circuit.signal_ports})
-    nets = [n for n in nets if n not in POWER]
-    term = {n: [] for n in nets}       # net -> list of (term id, [owned node keys])
-    owned = {}                         # node key -> net
+    return fixed
+
+
+def _terminals(fr: Frame, g: Grid, nets):
+    """net -> [(terminal id, node keys the terminal owns)], and node key -> owning net. A contact
+    column owns the li1 nodes its strip overlaps; a gate line owns the poly nodes it crosses."""
+    um = T.DBU_PER_UM
+    term = {n: [] for n in nets}
     for k, col in enumerate(fr.columns):
-        if col.net not in term:
-            continue
-        keys = [key for key, e in g.nodes.items() if key[0] == "li" and e.rects["li"].overlaps(col.strip)]
-        if not keys:
-            raise_missing(cell, f"contact column at x={col.x / 200:.3f} um reaches no li1 node")
-        term[col.net].append((("T", "col", k), keys))
+        if col.net in term:
+            keys = [key for key, e in g.nodes.items() if key[0] == "li" and e.rects["li"].overlaps(col.strip)]
+            if not keys:
+                raise LayoutInputError(f"{fr.cell}: contact column at x={col.x / um:.3f} um reaches no li1 node")
+            term[col.net].append((("T", "col", k), keys))
     for k, gl in enumerate(fr.gates):
         keys = [key for key, e in g.nodes.items() if key[0] == "po" and e.rects["po"].overlaps(gl.poly)]
         if not keys:
-            raise_missing(cell, f"gate line at x={gl.x / 200:.3f} um reaches no poly node")
+            raise LayoutInputError(f"{fr.cell}: gate line at x={gl.x / um:.3f} um reaches no poly node")
         term[gl.net].append((("T", "gate", k), keys))
+    owned = {}
     for n, ts in term.items():
         for _, keys in ts:
             for key in keys:
                 if owned.get(key, n) != n:
-                    raise_missing(cell, f"node {key} is owned by {owned[key]} and {n}")
+                    raise LayoutInputError(f"{fr.cell}: node {key} is owned by {owned[key]} and {n}")
                 owned[key] = n
-    pin_nets = [p for p in circuit.signal_ports]
-    tracks = {u(t) for t in T.li_x_tracks(fr.width / 200)}
-    # variables
-    x = {}       # (net, elem key) -> bool
-    for n in nets:
-        for key in g.nodes:
-            x[n, key] = m.NewBoolVar(f"x[{n},{key}]")
-        for key in g.edges:
-            x[n, key] = m.NewBoolVar(f"u[{n},{key}]")
+    return term, owned
+
+
+def _net_flow(m, g: Grid, x, n, ts, pin_cands, owned):
+    """One net as a connected tree: a flow from its first terminal to every other terminal and
+    to one pin access point. Flow runs one way along an arc, and a depth that grows along every
+    arc carrying flow forbids cycles, so each used element carries flow to a terminal. Returns
+    the length terms, the pin access literals and the net's terminal count."""
+    K = len(ts) + (1 if pin_cands is not None else 0)
+    arcs = [(a, b, x[n, key], cost, True) for key, (e, a, b, cost) in g.edges.items()]
+    arcs += [(tid, key, None, 0, False) for tid, keys in ts for key in keys]
+    pins = {}
+    if pin_cands is not None:
+        for key in pin_cands:
+            pa = m.NewBoolVar(f"pin[{n},{key}]")
+            pins[key] = pa
+            m.AddImplication(pa, x[n, key])
+            arcs.append((key, ("P", n), pa, 0, False))
+        m.AddExactlyOne(pins.values())
+    depth = {}
+
+    def dvar(v):
+        if v not in depth:
+            depth[v] = m.NewIntVar(0, len(g.nodes) + len(ts) + 2, "")
+        return depth[v]
+
+    bal, length = {}, []
+    top = max(K - 1, 1)
+    for a, b, lit, cost, physical in arcs:
+        f1, f2 = m.NewIntVar(0, top, ""), m.NewIntVar(0, top, "")
+        on1, on2 = m.NewBoolVar(""), m.NewBoolVar("")
+        m.Add(f1 >= 1).OnlyEnforceIf(on1)
+        m.Add(f1 == 0).OnlyEnforceIf(on1.Not())
+        m.Add(f2 >= 1).OnlyEnforceIf(on2)
+        m.Add(f2 == 0).OnlyEnforceIf(on2.Not())
+        m.Add(dvar(b) >= dvar(a) + 1).OnlyEnforceIf(on1)
+        m.Add(dvar(a) >= dvar(b) + 1).OnlyEnforceIf(on2)
+        if lit is None:
+            m.Add(f1 + f2 <= K - 1)
+        else:
+            m.Add(f1 + f2 <= (K - 1) * lit)
+            if physical:
+                m.Add(f1 + f2 >= lit)
+                length.append(cost * lit)
+        bal.setdefault(a, []).extend([(f1, -1), (f2, 1)])
+        bal.setdefault(b, []).extend([(f1, 1), (f2, -1)])
+    ends = [t for t, _ in ts] + ([("P", n)] if pin_cands is not None else [])
+    for v, lst in bal.items():
+        demand = -(K - 1) if v == ends[0] else (1 if v in ends else 0)
+        m.Add(sum(f * s for f, s in lst) == demand)
+    # a node is used only with a used element on it (or when a terminal owns it)
+    inc = {}
+    for key, (e, a, b, cost) in g.edges.items():
+        inc.setdefault(a, []).append(x[n, key])
+        inc.setdefault(b, []).append(x[n, key])
+        m.AddImplication(x[n, key], x[n, a])
+        m.AddImplication(x[n, key], x[n, b])
+    for key in g.nodes:
+        if owned.get(key) != n:
+            m.Add(x[n, key] <= sum(inc.get(key, [])))
+    return length, pins, K
+
+
+def _spacing(m, g: Grid, x, nets, fixed, owned, space):
+    """Elements of two nets closer than their layer's spacing exclude each other; so do an
+    element and a fixed shape of another net; two cuts closer than their spacing exclude each
+    other whatever their nets. Returns the elements by layer (for the pin access rule)."""
+    by_layer = {}
+    for key, e in list(g.nodes.items()) + [(key, t[0]) for key, t in g.edges.items()]:
+        for lay, rc in e.rects.items():
+            by_layer.setdefault(lay, []).append((key, rc))
+    for lay in ("li", "po", "m1"):
+        fx = [(rc, n) for (l2, rc, n) in fixed if l2 == lay]
+        for key, rc in by_layer.get(lay, []):
+            for frc, fn in fx:
+                if rc.gap(frc) < space[lay]:
+                    for n in nets:
+                        if n != fn and owned.get(key) != n:
+                            m.Add(x[n, key] == 0)
+    for lay, lst in by_layer.items():
+        lst.sort(key=lambda t: t[1].x1)
+        for ia, (ka, ra) in enumerate(lst):
+            for kb, rb in lst[ia + 1:]:
+                if rb.x1 - ra.x2 >= space[lay]:
+                    break
+                if ka == kb or ra.gap(rb) >= space[lay]:
+                    continue
+                if lay in ("mcon", "licon"):
+                    m.AddAtMostOne([x[n, ka] for n in nets] + [x[n, kb] for n in nets])
+                elif not _incident(ka, kb, g):
+                    for n in nets:
+                        others = [x[o, kb] for o in nets if o != n]
+                        if others:
+                            m.Add(x[n, ka] + sum(others) <= 1)
+    return by_layer
+
+
+def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT) -> Routing:
+    g = Grid(fr, rules)
+    cell = fr.cell
+    m = cp_model.CpModel()
+    fixed = _fixed_shapes(fr)
+    nets = sorted({c.net for c in fr.columns} | {gl.net for gl in fr.gates}
+                  | set(circuit.signal_ports))
+    nets = [n for n in nets if n not in POWER]
+    term, owned = _terminals(fr, g, nets)
+    tracks = {u(t) for t in T.li_x_tracks(fr.width / T.DBU_PER_UM)}
+    pin_cands = [key for key in g.nodes if key[0] == "li" and fr.lanes[key[1]][2] in tracks]
+    x = {(n, key): m.NewBoolVar(f"x[{n},{key}]") for n in nets for key in list(g.nodes) + list(g.edges)}
     for key, n in owned.items():
         m.Add(x[n, key] == 1)
     for key in g.nodes:
@@ -196,139 +284,27 @@ def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT) -> Routing:
         if key[0] == "mcon" and a in owned:
             for n in nets:
                 m.Add(x[n, key] == 0)
-    # flow per net
-    total_len = []
-    cap = 0
-    pin_rect = {}
-    pinacc = {}
+    length, pinacc, cap = [], {}, 0
     for n in nets:
-        ts = term[n]
-        has_pin = n in pin_nets
-        K = len(ts) + (1 if has_pin else 0)
-        if K == 0:
-            continue
+        has_pin = n in circuit.signal_ports
+        ln, pins, K = _net_flow(m, g, x, n, term[n], pin_cands if has_pin else None, owned)
+        length += ln
+        pinacc.update({(n, key): pa for key, pa in pins.items()})
         cap += int(LENGTH_CAP_FACTOR * K * (len(fr.lanes) + len(g.li_rows)))
-        arcs = []      # (tail, head, usage literal or None, cost, elem key)
-        for key, (e, a, b, cost) in g.edges.items():
-            arcs.append((a, b, x[n, key], cost, key))
-        for tid, keys in ts:
-            for key in keys:
-                arcs.append((tid, key, None, 0, None))
-        if has_pin:
-            pv = ("P", n)
-            cands = [key for key in g.nodes if key[0] == "li" and g.fr.lanes[key[1]][2] in tracks]
-            for key in cands:
-                pa = m.NewBoolVar(f"pin[{n},{key}]")
-                pinacc[n, key] = pa
-                m.AddImplication(pa, x[n, key])
-                arcs.append((key, pv, pa, 0, None))
-            m.AddExactlyOne(pinacc[n, k] for k in cands)
-        # flows
-        bal = {}
-        flows = []
-        depth_max = len(g.nodes) + len(ts) + 2
-        depth = {}
-
-        def dvar(v):
-            if v not in depth:
-                depth[v] = m.NewIntVar(0, depth_max, "")
-            return depth[v]
-        for (a, b, lit, cost, key) in arcs:
-            f1 = m.NewIntVar(0, max(K - 1, 1), "")
-            f2 = m.NewIntVar(0, max(K - 1, 1), "")
-            fwd = m.NewBoolVar("")
-            # flow runs one way along an arc; along it the depth grows, so no used element
-            # lies on a cycle of flow and every used element carries flow to a terminal
-            m.Add(f2 == 0).OnlyEnforceIf(fwd)
-            m.Add(f1 == 0).OnlyEnforceIf(fwd.Not())
-            on1 = m.NewBoolVar("")
-            on2 = m.NewBoolVar("")
-            m.Add(f1 >= 1).OnlyEnforceIf(on1)
-            m.Add(f1 == 0).OnlyEnforceIf(on1.Not())
-            m.Add(f2 >= 1).OnlyEnforceIf(on2)
-            m.Add(f2 == 0).OnlyEnforceIf(on2.Not())
-            m.Add(dvar(b) >= dvar(a) + 1).OnlyEnforceIf(on1)
-            m.Add(dvar(a) >= dvar(b) + 1).OnlyEnforceIf(on2)
-            if lit is not None:
-                m.Add(f1 + f2 <= (K - 1) * lit)
-                if key is not None:
-                    m.Add(f1 + f2 >= lit)
-                    total_len.append(cost * lit)
-            else:
-                m.Add(f1 + f2 <= K - 1)
-            bal.setdefault(a, []).append((f1, -1))
-            bal.setdefault(a, []).append((f2, 1))
-            bal.setdefault(b, []).append((f1, 1))
-            bal.setdefault(b, []).append((f2, -1))
-            flows.append((a, b, f1, f2))
-        terms_ids = [t for t, _ in ts] + ([("P", n)] if has_pin else [])
-        root = terms_ids[0]
-        for v, lst in bal.items():
-            demand = 0
-            if v == root:
-                demand = -(K - 1)
-            elif v in terms_ids:
-                demand = 1
-            m.Add(sum(f * s for f, s in lst) == demand)
-        # a node is used only with a used incident element (or when owned)
-        inc = {}
-        for key, (e, a, b, cost) in g.edges.items():
-            inc.setdefault(a, []).append(x[n, key])
-            inc.setdefault(b, []).append(x[n, key])
-            m.AddImplication(x[n, key], x[n, a])
-            m.AddImplication(x[n, key], x[n, b])
-        for key in g.nodes:
-            if owned.get(key) == n:
-                continue
-            m.Add(x[n, key] <= sum(inc.get(key, [])))
-        # a net with no pin and one terminal uses nothing beyond what it owns
-    # spacing: elements of two nets closer than the layer's rule exclude each other
-    elems = [(key, e) for key, e in g.nodes.items()] + [(key, t[0]) for key, t in g.edges.items()]
     space = {lay: u(rules[SPACE_RULE[lay]]) for lay in SPACE_RULE}
-    by_layer = {}
-    for key, e in elems:
-        for lay, rc in e.rects.items():
-            by_layer.setdefault(lay, []).append((key, rc))
-    for lay, fx in ((lay, [(rc, n) for (l2, rc, n) in fixed if l2 == lay]) for lay in ("li", "po", "m1")):
-        for key, rc in by_layer.get(lay, []):
-            for frc, fn in fx:
-                if rc.gap(frc) < space[lay]:
-                    for n in nets:
-                        if n != fn and not (owned.get(key) == n):
-                            m.Add(x[n, key] == 0)
-    for lay, lst in by_layer.items():
-        lst.sort(key=lambda t: t[1].x1)
-        for ia in range(len(lst)):
-            ka, ra = lst[ia]
-            for ib in range(ia + 1, len(lst)):
-                kb, rb = lst[ib]
-                if rb.x1 - ra.x2 >= space[lay]:
-                    break
-                if ka == kb or ra.gap(rb) >= space[lay]:
-                    continue
-                if lay in ("mcon", "licon"):
-                    # cut spacing holds whatever the nets
-                    m.AddAtMostOne([x[n, ka] for n in nets] + [x[n, kb] for n in nets])
-                    continue
-                if _incident(ka, kb, g):
-                    continue
-                for n in nets:
-                    ob = [x[mm, kb] for mm in nets if mm != n]
-                    if ob:
-                        m.Add(x[n, ka] + sum(ob) <= 1)
-    # pin access: the met1 around an access point is free of other nets
+    by_layer = _spacing(m, g, x, nets, fixed, owned, space)
+    # pin access: the met1 pad of a via on the access point is clear of other nets' met1
+    c, m1d, m1e = u(rules["ct.1"]) // 2, u(rules["m1.5"]), u(rules["m1.4"])
     for (n, key), pa in pinacc.items():
         _, i, j = key
         cx = fr.lanes[i][2]
-        c = u(rules["ct.1"]) // 2
-        pad = Rect(cx - c - u(rules["m1.5"]), g.Y[j] - c - u(rules["m1.4"]),
-                   cx + c + u(rules["m1.5"]), g.Y[j] + c + u(rules["m1.4"]))
+        pad = Rect(cx - c - m1d, g.Y[j] - c - m1e, cx + c + m1d, g.Y[j] + c + m1e)
         for k2, rc in by_layer.get("m1", []):
             if rc.gap(pad) < space["m1"]:
-                for mm in nets:
-                    if mm != n:
-                        m.AddImplication(pa, x[mm, k2].Not())
-    m.Add(sum(total_len) <= cap)
+                for o in nets:
+                    if o != n:
+                        m.AddImplication(pa, x[o, k2].Not())
+    m.Add(sum(length) <= cap)
     # search: decide element by element, trying 'unused' first (a satisfaction search; the
     # length cap above is the only bound on wire length)
     order = [x[n, k] for n in nets for k in list(g.edges) + list(g.nodes)]
@@ -342,8 +318,7 @@ def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT) -> Routing:
     for n in nets:
         for key, e in g.nodes.items():
             if sv.Value(x[n, key]):
-                for lay, rc in e.rects.items():
-                    shapes.setdefault(n, []).append((lay, rc))
+                shapes.setdefault(n, []).extend(e.rects.items())
         for key, (e, a, b, cost) in g.edges.items():
             if sv.Value(x[n, key]):
                 for lay, rc in e.rects.items():
@@ -351,33 +326,28 @@ def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT) -> Routing:
                         cuts.append(("viali" if lay == "mcon" else "polycont", n, rc))
                     else:
                         shapes.setdefault(n, []).append((lay, rc))
+    h = u(rules["li.1"]) // 2
     for (n, key), pa in pinacc.items():
         if sv.Value(pa):
-            _, i, j = key
-            cx = fr.lanes[i][2]
-            h = u(rules["li.1"]) // 2
-            pins[n] = Rect(cx - h, g.Y[j] - h, cx + h, g.Y[j] + h)
-    length = int(sum(sv.Value(t) for t in total_len)) if total_len else 0
-    # the fixed shapes of each routed net join its notch filling
+            cx, y = fr.lanes[key[1]][2], g.Y[key[2]]
+            pins[n] = Rect(cx - h, y - h, cx + h, y + h)
+    # the fixed shapes of each routed net take part in its notch filling
     for lay, rc, n in fixed:
         if n in shapes:
             shapes[n].append((lay, rc))
-    shapes = fill_notches(shapes, rules)
-    return Routing(cell, shapes, cuts, pins, status, work, length, cap)
+    total = int(sum(sv.Value(t) for t in length))
+    return Routing(cell, fill_notches(shapes, rules), cuts, pins, status, work, total, cap)
 
 
 def _incident(ka, kb, g: Grid) -> bool:
     """Two elements that share a node: they are one net whenever both are used."""
     def ends(k):
-        if k in g.nodes:
-            return {k}
-        _, a, b, _ = g.edges[k][0], g.edges[k][1], g.edges[k][2], g.edges[k][3]
-        return {a, b}
+        return {k} if k in g.nodes else {g.edges[k][1], g.edges[k][2]}
     return bool(ends(ka) & ends(kb))
 
 
-def raise_missing(cell, what):
-    raise ValueError(f"{cell}: {what}")
+class LayoutInputError(ValueError):
+    """A frame the router cannot take (a terminal that reaches no node of the grid)."""
 
 
 def fill_notches(shapes: dict, rules) -> dict:

@@ -28,5 +28,5 @@ def tap_frame(cell: str, rules):
             shapes.append(("locali", Rect(x - c, 0, x + c, y + c + le)))
         else:
             shapes.append(("locali", Rect(x - c, y - c - le, x + c, H)))
-    fr = Frame(cell, W, H, [], [], [], [], [], {})
+    fr = Frame(cell, W, H, [], [], [], [], [])
     return fr, shapes
