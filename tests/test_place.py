@@ -84,3 +84,19 @@ def test_placement_limit_reached_fails():
     with pytest.raises(P.SolveError) as e:
         P.place(cell("two_inv", devs, ["A", "B"], ["Y1", "Y2"]), limit=1e-9)
     assert e.value.status != "OPTIMAL"
+
+
+def _f(src, drn):
+    return P.Finger(f"{src}-{drn}", f"{src}-{drn}", "N", "nfet", "G", src, drn, 0.52)
+
+
+def test_least_islands():
+    # a chain is one trail; two unrelated fingers are two; three fingers on one net with three
+    # other ends have four odd nets, so two islands
+    assert P.least_islands([_f("a", "b"), _f("b", "c")]) == 1
+    assert P.least_islands([_f("a", "b"), _f("c", "d")]) == 2
+    assert P.least_islands([_f("x", "y"), _f("x", "z"), _f("x", "w")]) == 2
+    # the bound holds in the model: the forced two islands give one break
+    devs = [Device("a.n", "nfet", "n1", "A", "n2", "VNB", 0.52),
+            Device("b.n", "nfet", "n3", "B", "n4", "VNB", 0.52)]
+    assert P.place(cell("forced", devs, ["A", "B"])).breaks == 1

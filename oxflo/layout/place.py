@@ -97,6 +97,28 @@ def fingers_of(circuit: Circuit) -> list[Finger]:
     return out
 
 
+def least_islands(fingers) -> int:
+    """The fewest diffusion islands that can hold these fingers of one row: per connected group
+    of source/drain nets, half its odd-degree nets, and at least one."""
+    parent = {}
+
+    def find(a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+    degree = {}
+    for f in fingers:
+        parent[find(f.src)] = find(f.drn)
+        for n in (f.src, f.drn):
+            degree[n] = degree.get(n, 0) + 1
+    groups = {}
+    for n, d in degree.items():
+        groups.setdefault(find(n), []).append(d % 2)
+    return sum(max(1, sum(odd) // 2) for odd in groups.values())
+
+
 class PlaceModel:
     """The CP-SAT placement model of one cell; constraints are added by named functions."""
 
@@ -169,30 +191,67 @@ class PlaceModel:
                 m.AddBoolAnd([self.occ[r, s], self.occ[r, s + 1].Not(), self.occ[r, s + 2]]).OnlyEnforceIf(g)
                 m.AddBoolOr([self.occ[r, s].Not(), self.occ[r, s + 1], self.occ[r, s + 2].Not()]).OnlyEnforceIf(g.Not())
                 self.gap[r, s] = g
-        # gate x positions and the cell width
-        xmax = EDGE + S * (G2C * 2 + C2C_DIFF) + EDGE + SITE
-        self.X = [m.NewIntVar(0, xmax, f"X[{s}]") for s in range(S)]
-        m.Add(self.X[0] >= EDGE)
+        self.anybrk = {}
         for s in range(S - 1):
-            m.Add(self.X[s + 1] - self.X[s] >= GATE_PITCH).OnlyEnforceIf(self.used[s + 1])
-            m.Add(self.X[s + 1] == self.X[s]).OnlyEnforceIf(self.used[s + 1].Not())
+            ab = m.NewBoolVar(f"anybreak[{s}]")
+            m.AddMaxEquality(ab, [self.brk["N", s], self.brk["P", s]])
+            self.anybrk[s] = ab
+        # the pitch from gate s to gate s+1 (0 past the last used slot); the constraint
+        # functions below bound it from below
+        self.pitch = [m.NewIntVar(0, 2 * (G2C * 2 + C2C_DIFF), f"pitch[{s}]") for s in range(S - 1)]
+        for s in range(S - 1):
+            m.Add(self.pitch[s] >= GATE_PITCH).OnlyEnforceIf(self.used[s + 1])
+            m.Add(self.pitch[s] == 0).OnlyEnforceIf(self.used[s + 1].Not())
+        xmax = 2 * EDGE + (S - 1) * 2 * (G2C * 2 + C2C_DIFF)
         self.sites = m.NewIntVar(1, xmax // SITE + 1, "sites")
-        for s in range(S):
-            m.Add(self.X[s] + EDGE <= SITE * self.sites).OnlyEnforceIf(self.used[s])
-        self.nbreaks = sum(self.brk.values()) + sum(self.gap.values())
+        m.Add(SITE * self.sites >= 2 * EDGE + sum(self.pitch))
+        self.nused = sum(self.used.values())
+        # every slot holds a P finger, an N finger or a pair on one gate net: at least
+        # (P fingers) + (N fingers) - (the most pairs the gate nets allow) slots are used
+        pairs = sum(min(sum(1 for f in fingers if f.row == "P" and f.gate == g),
+                        sum(1 for f in fingers if f.row == "N" and f.gate == g))
+                    for g in {f.gate for f in fingers})
+        m.Add(self.nused >= len(fingers) - pairs)
+        # islands: a row's finger that does not share with its left neighbour starts one. A
+        # row's fingers are edges between source/drain nets; each island is a trail, so a
+        # connected group of fingers with k odd-degree nets needs at least max(1, k/2) islands.
+        self.isl = {}
+        for r in self.rows:
+            for s in range(S):
+                i = m.NewBoolVar(f"island[{r},{s}]")
+                left = [self.share[r, s - 1]] if s > 0 else []
+                m.AddBoolAnd([self.occ[r, s]] + [x.Not() for x in left]).OnlyEnforceIf(i)
+                m.AddBoolOr([self.occ[r, s].Not()] + left + [i])
+                self.isl[r, s] = i
+            m.Add(sum(self.isl[r, s] for s in range(S)) >= least_islands([f for f in fingers if f.row == r]))
+        rows_used = sum(1 for r in self.rows if any(f.row == r for f in fingers))
+        # islands of a row are parted by a break between neighbours or by empty slots of that
+        # row, of which there are (used slots) - (the row's fingers)
+        for r in self.rows:
+            n_r = sum(1 for f in fingers if f.row == r)
+            if n_r:
+                m.Add(sum(self.anybrk.values()) >= sum(self.isl[r, s] for s in range(S)) - 1
+                      - (self.nused - n_r))
+        self.nbreaks = sum(self.isl.values()) - rows_used
         self.break_pitch = GATE_PITCH   # raised by the constraint functions below
+        # symmetry: identical fingers take slots in order, and a placement or its mirror image
+        # (the same layout turned over) puts the first finger in the left half
+        slot_of = {f.name: sum(s * self.a[f.name, s] for s in range(S)) for f in fingers}
+        for a, b in zip(fingers, fingers[1:]):
+            if a.device == b.device and a.signature == b.signature:
+                m.Add(slot_of[a.name] < slot_of[b.name])
+        m.Add(2 * slot_of[fingers[0].name] <= self.nused - 1)
 
 
 def _break_pitch_at_least(pm: PlaceModel, pitch: int) -> None:
-    """Gates on either side of a break (or of an empty slot between two islands of a row)
-    stand at least `pitch` apart."""
-    m, X = pm.m, pm.X
+    """Gates on either side of a break stand at least `pitch` apart. Islands on either side of
+    an empty slot are two gate pitches apart, which must be at least as much."""
+    if pitch > 2 * GATE_PITCH:
+        raise ValueError(f"a break pitch of {pitch} exceeds two gate pitches: islands across an "
+                         "empty slot would need a constraint of their own")
     pm.break_pitch = max(pm.break_pitch, pitch)
-    for r in pm.rows:
-        for s in range(pm.S - 1):
-            m.Add(X[s + 1] - X[s] >= pitch).OnlyEnforceIf(pm.brk[r, s])
-        for s in range(pm.S - 2):
-            m.Add(X[s + 2] - X[s] >= pitch).OnlyEnforceIf(pm.gap[r, s])
+    for s in range(pm.S - 1):
+        pm.m.Add(pm.pitch[s] >= pitch).OnlyEnforceIf(pm.anybrk[s])
 
 
 def add_end_contact_constraint(pm: PlaceModel) -> None:
@@ -266,11 +325,8 @@ def _read(pm: PlaceModel, sv, cell: str, sites: int, work) -> Placement:
     gx = [EDGE]
     for s in range(1, used):
         need = GATE_PITCH
-        for r in pm.rows:
-            if brk[r, s - 1]:
-                need = max(need, pm.break_pitch)
-            if s >= 2 and gap[r, s - 2]:
-                need = max(need, pm.break_pitch - (gx[s - 1] - gx[s - 2]))
+        if any(brk[r, s - 1] for r in pm.rows):
+            need = pm.break_pitch
         gx.append(gx[-1] + need)
     if gx[-1] + EDGE > SITE * sites:
         raise SolveError(cell, "place:pack", "packed gates exceed the solved width", 0.0)
