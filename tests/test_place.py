@@ -100,3 +100,36 @@ def test_least_islands():
     devs = [Device("a.n", "nfet", "n1", "A", "n2", "VNB", 0.52),
             Device("b.n", "nfet", "n3", "B", "n4", "VNB", 0.52)]
     assert P.place(cell("forced", devs, ["A", "B"])).breaks == 1
+
+
+def _tg_dffr():
+    """A transmission-gate master-slave flip-flop with active-low reset through NAND2 gates:
+    14 transistor pairs (clock inverters 2, D inverter 1, transmission gates 4, NAND2s 2 x 2,
+    latch inverters 2, output inverter 1), all fingers 0.42 um. Not a cell of the library: a
+    case of the size the flip-flops will bring."""
+    w = 0.42
+
+    def inv(t, a, y):
+        return [Device(t + ".n", "nfet", y, a, "VGND", "VNB", w),
+                Device(t + ".p", "pfet", y, a, "VPWR", "VPB", w)]
+
+    def tg(t, a, b, gn, gp):
+        return [Device(t + ".n", "nfet", b, gn, a, "VNB", w), Device(t + ".p", "pfet", b, gp, a, "VPB", w)]
+
+    def nand(t, a, b, y, mid):
+        return [Device(t + ".pa", "pfet", y, a, "VPWR", "VPB", w), Device(t + ".pb", "pfet", y, b, "VPWR", "VPB", w),
+                Device(t + ".na", "nfet", y, a, mid, "VNB", w), Device(t + ".nb", "nfet", mid, b, "VGND", "VNB", w)]
+
+    devs = (inv("ck1", "CLK", "ckb") + inv("ck2", "ckb", "ck") + inv("din", "D", "dn")
+            + tg("tg1", "dn", "m1", "ckb", "ck") + nand("mn", "m1", "RESET_B", "m2", "mx")
+            + inv("mi", "m2", "m3") + tg("tg2", "m3", "m1", "ck", "ckb")
+            + tg("tg3", "m2", "s1", "ck", "ckb") + nand("sn", "s1", "RESET_B", "s2", "sx")
+            + inv("si", "s2", "s3") + tg("tg4", "s3", "s1", "ckb", "ck") + inv("q", "s2", "Q"))
+    return cell("tg_dffr", devs, ["CLK", "D", "RESET_B"], ["Q"])
+
+
+def test_flipflop_sized_placement_proves_its_optimum():
+    # Section 5.5: a model with an objective must end OPTIMAL within its committed limit;
+    # place() raises SolveError otherwise. Both lexicographic solves must have ended.
+    p = P.place(_tg_dffr())
+    assert len(p.work) == 2 and all(w <= P.PLACE_LIMIT for w in p.work)
