@@ -12,7 +12,7 @@ this project that covers it and its state. Steps are those of "Oxflo architectur
 | DR4 | the block does not use every row cell | `routed` in each landing that adds a cell | open: step 4 (routed block), then each cell of step 8 |
 | DR5 | dropping the diffusion break gives a short or a stopped build, not a DRC error | tests/test_place.py::test_dropped_break_islands_apart_but_too_close (with the break constraint removed, two non-sharing islands end above 0 and below diff/tap.3 apart); the [[fault]] no_diffusion_break with fails = drc | unit test: step 1; the planted patch and its [[fault]]: open, step 2 (with the flip-flops) |
 | DR6 | setup searches stop on the first non-capturing probe | bisection tests: a probe without capture, swapped bracket ends (a named error); `may_fail` in the benches | open: step 3 (characterisation) and step 6 (loop's measure, re-measure bench) |
-| DR7 | the router's optimum can't be proven; INFEASIBLE stopped the build before the fallback | tests/test_route.py: a routable case (test_inverter_routes), an unroutable case proven INFEASIBLE (test_no_pin_track_is_proven_infeasible), a case that hits its count limit and must fail (test_count_limit_fails); a flip-flop-sized case in tests/cases/ within the committed count limits | unit tests: step 1; the flip-flop-sized count-limit case: open, step 2 |
+| DR7 | the router's optimum can't be proven; INFEASIBLE stopped the build before the fallback | tests/test_route.py: a routable case (test_inverter_routes), an unroutable case proven INFEASIBLE (test_no_pin_track_is_proven_infeasible), a case that hits its count limit and must fail (test_count_limit_fails); tests/test_cli.py::test_infeasible_route_rejects_placement (a proven-infeasible route rejects the placement by a no-good cut, its mirror image excluded) and test_solver_stop_writes_no_layout; tests/test_place.py::test_flipflop_sized_placement_proves_its_optimum (a 28-finger flip-flop netlist) | unit tests: step 1; the flip-flop-sized placement case is a listed miss (tests/misses.txt: the placer ends FEASIBLE within its limit); the flip-flop-sized routing case: open, step 2 |
 | DR8 | the routed block can't pass DRC before fill cells exist | block DRC with FILL_CELLS = oxf_tap | open: step 4 |
 | DR9 | the tune stops at the width floor or on a finger split | a tune test from a seed at the floor; a finger split test at 0.91 um | open: step 6 |
 | DR10 | constraint tables overrun characterisation | a timed 2-core characterisation run, recorded in docs/ci-budget.md | open: step 3; the second review's case 1 asks for constraint tables over slews, which this finding traded for scalars, so the budget must be measured with tables (pending row brief:charz:constraint_tables) |
