@@ -50,3 +50,13 @@ The specification's limits are `signoff/oxflo.limits.toml`, a locked copy that i
 | `test` | | the unit tests |
 | `check` | | `test`, `views`, then `signoff run signoff/oxflo.toml` |
 | `clean` | | removes `build/` |
+
+## Reports
+
+| file | what it holds | made by |
+|---|---|---|
+| `docs/layout.md` | status and deterministic work of every CP-SAT solve, and each cell's size | `make report` |
+| `docs/ci-budget.md` | seconds per step of a timed 2-core CI run | a timed `bash .ci/run` |
+| `docs/review.md` | each design-review finding, the test or run that covers it, its state | updated with each issue |
+| `doc/design_review.rst` | the cases of the second review of the plan | updated with each issue |
+| `docs/studies/clock_slew.md` | oxf_inv_x1's delay against input slew (issue 4, case 1) | `python benches/studies/run_clock_slew.py` |
