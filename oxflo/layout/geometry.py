@@ -16,7 +16,8 @@ U = T.DBU_PER_UM
 
 
 def u(um: float) -> int:
-    return T.to_dbu(round(um, 3))
+    """um to Magic units; fails off the 0.005 um grid (template.to_dbu)."""
+    return T.to_dbu(um)
 
 
 @dataclass(frozen=True)

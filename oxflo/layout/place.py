@@ -21,9 +21,7 @@ from oxflo.rules import load_rules
 # Pitches in Magic units (0.005 um), from the rule table (rules/sky130.toml):
 _R = load_rules()
 
-
-def _u(um: float) -> int:
-    return T.to_dbu(round(um, 3))
+_u = T.to_dbu
 
 
 # gate centre to contact centre: half a gate, licon.11, half a contact (0.075 + 0.05 + 0.085)
@@ -172,7 +170,7 @@ class PlaceModel:
         for s in range(S - 1):
             m.AddImplication(self.used[s + 1], self.used[s])
         # sharing and breaks at each boundary s|s+1 of each row
-        self.share, self.brk, self.gap = {}, {}, {}
+        self.share, self.brk = {}, {}
         for r in self.rows:
             for s in range(S - 1):
                 sh = m.NewBoolVar(f"share[{r},{s}]")
@@ -186,11 +184,6 @@ class PlaceModel:
                 m.AddImplication(b, self.occ[r, s + 1])
                 m.AddImplication(b, sh.Not())
                 self.share[r, s], self.brk[r, s] = sh, b
-            for s in range(S - 2):
-                g = m.NewBoolVar(f"gap[{r},{s}]")
-                m.AddBoolAnd([self.occ[r, s], self.occ[r, s + 1].Not(), self.occ[r, s + 2]]).OnlyEnforceIf(g)
-                m.AddBoolOr([self.occ[r, s].Not(), self.occ[r, s + 1], self.occ[r, s + 2].Not()]).OnlyEnforceIf(g.Not())
-                self.gap[r, s] = g
         self.anybrk = {}
         for s in range(S - 1):
             ab = m.NewBoolVar(f"anybreak[{s}]")
@@ -319,7 +312,6 @@ def _read(pm: PlaceModel, sv, cell: str, sites: int, work) -> Placement:
     used = sum(sv.Value(pm.used[s]) for s in range(pm.S))
     share = {(r, s): bool(sv.Value(pm.share[r, s])) for r in pm.rows for s in range(pm.S - 1)}
     brk = {(r, s): bool(sv.Value(pm.brk[r, s])) for r in pm.rows for s in range(pm.S - 1)}
-    gap = {(r, s): bool(sv.Value(pm.gap[r, s])) for r in pm.rows for s in range(pm.S - 2)}
     # Pack from the left with the least pitches that the constraints in force give the
     # solution's structure; the packed gates fit in the solver's width, as its own did.
     gx = [EDGE]
@@ -330,7 +322,7 @@ def _read(pm: PlaceModel, sv, cell: str, sites: int, work) -> Placement:
         gx.append(gx[-1] + need)
     if gx[-1] + EDGE > SITE * sites:
         raise SolveError(cell, "place:pack", "packed gates exceed the solved width", 0.0)
-    nb = sum(brk.values()) + sum(gap.values())
+    nb = int(sv.Value(pm.nbreaks))
     return Placement(cell, pm.f, slot, flip, share, gx, sites, nb, work)
 
 

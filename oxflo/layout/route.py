@@ -45,16 +45,13 @@ class RouteInfeasible(Exception):
 
 @dataclass
 class Elem:
-    key: tuple
-    layer: str            # li, po, m1 (geometry layer) or "cut" layers mcon / licon
-    rects: dict           # layer -> Rect (a via has a rect on several layers)
+    rects: dict           # layer -> Rect (a via has a rect on several layers: li, po, m1, licon, mcon)
 
 
 class Grid:
     """Nodes, edges and vias of the routing grid, each with its geometry."""
 
     def __init__(self, fr: Frame, rules):
-        self.fr, self.r = fr, rules
         hl = u(rules["li.1"]) // 2
         hp = u(rules["poly.1a"]) // 2
         hm = u(rules["m1.1"]) // 2
@@ -81,17 +78,17 @@ class Grid:
         for i, (lo, hi, cx, px) in enumerate(L):
             for j in li_rows:
                 if ok(lo, hi, hl, edge_li):
-                    self.nodes["li", i, j] = Elem(("li", i, j), "li", {"li": Rect(lo - hl, Y[j] - hl, hi + hl, Y[j] + hl)})
+                    self.nodes["li", i, j] = Elem({"li": Rect(lo - hl, Y[j] - hl, hi + hl, Y[j] + hl)})
                 if ok(cx, cx, c + m1d, edge_m1):
-                    self.nodes["m1", i, j] = Elem(("m1", i, j), "m1", {"m1": Rect(cx - hm, Y[j] - hm, cx + hm, Y[j] + hm)})
+                    self.nodes["m1", i, j] = Elem({"m1": Rect(cx - hm, Y[j] - hm, cx + hm, Y[j] + hm)})
             for j in po_rows:
                 if ok(px, px, hp, edge_po):
-                    self.nodes["po", i, j] = Elem(("po", i, j), "po", {"po": Rect(px - hp, Y[j] - hp, px + hp, Y[j] + hp)})
+                    self.nodes["po", i, j] = Elem({"po": Rect(px - hp, Y[j] - hp, px + hp, Y[j] + hp)})
 
         def add_edge(kind, a, b, rects, cost):
             if a in self.nodes and b in self.nodes:
                 k = (kind, a, b)
-                self.edges[k] = (Elem(k, kind, rects), a, b, cost)
+                self.edges[k] = (Elem(rects), a, b, cost)
 
         for i, (lo, hi, cx, px) in enumerate(L):
             for j in li_rows:
