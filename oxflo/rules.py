@@ -1,11 +1,4 @@
-"""The SKY130 rule table: rules/sky130.toml, loaded and checked once.
-
-In: a TOML file with one table per rule, [rules."poly.2"] with value and unit ("um" or "um2").
-Out: Rules, a read-only mapping from the kit's rule name to its value (um for lengths, um^2 for
-areas). The loader raises RuleError, naming the file and the rule, on a file that does not parse,
-a rule that is not a table or has no numeric value, a unit other than um/um2, a length off the
-0.005 um grid, or a missing REQUIRED rule.
-"""
+"""SKY130 rule table."""
 
 import math
 import tomllib
@@ -27,6 +20,7 @@ REQUIRED = (
     "ct.1", "ct.2", "ct.4",
     "m1.1", "m1.2", "m1.4", "m1.5", "m1.6",
     "nwell.1", "nwell.2a",
+    "nsdm.1", "nsdm.2", "psdm.1", "psdm.2", "nsd.5b", "psd.5b",
     "nsd.10b", "psd.10b",
     "x.1b",
 )

@@ -1,10 +1,6 @@
-"""The cell template: section 1 of the architecture, stated once.
+"""Cell template."""
 
-In: nothing. Out: the site, rails, tracks, midline, diffusion bands, pin rules and device names
-that every writer reads. Lengths are in um; GRID is the manufacturing grid. Nothing else in the
-package restates these numbers.
-"""
-
+# Lengths in um
 GRID = 0.005                      # um, the kit's manufacturing grid
 DBU_PER_UM = 200                  # Magic's internal unit at 'magscale 1 2' is 0.005 um
 
@@ -51,8 +47,9 @@ P_BAND = (2.355, 3.095)
 # that abutted cells' npc merge (npc.2): 0.1 um around a poly contact on track 3 or 5, as Magic
 # grows it, and 0.09 um (licon.4) clear of the diffusion contacts.
 NPC_BAND = (1.11, 2.22)
-# Implant spacing (nsdm.1 / psdm.1) that the tap cell keeps across the midline.
-IMPLANT_SPACE = 0.38
+# Implant strips at the rails: nsdm past VGND and psdm past VPWR, as far as the nwell goes past
+# VPWR, so the implants of two rows that share a rail overlap and never meet at a corner.
+IMPLANT_OVER_RAIL = NWELL_OVER_TOP
 # Diffusion contact strips stay clear of the middle routing rows 3..5.
 N_STRIP_TOP_MAX = 1.04
 P_STRIP_BOTTOM_MIN = 2.29
@@ -80,7 +77,7 @@ MAX_FINGER_W = {"nfet": round(N_BAND[1] - N_BAND[0], 3), "pfet": round(P_BAND[1]
 MAGIC_FET = {"nfet": "scnfet", "pfet": "scpfet", "pfet_hvt": "scpfethvt"}
 ROW_OF = {"nfet": "N", "pfet": "P", "pfet_hvt": "P"}
 
-# Solver rules (section 5.5): one worker, a fixed seed, limits by count
+# Solver: one worker, a fixed seed, limits by count
 SOLVER_WORKERS = 1
 SOLVER_SEED = 20261219
 

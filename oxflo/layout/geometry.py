@@ -1,12 +1,5 @@
-"""Fixed geometry of a placed cell, in Magic units (0.005 um).
-
-In: a `Placement` and its `Circuit`. Out: `Frame`: the cell width, the diffusion islands split
-into finger rectangles, the contact columns (their net, contacts and li1 strip), the gate lines
-(poly columns with their net and the track rows they cross), the rails, and the routing lanes
-(x ranges where li1, poly and met1 may run vertically or place a via). Every number comes from
-the template and the rule table.
-"""
-from dataclasses import dataclass
+"""Fixed geometry of a placed cell."""
+from dataclasses import dataclass, field
 
 from oxflo import template as T
 from oxflo.rules import load_rules
@@ -72,6 +65,7 @@ class Frame:
     columns: list[Column]
     gates: list[GateLine]
     lanes: list          # (lo, hi, centre, poly centre): x ranges of the routing lanes
+    implants: dict = field(default_factory=dict)   # "NSDM" / "PSDM" -> [Rect]
 
 
 class LayoutError(ValueError):
@@ -196,4 +190,10 @@ def build_frame(p: Placement, circuit) -> Frame:
         centre = tr[0] if tr else grp[len(grp) // 2]
         gx = [x for x in grp if x in gxs]
         out.append((min(grp), max(grp), centre, gx[0] if gx else centre))
-    return Frame(p.cell, W, H, diffs, fets, cols, gates, out)
+    return Frame(p.cell, W, H, diffs, fets, cols, gates, out, implants=logic_implants(W, H))
+
+
+def logic_implants(W: int, H: int) -> dict:
+    """nsdm over the N half and psdm over the P half, each past its rail."""
+    mid, over = u(T.MIDLINE), u(T.IMPLANT_OVER_RAIL)
+    return {"NSDM": [Rect(0, -over, W, mid)], "PSDM": [Rect(0, mid, W, H + over)]}

@@ -1,12 +1,4 @@
-"""The .mag writer (architecture section 5.6).
-
-In: a `Frame`, a `Routing` and the `Circuit`. Out: the text of a Magic .mag file (tech sky130A,
-magscale 1 2) in the kit's Magic layer names: nwell, pwell, ndiff, pdiff, scnfet, scpfet, poly,
-ndiffc, pdiffc, polycont, psubdiff, nsubdiff, psubdiffcont, nsubdiffcont, locali, viali, metal1;
-port labels with their classes; the LEF properties and the implant mask-hints. Shapes of one
-plane are written as tiles that do not overlap, the higher-priority type winning, so Magic reads
-back exactly what was meant. The timestamp is fixed, so two builds give equal files.
-"""
+"""Magic .mag writer."""
 from oxflo import template as T
 from oxflo.layout.geometry import Rect, u
 from oxflo.rules import load_rules
@@ -147,16 +139,11 @@ def write_mag(fr, rt, circuit, extra=()) -> str:
     lines.append(f"string LEFclass CORE{' WELLTAP' if circuit.kind == 'tap' else ''}")
     lines.append(f"string LEFsite {T.SITE_NAME}")
     lines.append(f"string LEFsymmetry {T.SITE_SYMMETRY}")
-    mid = u(T.MIDLINE)
-    if circuit.kind == "tap":
-        # the tap's implants are the reverse of a logic cell's: each keeps nsdm.1 / psdm.1
-        # (0.38 um) from the same implant of a neighbour across the midline
-        gap = u(T.IMPLANT_SPACE)
-        lines.append(f"string MASKHINTS_NSDM 0 {mid + gap} {W} {H}")
-        lines.append(f"string MASKHINTS_PSDM 0 0 {W} {mid - gap}")
-    else:
-        lines.append(f"string MASKHINTS_NSDM 0 0 {W} {mid}")
-        lines.append(f"string MASKHINTS_PSDM 0 {mid} {W} {H}")
+    # implants: the rail strips and the halves, as mask-hints over what Magic grows itself
+    for layer in ("NSDM", "PSDM"):
+        coords = " ".join(f"{r.x1} {r.y1} {r.x2} {r.y2}" for r in fr.implants[layer])
+        lines.append(f"string MASKHINTS_{layer} {coords}")
+    if circuit.kind != "tap":
         # one npc band over the poly-contact rows, the full width, so abutted cells' npc merge
         y1, y2 = (u(v) for v in T.NPC_BAND)
         lines.append(f"string MASKHINTS_NPC 0 {y1} {W} {y2}")

@@ -1,11 +1,10 @@
-# SKY130 design rules read by the oxflo writers. Hand-written source, not generated.
+# SKY130 design rules
 #
 # One table per rule, keyed by the KLayout rule name. value is in um (unit "um") or um^2
 # (unit "um2"). klayout quotes $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
-# (release 2024.2.11_01.09): output name, line, check. magic quotes the drc section of
+# (release 2024.2.11_01.09): output name, line, check. magic quotes the drc section (or the gdsii output style) of
 # $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech ('scalefactor 10': lengths in nm, areas in
 # nm^2, so 210 is 0.21 um and 56100 is 0.0561 um^2): keyword, value, message tag, line.
-# Loaded by oxflo/rules.py.
 
 # ---------------------------------------------------------------- diff / tap
 
@@ -265,6 +264,50 @@ unit = "um"
 what = "nwell spacing"
 klayout = "nwell.2a (line 272): nwell.space(1.27, euclidian)"
 magic = "spacing allnwell allnwell 1270 touching_ok (nwell.2a), line 4085"
+
+# ---------------------------------------------------------------- implants
+
+[rules."nsdm.1"]
+value = 0.38
+unit = "um"
+what = "nsdm spacing"
+klayout = "nsdm.1 (lines 379 and 391): nsdm.not(areaid_ce).space(0.38, euclidian)"
+magic = "not in the drc section; the gdsii style closes nsdm gaps under 0.37 um (grow 185, shrink 185), lines 860-861"
+
+[rules."nsdm.2"]
+value = 0.38
+unit = "um"
+what = "nsdm width"
+klayout = "nsdm.2 (lines 380 and 392): nsdm.outside(areaid_ce).width(0.38, euclidian)"
+magic = "not in the drc section"
+
+[rules."psdm.1"]
+value = 0.38
+unit = "um"
+what = "psdm spacing"
+klayout = "psdm.1 (lines 409 and 422): psdm.not(areaid_ce).space(0.38, euclidian)"
+magic = "not in the drc section; the gdsii style closes psdm gaps under 0.37 um (grow 185, shrink 185), lines 849-850"
+
+[rules."psdm.2"]
+value = 0.38
+unit = "um"
+what = "psdm width"
+klayout = "psdm.2 (lines 410 and 423): psdm.outside(areaid_ce).width(0.38, euclidian)"
+magic = "not in the drc section"
+
+[rules."nsd.5b"]
+value = 0.125
+unit = "um"
+what = "nsdm enclosure of ntap"
+klayout = "not in the KLayout deck"
+magic = "cifoutput style gdsii: templayer baseNSDM, bloat-or allnactivetap * 125, line 841; edge4way (*nsd)/a ... 125 (nsd.5b), line 4167"
+
+[rules."psd.5b"]
+value = 0.125
+unit = "um"
+what = "psdm enclosure of ptap"
+klayout = "not in the KLayout deck"
+magic = "cifoutput style gdsii: templayer basePSDM, bloat-or allpactivetap * 125, line 836; edge4way (*psd)/a ... 125 (psd.5b), line 4163"
 
 # ---------------------------------------------------------------- tap area
 
