@@ -1,0 +1,32 @@
+// oxf_inv_x1 functional model
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+`ifdef USE_POWER_PINS
+module oxf_inv_x1 (A, VGND, VNB, VPB, VPWR, Y);
+    input  A;
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    output Y;
+`else
+module oxf_inv_x1 (A, Y);
+    input  A;
+    output Y;
+
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+
+    // Invert the input
+    not inverter (Y, A);
+
+endmodule
+`endcelldefine
+
+`default_nettype wire
