@@ -1,76 +1,240 @@
-Cases from the second review of the plan
-========================================
+Design review table
+===================
 
-Three cases were raised by a second reading of the plan ("Oxflo architecture") and the
-specification. The flip-flops, the characteriser and the budget benches are not built yet; case 1
-was simulated on the cell that would be the local clock inverter, the others were read. Each entry gives the case, whether it held for the plan as read, and what the
-project did. Keys are those of ``signoff/pending``; rows are those of ``signoff/oxflo.toml``.
+The table below holds every finding of the design reviews of Oxflo, with the case in which it
+fails, its severity, the fix or the reason for none, and the test, signoff check or run that
+covers it. DR ids are those of "Design review of the Oxflo architecture" (DR1-DR12 from its first
+round, DR13-DR16 from "Review of the flip-flop step", DR17-DR21 from "Review of the routing
+change"), and C ids are the cases of the second reading of the plan and the specification. An
+entry marked open names the build-order step of "Oxflo architecture", Sect. 10, and the row of
+``signoff/pending`` or ``tests/misses.txt`` that holds it until then.
 
-1. Constraints at one slew let timing analysis pass failing paths
------------------------------------------------------------------
+The review gave DR1-DR12 categories only, so the project rated them and the cases C1-C3 itself:
+high where the failure stops the build, fails sign-off, leaves a figure unmeasurable or lets a
+cell that misses the specification be signed off, and medium otherwise.
 
-**Case.** The plan characterises setup, hold, recovery and removal as scalars at the middle slew
-("Oxflo architecture", Sect. 5.9), while the delay tables span five slews. With a slow CLK edge,
-a local clock inverter whose threshold is off VDD/2 moves the instant the master closes by an
-amount that grows with the slew, so a scalar taken at one slew is wrong at the others, and the
-budget rows, all at 50 ps ramps, do not see it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 25 7 25 23
 
-**Held for the plan as read.** The arithmetic holds: a 1 ns CLK slew (20-80 %) is a 1.67 ns full
-ramp at 1.8 V, on which a 0.1 V threshold offset is about 93 ps; at a 100 ps slew it is about
-9 ps. The shortest run that shows it, oxf_inv_x1 (schematic, 5 fF) driven at 50 ps and 1 ns
-slews at tt and ss (docs/studies/clock_slew.md, from ``python benches/studies/run_clock_slew.py``),
-moves the inverter's output 50 % point against its input's by 91 to 201 ps between the two
-slews: the case's conclusion holds, and more strongly than stated. The cause is mostly the output's
-lag behind a slow input, common to both edges (133 ps at tt, 199 ps at ss); this inverter switches
-only 39 mV below VDD/2 at tt and 14 mV above it at ss, so the threshold term is the smaller part.
-The latch closing itself is not simulated: no flip-flop and no characteriser exist yet.
-
-**What the project did.** The rule is written into the pending row
-``brief:charz:constraint_tables``, which stands for the characteriser until it is built: setup,
-hold, recovery and removal are characterised as tables over data (or set/reset) slew and CLK
-slew, both end slews included, as the kit's Liberty does. This goes against the scalar choice
-that design review finding DR10 made for the CI budget, so the characterisation time needs a new
-timed run with tables.
-
-2. oxf_dffr_x1 cannot beat the kit cell's area on the column grid
-------------------------------------------------------------------
-
-**Case.** sky130_fd_sc_hd__dfrtp_1 is 9.20 x 2.72 um = 25.024 um\ :sup:`2`, so on the 3.33 um
-template oxf_dffr_x1 may have at most 15 sites (7.20 um). Its 14 transistor pairs and the two
-island ends that the clock inverter outputs and Q force in each row need 16 contact columns: at
-0.48 um that is 7.68 um, or 25.6 um\ :sup:`2`, before any break spacing. No row of the
-specification bounded area.
-
-**Held for the plan as read.** It holds for the present placer, which keeps contacted gates
-0.48 um apart (read in the placer; the flip-flop has not been placed).
-
-**What the project did.** Area rows against the kit's cells of the same function, each bound the
-exact product of the kit LEF's SIZE: ``dffr_x1_area`` (25.024), ``dffsr_x1_area`` (32.5312,
-dfbbp_1), ``dffs_x1_area`` (26.2752, dfstp_1), ``inv_x1_area`` (3.7536, inv_1) and
-``buf_x2_area`` (5.0048, buf_2). The three flip-flop rows are pending as
-``oxflo:spec:dffr_x1_area``, ``oxflo:spec:dffsr_x1_area`` and ``oxflo:spec:dffs_x1_area`` until
-their layouts exist; the 15-site bound stands as ``brief:layout:dffr_x1_15_sites`` for build-order
-step 2. A trial run of ``signoff run`` on the present oxf_inv_x1 and oxf_buf_x2 showed that a
-``[[spec]]`` row reads ``CELL.area_um2`` as the layout's bounding box (the nwell past the sides
-and the top, the rails' outer halves), where the lvs check records the LEF outline, the measure
-of the kit's SIZE. ``[[goal]]`` rows on the outline figure stand in for the two drawn cells
-(``oxflo:spec:inv_x1_area`` is a ``tool:`` row); oxf_buf_x2 is 4 sites, 6.3936 um\ :sup:`2`, over
-its bound on both measures (``oxflo:spec:buf_x2_area``, ``oxflo:goals:oxf_buf_x2.area_um2``).
-The flip-flop rows will need the same stand-in when their layouts exist.
-
-3. The oxf_dffs_x1 budgets have no sign-off row
------------------------------------------------
-
-**Case.** The specification gives oxf_dffs_x1 a clk-to-Q of 510 / 1080 ps and a setup of
-80 / 150 ps (tt / ss), and asks every loop figure to be within 5 % of the re-measure, but the
-locked limits hold rows for oxf_dffr_x1 and oxf_dffsr_x1 only. A drawn oxf_dffs_x1 that misses
-its setup budget would fail no item and could be signed off.
-
-**Held for the plan as read.** It holds: the locked limits have no oxf_dffs_x1 rows.
-
-**What the project did.** The project's own configuration now has the four budget rows
-``dffs_x1_clkq_tt``, ``dffs_x1_clkq_ss``, ``dffs_x1_setup_tt``, ``dffs_x1_setup_ss`` (figures
-``budget_dffs_x1.clkq_ps`` and ``budget_dffs_x1.setup_ps``) and the four re-measure difference
-rows ``dffs_x1_clk_cap_err_pct``, ``dffs_x1_clk_energy_err_pct``, ``dffs_x1_clkq_err_pct``,
-``dffs_x1_setup_err_pct`` (max 5 %). Their benches do not exist yet, so each row is pending as
-``oxflo:spec:ROW``, beside ``brief:cell:oxf_dffs_x1``.
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - DR1
+     - nfets under 0.42 um have no model
+     - An ``nfet_01v8`` of 0.36 um stops ngspice, and Magic extracts it as ``special_nfet_01v8``,
+       so LVS fails too.
+     - high
+     - The schematic names every nfet under 0.42 um ``sky130_fd_pr__special_nfet_01v8``.
+     - ``tests/test_circuits.py::test_model_name_dr1`` (0.36 and 0.42 um) and
+       ``tests/test_sim.py::test_dr1_nfet_runs`` (a DC run of each at tt and ss)
+   * - DR2
+     - The loop and the re-measure bench measure different things
+     - AC and charge-based Cpin differ by 8 to 30 %, and so do the energy windows and the
+       extractors, so the 5 % rows fail on a correct cell.
+     - high
+     - One definition per figure (charge-based Cpin, one energy window and set of terms), and the
+       loop scores a netlist within 1 % per net of ``signoff extract``.
+     - open: step 6, the loop against the re-measure bench on the first flip-flop at tt and ss and
+       the per-net extraction agreement test (the ``*_err_pct`` rows,
+       ``brief:fault:pre_layout_scoring``)
+   * - DR3
+     - The tuned/seed capacitance ratio cannot be measured
+     - A seed also named oxf_dffsr_x1 is dropped by signoff in favour of the tuned cell (ratio
+       1.00).
+     - high
+     - The seed is its own cell, oxf_dffsr_x1_seed, extracted by ``signoff extract``.
+     - open: step 6, the bench that prints both capacitances and a test that the two netlists
+       differ in widths (``oxflo:spec:dffsr_x1_clk_cap_vs_seed``,
+       ``brief:cell:oxf_dffsr_x1_seed``)
+   * - DR4
+     - The block does not use every row cell
+     - The cells of step 8 are drawn but never placed, so ``routed`` fails for the finished
+       library.
+     - high
+     - The block instantiates every drawn row cell.
+     - open: step 4, then each cell of step 8, signoff ``routed`` in each landing that adds a cell
+       (``oxflo:routed``)
+   * - DR5
+     - A dropped diffusion break is no DRC error
+     - On a column grid, non-sharing islands end 0 columns apart, which merges two nets in one
+       contact (LVS only) or makes the route infeasible.
+     - high
+     - Separate islands end in their own contact columns, and the break only adds spacing.
+     - ``tests/test_place.py::test_dropped_break_islands_apart_but_too_close``. The [[fault]]
+       no_diffusion_break (fails = drc) is open: step 2 (``brief:fault:no_diffusion_break``)
+   * - DR6
+     - Setup searches stop on the first probe that does not capture
+     - A late D edge gives no Q crossing, and the missing clk-to-Q measure ends every search.
+     - high
+     - Capture is decided by a measure that is always present, clk-to-Q is taken only on captured
+       probes, a bracket that does not straddle is a named error, and benches use ``may_fail``.
+     - open: steps 3 and 6, bisection tests with a probe that does not capture and with swapped
+       bracket ends (``oxflo:liberty``, the ``*_setup_err_pct`` rows)
+   * - DR7
+     - The router's optimum cannot be proven, and INFEASIBLE stopped the build before the fallback
+     - A toy flow model was FEASIBLE with a gap at 8 columns and 5 nets after 300 s, and UNKNOWN at
+       25 and 12.
+     - high
+     - Routing is a satisfaction model with a wire-length cap within committed count limits, and a
+       proven INFEASIBLE rejects the placement by a no-good cut modulo symmetry.
+     - ``tests/test_route.py`` (``test_inverter_routes``,
+       ``test_no_pin_track_is_proven_infeasible``, ``test_count_limit_fails``) and
+       ``tests/test_cli.py`` (``test_infeasible_route_rejects_placement``,
+       ``test_solver_stop_writes_no_layout``). The flip-flop-sized cases are open: step 2, with
+       the placement case a listed miss (``tests/test_place.py::test_flipflop_sized_placement_proves_its_optimum``)
+   * - DR8
+     - The routed block cannot pass DRC before fill cells exist
+     - A one-site gap between two flip-flops leaves nwells 0.48 um apart (nwell.2a is 1.27 um).
+     - high
+     - FILL_CELLS is oxf_tap (one site) until oxf_fill_1 and oxf_fill_2 pass.
+     - open: step 4, the block's DRC in signoff ``routed`` in the landing that first routes the
+       block (``oxflo:routed``)
+   * - DR9
+     - The tune stops at the width floor or on a finger split
+     - The seed's 0.36 um nfets get 0.35 um neighbours, and 0.91 um over two fingers is
+       2 x 0.455 um, off grid.
+     - high
+     - Neighbours are taken only inside the legal domain, and finger splits lie on the grid and
+       differ by at most 0.01 um.
+     - open: step 6, a tune test from a seed at the floor and a split test at 0.91 um
+       (``oxflo:spec:dffsr_x1_clk_cap_vs_seed``)
+   * - DR10
+     - Constraint tables overrun characterisation
+     - 28 constraints x 25 points x 10 steps x 2 corners is 14,000 transients, about 58 minutes on
+       2 cores.
+     - high
+     - Scalar constraints at the middle slew at first. C1 brought back 3 x 3 tables (about 5,000
+       transients, 21 minutes), which batching and a shorter search must bring within budget.
+     - open: step 3, a timed 2-core characterisation run recorded in ``docs/ci-budget.md``
+       (``brief:charz:constraint_tables``, ``oxflo:liberty``)
+   * - DR11
+     - The sign-flip fault costs too much or proves nothing
+     - A pattern-search poll is about 24 evaluations (14 CPU-minutes), and a bounded run misses
+       0.95 whatever the sign.
+     - high
+     - A command fault, ``oxflo tune --replay`` with the patched objective, on the committed case
+       that DR16 sets.
+     - open: step 6, the [[fault]] clock_cap_sign (``brief:fault:clock_cap_sign``)
+   * - DR12
+     - The CI budget leaves out the faults
+     - 45 - 20 - 10 leaves 15 minutes for layouts, signoff's checks and four fault copies that each
+       rebuild and re-run.
+     - medium
+     - 50 minutes, with a line per step and per fault from a timed 2-core run, and each fault
+       rebuilds only its cell.
+     - ``docs/ci-budget.md`` from a timed 2-core run of step 1, renewed as each step and fault is
+       added
+   * - DR13
+     - 0.43 um gates need pads on rows 3 and 5
+     - Pads of neighbours at 0.43 um on rows 3 and 4 are 0.165 um apart (poly.2 is 0.21 um), so a
+       split column's neighbour has no legal row and the placement is unroutable.
+     - high
+     - 0.43 um only between single-pad columns on different pad rows, and at least 0.48 um at a
+       split column. Every column stays at 0.48 um until the flip-flops pass (DR21), so the case cannot
+       arise yet.
+     - open: step 2, placer cases for a 0.43 um pair on rows 3 and 5 and a split column's
+       neighbours, and the flip-flops' drc (``brief:cell:oxf_dffr_x1``,
+       ``brief:cell:oxf_dffsr_x1``)
+   * - DR14
+     - Islands across an empty slot can be too close
+     - A lone P finger between columns at 0.43 um leaves the N islands on either side 0.18 um apart,
+       under diff/tap.3 (0.27 um).
+     - high
+     - An arc into or out of an empty slot costs at least half a break, or the islands merge where
+       their facing nets agree. At 0.48 um the gap is 0.28 um, so the case waits for a 0.43 um
+       pitch.
+     - open: step 2, a three-column placer case with a lone finger checked against diff/tap.3
+       (``brief:cell:oxf_dffr_x1``)
+   * - DR15
+     - A joint release of RESET_B and SET_B races
+     - With both low, a NAND-based dffsr released in one step may end at Q = 1, and differently at
+       tt and ss.
+     - medium
+     - RESET_B also forces the gate that SET_B drives, so a joint release leaves Q = 0 with no
+       race, and the cell's Verilog model says the same.
+     - open: step 2, signoff logic of oxf_dffsr_x1 at tt and ss and a bench case of the joint
+       release in each clock phase (``brief:cell:oxf_dffsr_x1``)
+   * - DR16
+     - The sign fault's replay can pick the same vector
+     - With wC flipped, J of the seed, tuned and wide vectors is 1.00, 0.95 and 0.98, so the
+       replay still picks the tuned vector and the fault is missed.
+     - medium
+     - The fault replays a committed case of two feasible vectors with equal E and A and unequal
+       Cpin, in both orders.
+     - open: step 6, the [[fault]] clock_cap_sign on that case (``brief:fault:clock_cap_sign``)
+   * - DR17
+     - An li1 branch cannot pass a poly pad on the next gate column
+     - The pad's li1 leaves 0.07 um to a branch (li.3 is 0.17 um), so Y of oxf_inv_x1, X of
+       oxf_buf_x2 and four flip-flop nets have no crossing under the channel assignment.
+     - high
+     - A routing grid with li1 spacing per node, pads moved by poly stubs to a neighbouring lane,
+       and transmission gates paired crosswise in same-net columns.
+     - open: step 2, the three first cells and both flip-flop cases routed by the new engine and
+       clean in drc (``brief:cell:oxf_dffr_x1``, ``brief:cell:oxf_dffsr_x1``)
+   * - DR18
+     - The channel moves with the widths while the loop reuses the routing
+     - A step of the tallest nfet from 0.61 to 0.62 um leaves one li1 row, so a reused trunk has no
+       track.
+     - high
+     - Height caps per cell in its toml, the channel drawn from the caps, and a width past a cap
+       placed and routed afresh as another finger count.
+     - open: step 2 for the caps, step 6 for a tune case with a neighbour just across a cap
+       (``oxflo:spec:dffsr_x1_clk_cap_vs_seed``)
+   * - DR19
+     - A split column's two pads collide at 0.47 um
+     - Pads 0.33 um tall with centres 0.47 um apart leave 0.14 um (poly.2 is 0.21 um), and an x2
+       flip-flop with one pad row cannot draw a split column.
+     - medium
+     - Pad rows at least 0.54 um apart in flip-flops of every drive.
+     - open: step 2, the flip-flops' drc, and oxf_dffsr_x2's at step 8
+       (``brief:cell:oxf_dffr_x1``, ``brief:cell:oxf_dffsr_x2``)
+   * - DR20
+     - The fixed row edges have unstated bounds
+     - A 0.36 um nfet from an N edge at 0.235 um puts its contact's li1 on the li1 rail, and
+       mirrored HVTP ends 0.36 um apart (hvtp.2 is 0.38 um).
+     - medium
+     - The N edge is at least 0.36 um and the P edge at most 2.96 um from VGND.
+     - open: step 2, signoff drc and abutment of every cell on the rows at the rails
+       (``brief:cell:oxf_dffr_x1``)
+   * - DR21
+     - Unequal neighbours sharing diffusion need more than 0.43 um
+     - 0.42 and 0.68 um nfets sharing a contact at 0.43 um break poly.4 or poly.7 in Magic, and are
+       clean at 0.48 um.
+     - medium
+     - Every column at 0.48 um for now. A later 0.43 um pitch must make the arc depend on both
+       widths.
+     - open: step 2, signoff drc of every cell with unequal shared neighbours
+       (``brief:cell:oxf_dffr_x1``, ``brief:cell:oxf_dffsr_x1``)
+   * - C1
+     - Constraints at one slew let timing analysis pass failing paths
+     - A scalar setup, hold, recovery or removal at the middle slew is off by tens of ps at a 1 ns
+       CLK slew, and the budget rows at 50 ps ramps do not see it.
+     - high
+     - Setup, hold, recovery and removal as tables over data (or set/reset) slew and CLK slew,
+       both end slews included, as the kit's Liberty has them.
+     - open: step 3 (``brief:charz:constraint_tables``). The case was shown on oxf_inv_x1 by
+       ``python benches/studies/run_clock_slew.py`` (``docs/studies/clock_slew.md``)
+   * - C2
+     - oxf_dffr_x1 cannot beat the kit cell's area on the column grid
+     - 14 transistor pairs and two island ends need 16 contact columns (7.68 um) where dfrtp_1's
+       area allows 15 sites (7.20 um), and no row bounded area.
+     - medium
+     - A [[goal]] on each cell's ``area_um2``, the LEF outline that lvs records, at the kit LEF
+       size: oxf_inv_x1 3.7536, oxf_buf_x2 5.0048, oxf_dffr_x1 25.024, oxf_dffsr_x1 32.5312 and
+       oxf_dffs_x1 26.2752 um\ :sup:`2`.
+     - signoff goals (oxf_inv_x1's outline is 3.1968 um\ :sup:`2`), and open: oxf_buf_x2 not met
+       (``oxflo:goals:oxf_buf_x2.area_um2``), the flip-flops at steps 2 and 8
+       (``oxflo:goals:oxf_dffr_x1.area_um2`` and its two siblings)
+   * - C3
+     - The oxf_dffs_x1 budgets have no sign-off row
+     - The locked limits hold budget rows for oxf_dffr_x1 and oxf_dffsr_x1 only, so an oxf_dffs_x1
+       that misses its setup would be signed off.
+     - high
+     - Four budget rows and four re-measure difference rows (at most 5 %) for oxf_dffs_x1 in the
+       project's own configuration.
+     - open: step 8 for the cell and its budget bench, step 6 for the re-measure bench (the
+       ``oxflo:spec:dffs_x1_*`` rows)

@@ -2,7 +2,7 @@ Written from one run of `python benches/studies/run_clock_slew.py` at commit e0f
 
 # Clock slew study: oxf_inv_x1 as the local clock inverter
 
-This study is for issue 4, case 1 ("Setup and hold given at one slew let timing analysis pass
+This study is for design-review case C1 ("Setup and hold given at one slew let timing analysis pass
 paths that fail"; "Oxflo architecture", Sect. 5.9). The bench is `benches/studies/clock_slew.sp`,
 run on the oxf_inv_x1 schematic (nfet 0.52, pfet 0.74, L 0.15 um) with 5 fF on Y. A rises, then
 falls, as a linear ramp. The two 20-80 % slews are 50 ps and 1 ns, so the full ramps are 83 ps
@@ -20,7 +20,7 @@ crosses VDD/2. Offsets are taken from VDD/2, and delays run from A 50 % to Y 50 
 
 In the table below, "shift" is the delay at 1 ns minus the delay at 50 ps. The hand estimate is
 VM DC offset / VDD x (1667 - 83) ps. It gives +offset on tphl and -offset on tplh. Taken over
-the full 1667 ps ramp, the issue's form, it is 5 % larger: -35.9 ps at tt and +14.7 ps at ss.
+the full 1667 ps ramp, the case's form, it is 5 % larger: -35.9 ps at tt and +14.7 ps at ss.
 Half the difference of the two edges' shifts is the threshold part, if the rest is the same on
 both edges.
 
@@ -35,7 +35,7 @@ both edges.
 | ss_100C_1v60 | (tphl-tplh)/2 | +2.1 | +14.0 | +0.15 | no |
 | ss_100C_1v60 | (tphl+tplh)/2 | +199.2 | 0 | - | - |
 
-**What this shows for issue 4, case 1.** Between a 50 ps and a 1 ns input slew, the clock
+**What this shows for case C1.** Between a 50 ps and a 1 ns input slew, the clock
 inverter's Y 50 % point moves against A's 50 % point by +91 ps (Y falling) and +174 ps
 (Y rising) at tt, and by +201 / +197 ps at ss. This is as large as the 93 ps of the case or
 larger. A setup or hold taken at one middle slew does not carry this shift, so the case's
