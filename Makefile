@@ -1,11 +1,20 @@
-# Oxflo: every target names a view. `make` builds every view of every built cell;
-# `make check` runs the unit tests, the views and `signoff run` whole.
+# Oxflo views
 
 CELLS  = oxf_inv_x1 oxf_buf_x2 oxf_tap
 PYTHON ?= python3
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF_CONFIG = signoff/oxflo.toml
 NPROC := $(shell nproc 2>/dev/null || echo 1)
+
+# Run nproc jobs unless -j is given. Sub-makes share this job server and never force -j,
+# because a forced -j in a sub-make resets the server with a warning.
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(NPROC)
+endif
+
+# Call sub-makes through SUBMAKE, not $(MAKE): a recipe line that names $(MAKE) runs under
+# `make -n`, and check's lines would then run signoff.
+SUBMAKE = $(MAKE) --no-print-directory
 
 # What the generator reads besides a cell's own source: the package and the rule table.
 OXFLO_PY    := $(shell find oxflo -name '*.py' 2>/dev/null)
@@ -73,9 +82,9 @@ STEP = s=$$(date +%s); echo "check: $(1) start $$s"; $(2); r=$$?; \
 
 check:
 	@rc=0; t0=$$(date +%s); \
-	$(call STEP,test,$(MAKE) --no-print-directory test); \
-	$(call STEP,views,$(MAKE) --no-print-directory -k -j$(NPROC) views); \
-	$(call STEP,reproducible,$(MAKE) --no-print-directory reproducible); \
+	$(call STEP,test,$(SUBMAKE) test); \
+	$(call STEP,views,$(SUBMAKE) -k views); \
+	$(call STEP,reproducible,$(SUBMAKE) reproducible); \
 	$(call STEP,signoff,signoff run $(SIGNOFF_CONFIG)); \
 	echo "== tests/misses.txt"; cat tests/misses.txt; \
 	t1=$$(date +%s); echo "check: total $$((t1 - t0)) s, exit $$rc"; exit $$rc
@@ -91,7 +100,7 @@ reproducible: views
 	done
 	@cp $(MAGS) $(LEF) $(SITE_LEF) $(REPRO)/first/
 	@rm -rf build/mag build/lef build/gds build/ext
-	@$(MAKE) --no-print-directory -j$(NPROC) mag lef site > $(REPRO)/second.log 2>&1 || { cat $(REPRO)/second.log; exit 1; }
+	@$(SUBMAKE) mag lef site > $(REPRO)/second.log 2>&1 || { cat $(REPRO)/second.log; exit 1; }
 	@for f in $(MAGS) $(LEF) $(SITE_LEF); do \
 	  cmp $(REPRO)/first/$$(basename $$f) $$f || { echo "$$f differs between two builds"; exit 1; }; \
 	done; echo "reproducible: schematics, .mag and LEF byte-equal over two builds"

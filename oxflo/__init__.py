@@ -1,2 +1,2 @@
-"""Oxflo: sized and generated SKY130 flip-flop cells on a 3.33 um template."""
+"""Oxflo standard cells."""
 __version__ = "0.1.0"

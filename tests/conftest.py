@@ -1,5 +1,4 @@
-"""Test cases listed in tests/misses.txt fail and stay in: they run, are reported as expected
-failures (xfail, not strict, so a miss that starts passing shows as XPASS), and do not fail CI."""
+"""Test setup."""
 from pathlib import Path
 
 import pytest
@@ -24,5 +23,6 @@ def read_misses(path=MISSES):
 def pytest_collection_modifyitems(config, items):
     misses = read_misses()
     for item in items:
+        # Mark a listed miss xfail but not strict, so a miss that starts passing shows as XPASS.
         if item.nodeid in misses:
             item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=False))

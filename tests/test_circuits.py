@@ -1,4 +1,4 @@
-"""Widths, topologies, the schematic writer and cell sources."""
+"""Circuit tests."""
 from pathlib import Path
 
 import pytest

@@ -1,4 +1,4 @@
-"""tests/misses.txt names only tests that exist, each with a reason."""
+"""Miss list tests."""
 import ast
 
 import pytest

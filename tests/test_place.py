@@ -1,5 +1,4 @@
-"""Placer (CP-SAT): a known optimum, sharing against breaks, and the dropped diffusion break
-(finding DR5)."""
+"""Placer tests."""
 import pytest
 
 from oxflo.circuits.model import Circuit, Device
@@ -103,10 +102,11 @@ def test_least_islands():
 
 
 def _tg_dffr():
-    """A transmission-gate master-slave flip-flop with active-low reset through NAND2 gates:
-    14 transistor pairs (clock inverters 2, D inverter 1, transmission gates 4, NAND2s 2 x 2,
-    latch inverters 2, output inverter 1), all fingers 0.42 um. Not a cell of the library: a
-    case of the size the flip-flops will bring."""
+    """A placement case of flip-flop size, 14 transistor pairs with every finger 0.42 um.
+
+    It is not a working flip-flop and must not be used as a circuit. The master's reset NAND
+    sits in its forward path, so releasing RESET_B while CLK is high sets Q.
+    """
     w = 0.42
 
     def inv(t, a, y):
@@ -129,7 +129,7 @@ def _tg_dffr():
 
 
 def test_flipflop_sized_placement_proves_its_optimum():
-    # Section 5.5: a model with an objective must end OPTIMAL within its committed limit;
-    # place() raises SolveError otherwise. Both lexicographic solves must have ended.
+    # A model with an objective must end OPTIMAL within its committed limit, and place()
+    # raises SolveError otherwise. Both lexicographic solves must have ended.
     p = P.place(_tg_dffr())
     assert len(p.work) == 2 and all(w <= P.PLACE_LIMIT for w in p.work)

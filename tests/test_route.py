@@ -1,5 +1,4 @@
-"""Router (CP-SAT satisfaction model): a routable case, an unroutable case proven INFEASIBLE,
-and a case that hits its count limit (finding DR7)."""
+"""Router tests."""
 import pytest
 
 from oxflo.circuits.model import Circuit, Device
@@ -37,6 +36,7 @@ def test_no_pin_track_is_proven_infeasible():
 
 
 def test_count_limit_fails():
+    # DR7: a count limit reached in the router is a failure
     c, fr = inverter()
     with pytest.raises(SolveError) as e:
         route(fr, c, load_rules(), limit=1e-9)

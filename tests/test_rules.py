@@ -1,8 +1,4 @@
-"""Tests for oxflo/rules.py.
-
-In: rules/sky130.toml, and case tables that these tests write to tests/cases/rules/ (each an
-edit of the real table, rewritten on every run). Out: pass/fail.
-"""
+"""Rule table tests."""
 
 import re
 import tomllib
@@ -12,6 +8,7 @@ import pytest
 
 from oxflo.rules import DEFAULT_PATH, REQUIRED, RuleError, load_rules
 
+# Case tables are edits of the real table, written into the tree and rewritten on every run.
 CASES = Path(__file__).resolve().parent / "cases" / "rules"
 
 

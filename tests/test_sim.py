@@ -1,4 +1,4 @@
-"""The ngspice runner, and finding DR1 run against the kit's combined models."""
+"""ngspice runner tests."""
 import pytest
 
 from oxflo import template as T

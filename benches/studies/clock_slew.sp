@@ -1,12 +1,8 @@
-clock_slew: oxf_inv_x1 switching point and delay against input slew (issue 4, case 1)
-* In: the cell's schematic, one 20-80 % input slew, one supply and one temperature.
-* Out (.meas): the input voltage at which Y crosses VDD/2 on each A edge (vm_arise,
-* vm_afall), the DC switching point (vm_dc), and the A 50 % -> Y 50 % delay on each A edge
-* (tphl: A rises, Y falls; tplh: A falls, Y rises).
-* The models come from the runner (oxflo.sim.ngspice.run_deck adds the .lib of the corner);
-* run_clock_slew.py sets vdd, slew and .temp per run and makes the .include path absolute.
+clock_slew: oxf_inv_x1 switching point and delay against input slew
+* cell under test
 .include ../../cells/oxf_inv_x1.spice
 
+* supply, slew and temperature, set per run
 .param vdd=1.8
 .param slew=50p
 .param ramp={slew/0.6}
@@ -14,6 +10,7 @@ clock_slew: oxf_inv_x1 switching point and delay against input slew (issue 4, ca
 .param t2={t1+ramp+2n}
 .temp 25
 
+* stimulus, cell and load
 VPWR vpwr 0 {vdd}
 VGND vgnd 0 0
 VA a 0 PWL(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)

@@ -1,13 +1,4 @@
-"""Clock-slew study (issue 4, case 1): oxf_inv_x1 as the local clock inverter.
-
-In: benches/studies/clock_slew.sp and cells/oxf_inv_x1.spice. Runs the deck with
-oxflo.sim.ngspice.run_deck at each corner and 20-80 % input slew below, one run folder each
-under build/study/clock_slew/ (the folder is emptied first: a rerun replaces the last one).
-Out: two tables on stdout (markdown): the measures per corner and slew, and per corner the
-delay shift from the 50 ps to the 1 ns slew against the hand estimate offset / VDD x ramp.
-
-    python benches/studies/run_clock_slew.py
-"""
+"""Clock-slew study of oxf_inv_x1."""
 import re
 import shutil
 import sys
@@ -46,6 +37,7 @@ def deck_for(vdd: float, temp: float, slew: str) -> str:
 
 
 def main() -> None:
+    # Empty the run folders first, because the runner refuses a used one.
     if RUNS.exists():
         shutil.rmtree(RUNS)
     res = {}

@@ -1,8 +1,4 @@
-"""Cell sources to circuits.
-
-In: cells/<cell>.toml (keys `cell`, `topology`, table `[widths]` of device -> width in um).
-Out: the cell's `Circuit` (`load_cell`); `python -m oxflo.circuits` writes its schematic.
-"""
+"""Cell sources to circuits."""
 import re
 import tomllib
 from pathlib import Path

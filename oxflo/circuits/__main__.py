@@ -1,8 +1,4 @@
-"""python -m oxflo.circuits cells/<cell>.toml [-o cells/<cell>.spice]
-
-In: a cell source. Out: its schematic (to -o, else to standard output); exit 1 with the error
-on a bad source.
-"""
+"""Schematic command."""
 import argparse
 import sys
 from pathlib import Path
@@ -11,7 +7,8 @@ from oxflo.circuits import CellError, load_cell, write_schematic
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m oxflo.circuits", description=__doc__.strip())
+    ap = argparse.ArgumentParser(prog="python -m oxflo.circuits",
+                                 description="Write the schematic of a cell source.")
     ap.add_argument("source", help="cells/<cell>.toml")
     ap.add_argument("-o", "--output", help="schematic to write (default: standard output)")
     args = ap.parse_args(argv)

@@ -1,8 +1,4 @@
-"""The circuit data model shared by the schematic writer and the layout generator.
-
-In: nothing. Out: `Device` (one finger-able transistor with named terminals) and `Circuit`
-(a cell's ports, port directions and devices). Widths are in um.
-"""
+"""Circuit data model."""
 from dataclasses import dataclass, field
 
 

@@ -1,11 +1,4 @@
-"""The schematic writer.
-
-In: a `Circuit`. Out: its SPICE .subckt as text, one X line per finger with the kit's device
-model, w and l in um (the combined models set scale=1u). An nfet finger narrower than
-template.NFET_MODEL_MIN_W is written as template.NFET_SPECIAL (finding DR1: the combined models
-have no nfet_01v8 bin below it, and Magic extracts such an scnfet as special_nfet_01v8).
-The text depends on the circuit only, so every run writes the same bytes.
-"""
+"""Schematic writer."""
 from oxflo import template as T
 from oxflo.circuits.model import Circuit, Device
 
@@ -23,6 +16,8 @@ def model_of(kind: str, finger_w: float) -> str:
     """The kit model name for one finger of `kind` and width `finger_w` um."""
     if kind not in _MODEL:
         raise ValueError(f"device kind {kind!r} has no model (kinds: {', '.join(_MODEL)})")
+    # Write a narrow nfet finger as the special nfet. The combined models have no nfet_01v8 bin
+    # below NFET_MODEL_MIN_W, and Magic extracts such a device as special_nfet_01v8.
     if kind == "nfet" and round(finger_w * 100) < round(T.NFET_MODEL_MIN_W * 100):
         return T.NFET_SPECIAL
     return _MODEL[kind]
@@ -34,6 +29,7 @@ def _lines(dev: Device) -> list[str]:
     out = []
     for i, w in enumerate(ws):
         inst = base if len(ws) == 1 else f"{base}_f{i}"
+        # Give w and l in um, because the combined models set scale=1u.
         out.append(f"{inst} {dev.d} {dev.g} {dev.s} {dev.b} {model_of(dev.kind, w)} "
                    f"w={_um(w)} l={_um(dev.l)}")
     return out

@@ -1,13 +1,8 @@
-"""The cell topologies: one function per topology.
-
-In: the cell name and a width vector (device name -> total width in um). Out: a `Circuit` with
-the kit's port order (alphabetical, as the kit's sky130_fd_sc_hd spice lists them) and one
-`Device` per topology device; a device wider than template.MAX_FINGER_W[kind] gets
-ceil(w / max) fingers. The widths go through `check_widths` first.
-"""
+"""Cell topologies."""
 from oxflo.circuits.model import Circuit, Device
 from oxflo.circuits.widths import check_widths
 
+# Ports are in alphabetical order, as in the kit's sky130_fd_sc_hd netlists.
 POWER = {"VGND": "inout", "VNB": "inout", "VPB": "inout", "VPWR": "inout"}
 
 # Each topology's devices: name -> (kind, d, g, s, b), in the order they are written.

@@ -1,10 +1,4 @@
-"""The width check every topology runs before it builds its devices.
-
-In: a topology's devices (device name -> kind) and a width vector (device name -> width in um).
-Out: the widths as floats on the 0.01 um grid and the finger count of each device, or a
-`WidthError` naming the cell, the device and each problem. Grid and minimum comparisons are done
-in integer hundredths (and thousandths for the finger limit), never on floats.
-"""
+"""Width check."""
 from decimal import Decimal, InvalidOperation
 
 from oxflo import template as T
@@ -33,6 +27,7 @@ def _exact(x) -> Decimal:
     return d
 
 
+# Compare grid and minimum in exact decimals and integer hundredths, never in floats.
 _W_GRID = Decimal(repr(T.W_GRID))
 
 
@@ -48,13 +43,7 @@ def finger_count(kind: str, hundredths: int) -> int:
 
 def check_widths(topology_devices: dict[str, str], widths: dict, *, cell: str
                  ) -> tuple[dict[str, float], dict[str, int]]:
-    """Check `widths` against `topology_devices` (name -> kind) for cell `cell`.
-
-    Fails on: a name that names no device of the topology, a device with no width, a width that
-    is not a number, off the template.W_GRID grid, below template.W_MIN[kind], or whose fingers
-    (split by template.MAX_FINGER_W[kind]) would fall below template.W_MIN[kind].
-    Returns (width in um per device, finger count per device).
-    """
+    """Return (width in um, finger count) per device, or raise WidthError with every problem."""
     problems: list[tuple[str, str]] = []
     if not isinstance(widths, dict):
         raise WidthError(cell, [("(all)", f"the width vector is a {type(widths).__name__}, "

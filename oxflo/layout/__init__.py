@@ -1,1 +1,1 @@
-"""Layout generation: placement (place), routing (route), geometry (geometry), .mag writer (mag)."""
+"""Layout generation."""

@@ -1,14 +1,4 @@
-"""Placement by CP-SAT (architecture section 5.3).
-
-In: a `Circuit` (its devices split into fingers). Out: a `Placement`: for each finger its gate
-slot, its source/drain flip and whether it shares diffusion with its right neighbour, the gate
-x positions and the cell width in sites. Two diffusion rows, P above the midline and N below;
-a slot holds at most one finger per row, and a P and an N finger share a slot (a poly column)
-only when their gates are on one net. Between neighbours in a row there is either a shared
-diffusion (facing terminals on one net) or two islands. Two lexicographic solves: the cell width
-in sites, then the number of breaks. One worker, a fixed seed, limits by deterministic work;
-anything but OPTIMAL stops the build (section 5.5).
-"""
+"""CP-SAT placement."""
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -293,15 +283,15 @@ def add_no_good(pm: PlaceModel, sol: dict) -> None:
 
 
 def solve_placement(pm: PlaceModel, cell: str, limit: float = PLACE_LIMIT) -> Placement:
-    """Two lexicographic solves; returns the Placement with gates packed from the left."""
+    """Two lexicographic solves, the width in sites and then the breaks."""
     work = []
     pm.m.Minimize(pm.sites)
-    st, sv = solve(pm.m, limit, cell, "place:width", need_optimal=True)
+    st, sv = solve(pm.m, limit, cell, "place:width")
     work.append(sv.ResponseProto().deterministic_time)
     sites = sv.Value(pm.sites)
     pm.m.Add(pm.sites == sites)
     pm.m.Minimize(pm.nbreaks)
-    st, sv = solve(pm.m, limit, cell, "place:breaks", need_optimal=True)
+    st, sv = solve(pm.m, limit, cell, "place:breaks")
     work.append(sv.ResponseProto().deterministic_time)
     return _read(pm, sv, cell, sites, work)
 

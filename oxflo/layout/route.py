@@ -1,15 +1,4 @@
-"""Routing by CP-SAT (architecture section 5.4): a satisfaction model on the li1/met1/mcon grid,
-with poly and poly contacts in the middle band.
-
-In: a `Frame` (fixed geometry of a placed cell) and the `Circuit`. Out: `Routing`: for each net
-its shapes per layer, the poly and diffusion contact cuts, the mcon cuts and one pin access
-point per signal port. The grid: lanes (x ranges from the frame) by track rows (section 1);
-li1 and met1 nodes on rows 1..7, poly nodes on the poly-contact rows; li1 runs both ways, met1
-only along its tracks, poly both ways in the middle band. Each net is a connected tree by a flow
-formulation; elements of two nets that would break a spacing rule exclude each other. Wire length
-is bounded by a stated cap, not minimised, so a found route is final. INFEASIBLE is returned as a
-proof (the caller rejects the placement); any other end but OPTIMAL raises SolveError.
-"""
+"""CP-SAT routing."""
 from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
@@ -301,14 +290,17 @@ def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT) -> Routing:
                 for o in nets:
                     if o != n:
                         m.AddImplication(pa, x[o, k2].Not())
+    # Cap the wire length instead of minimising it, so a found route is final.
     m.Add(sum(length) <= cap)
     # search: decide element by element, trying 'unused' first (a satisfaction search; the
     # length cap above is the only bound on wire length)
     order = [x[n, k] for n in nets for k in list(g.edges) + list(g.nodes)]
     m.AddDecisionStrategy(order, cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
-    status, sv = solve(m, limit, cell, "route", need_optimal=False, allow_infeasible=True,
+    status, sv = solve(m, limit, cell, "route", allow_infeasible=True,
                        fixed_search=True)
     work = sv.ResponseProto().deterministic_time
+    # Raise a proof of INFEASIBLE apart from other stops, because the caller rejects the
+    # placement on it and places again.
     if status == "INFEASIBLE":
         raise RouteInfeasible(cell, work)
     shapes, cuts, pins = {}, [], {}
@@ -388,12 +380,3 @@ def fill_notches(shapes: dict, rules) -> dict:
         out[net] = res
     return out
 
-
-def _covered(a: Rect, b: Rect, rects) -> bool:
-    """True when some other shape already joins a and b (overlaps both)."""
-    for c in rects:
-        if c is a or c is b:
-            continue
-        if (c.overlaps(a) or c.gap(a) <= 0) and (c.overlaps(b) or c.gap(b) <= 0) and c.gap(a) <= 0 and c.gap(b) <= 0:
-            return True
-    return False

@@ -1,11 +1,4 @@
-"""CP-SAT solver rules (architecture section 5.5), in one place.
-
-In: a CpModel, a limit in deterministic work units, the cell and model names. Out: the status
-name and the solver. One worker, a fixed seed, limits by deterministic work (never seconds).
-A model with an objective must end OPTIMAL. A satisfaction model ends OPTIMAL (a solution) or
-INFEASIBLE (a proof), which the caller may use; FEASIBLE after a limit, UNKNOWN and
-MODEL_INVALID raise SolveError naming the cell, the model and the status.
-"""
+"""CP-SAT solve."""
 from ortools.sat.python import cp_model
 
 from oxflo import template as T
@@ -19,7 +12,7 @@ class SolveError(RuntimeError):
 
 
 def solve(model: cp_model.CpModel, limit: float, cell: str, name: str,
-          need_optimal: bool = True, allow_infeasible: bool = False, fixed_search: bool = False):
+          allow_infeasible: bool = False, fixed_search: bool = False):
     sv = cp_model.CpSolver()
     if fixed_search:
         sv.parameters.search_branching = sv.parameters.FIXED_SEARCH
@@ -30,6 +23,9 @@ def solve(model: cp_model.CpModel, limit: float, cell: str, name: str,
     st = sv.Solve(model)
     status = sv.StatusName(st)
     work = sv.ResponseProto().deterministic_time
+
+    # Treat FEASIBLE as a failure. It is the best found when the limit stopped the search, and
+    # no best-so-far layout is ever written.
     if status == "OPTIMAL":
         return status, sv
     if status == "INFEASIBLE" and allow_infeasible:

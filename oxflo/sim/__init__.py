@@ -1,7 +1,4 @@
-"""Simulation: ngspice decks run at a corner of the kit's combined models.
-
-In: a deck, a run folder and a corner. Out: the deck's .meas results (see `ngspice.run_deck`).
-"""
+"""ngspice simulation."""
 from oxflo.sim.ngspice import CORNERS, SimError, run_deck
 
 __all__ = ["CORNERS", "SimError", "run_deck"]

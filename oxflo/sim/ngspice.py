@@ -1,17 +1,4 @@
-"""The ngspice runner.
-
-In: a plain ngspice deck (title line first, `.end` last, no `.lib` of its own), a run folder
-that is new or empty, and a process corner. Out: the deck's `.meas` results as a dict
-(lower-case name -> float), or a `SimError` that names the run folder.
-
-The runner writes into the run folder:
-  .spiceinit   the kit's combined/spinit (ngbehavior=hsa, ng_nomodcheck) plus `set num_threads=1`
-               (ngspice reads .spiceinit from its working folder; one thread per run)
-  deck.spice   the deck with `.lib "<PDK_ROOT>/sky130A/libs.tech/combined/sky130.lib.spice"
-               <corner>` after its title line
-  ngspice.out, ngspice.err   what `ngspice -b deck.spice` printed
-No limit by seconds: a `.tran` whose tstop/tstep exceeds TRAN_MAX_POINTS is refused before the run.
-"""
+"""ngspice runner."""
 import os
 import re
 import subprocess
@@ -20,6 +7,7 @@ from pathlib import Path
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 KIT_SPINIT = "sky130A/libs.tech/combined/spinit"
+# Runs have no limit in seconds, so a .tran of more steps than this is refused before the run.
 TRAN_MAX_POINTS = 100_000
 DECK = "deck.spice"
 NGSPICE = "ngspice"
@@ -131,13 +119,7 @@ def _measures(run_dir: Path, stdout: str) -> dict[str, float]:
 
 
 def run_deck(deck_text: str, run_dir, corner: str, measures=()) -> dict[str, float]:
-    """Run `deck_text` at `corner` in `run_dir`; return its measures.
-
-    The requested measures are the deck's own `.meas` names plus `measures`. SimError on: an
-    unknown corner, no PDK_ROOT or model library, a run folder already used, a deck without
-    `.end` or with its own `.lib`, a too-long `.tran`, a non-zero exit, an ngspice error line,
-    a failed measure, or a requested measure missing from the output.
-    """
+    """Run `deck_text` at `corner` in a new `run_dir`; return the deck's measures and `measures`."""
     run_dir = Path(run_dir)
     if corner not in CORNERS:
         raise SimError(run_dir, f"corner {corner!r} is not one of {', '.join(CORNERS)}")
@@ -154,8 +136,11 @@ def run_deck(deck_text: str, run_dir, corner: str, measures=()) -> dict[str, flo
         raise SimError(run_dir, "the run folder is already used (one run folder per run)")
     run_dir.mkdir(parents=True, exist_ok=True)
 
+    # Write the kit's spinit with one thread added as .spiceinit, because ngspice reads
+    # .spiceinit from its working folder.
     (run_dir / ".spiceinit").write_text(
         spinit.read_text().rstrip("\n") + "\n* oxflo: one thread per run\nset num_threads=1\n")
+    # Put the corner's .lib after the title line, because ngspice never reads line 1 as a card.
     (run_dir / DECK).write_text(
         "\n".join([lines[0], f'.lib "{lib}" {corner}'] + lines[1:]) + "\n")
     try:

@@ -4,6 +4,12 @@ Oxflo is a Python package and a Makefile flow that generates SKY130 standard cel
 low-clock-load master-slave flip-flops with asynchronous set and reset, on its own 3.33 um template.
 Each cell's schematic is written from a width vector, placed and routed by CP-SAT and turned by
 Magic into GDS, a LEF abstract and an extracted netlist. The first cells are oxf_inv_x1, oxf_buf_x2 and oxf_tap.
+oxf_inv_x1 and oxf_buf_x2 have Verilog functional models, `verilog/<cell>.v`, written as the kit's
+behavioural models are, without delays until the Liberty exists.
+
+Every cell carries nsdm along its VGND edge and psdm along its VPWR edge, 0.19 um past the edge as
+the nwell is, so that the implants of two rows that share a rail overlap. The tap's own implants
+sit between these strips and the midline.
 
 ## Set-up on a fresh machine
 
@@ -16,7 +22,8 @@ Test (the command that `.ci/run` calls):
     make check
 
 `make check` runs the unit tests, builds the views, then runs `signoff run signoff/oxflo.toml`
-whole, and fails when any of them fails.
+whole, and fails when any of them fails. `make` runs as many jobs as `nproc` gives unless you
+pass `-j`, and `make -n check` prints the steps without running them.
 
 ## Tools the project needs
 
@@ -27,6 +34,7 @@ whole, and fails when any of them fails.
 | Magic, with the kit's `sky130A.magicrc` | GDS, LEF and extraction from the .mag |
 | ngspice | simulation (`oxflo.sim`) |
 | Netgen, KLayout | used by `signoff` for LVS and DRC |
+| Icarus Verilog (`iverilog`) | used by `signoff`'s logic check to run the Verilog models |
 | the SKY130 kit `sky130A` under `$PDK_ROOT` | models, Magic tech file, rules |
 | the machine's `signoff` command | sign-off: `signoff run signoff/oxflo.toml` |
 
@@ -45,6 +53,7 @@ The specification's limits are `signoff/oxflo.limits.toml`, a locked copy that i
 | `mag` | `build/mag/<cell>.mag` | the toml and the schematic, by the placer and router |
 | `gds` `lef` `ext` | `build/gds/<cell>.gds`, `build/lef/<cell>.lef`, `build/ext/<cell>.spice` | one Magic run per cell on the .mag |
 | `site` | `build/lef/oxf_site.lef` | the template |
+| | `verilog/<cell>.v` (committed source) | the cell's function |
 | `views` (default) | all of the above, every cell | |
 | `update-views` | `lef/*.lef` (committed) | `build/lef/*.lef` |
 | `test` | | the unit tests |
@@ -57,6 +66,5 @@ The specification's limits are `signoff/oxflo.limits.toml`, a locked copy that i
 |---|---|---|
 | `docs/layout.md` | status and deterministic work of every CP-SAT solve, and each cell's size | `make report` |
 | `docs/ci-budget.md` | seconds per step of a timed 2-core CI run | a timed `bash .ci/run` |
-| `docs/review.md` | each design-review finding, the test or run that covers it, its state | updated with each issue |
-| `doc/design_review.rst` | the cases of the second review of the plan | updated with each issue |
-| `docs/studies/clock_slew.md` | oxf_inv_x1's delay against input slew (issue 4, case 1) | `python benches/studies/run_clock_slew.py` |
+| `doc/design_review.rst` | every design-review finding: its case, severity, fix and the test or run that covers it | updated with each issue |
+| `docs/studies/clock_slew.md` | oxf_inv_x1's delay against input slew (design-review case C1) | `python benches/studies/run_clock_slew.py` |
