@@ -10,7 +10,7 @@ from oxflo.circuits import load_cell
 from oxflo.layout import place as P
 from oxflo.layout.geometry import build_frame
 from oxflo.layout.mag import write_mag
-from oxflo.layout.route import ROUTE_LIMIT, RouteInfeasible, Routing, route
+from oxflo.layout.route import M1_TRACK_CAP, ROUTE_LIMIT, RouteInfeasible, Routing, route
 from oxflo.layout.solver import SolveError
 from oxflo.layout.tapcell import tap_frame
 from oxflo.rules import load_rules
@@ -22,25 +22,38 @@ class ReportError(ValueError):
     pass
 
 
-def layout(circuit, rules, log):
-    """Place and route `circuit`; returns (frame, routing, extra shapes)."""
+def layout(circuit, rules, log, limit=None):
+    """Place and route `circuit`; returns (frame, routing, extra shapes). `log` gets one row per
+    solve: (step, status, work, variables, constraints, result)."""
     if circuit.kind == "tap":
         fr, extra = tap_frame(circuit.name, rules)
         rt = Routing(circuit.name, {}, [], {}, "none", 0.0, 0, 0)
-        log.append(("tap", "no solve", 0.0, "1 site"))
+        log.append(("tap", "no solve", 0.0, 0, 0, "1 site"))
         return fr, rt, extra
     cuts = []
+    route_limit = limit or ROUTE_LIMIT
     for attempt in range(1, ROUTE_TRIES + 1):
         p = P.place(circuit, cuts=cuts)
-        log.append(("place", "OPTIMAL", sum(p.work), f"{p.sites} sites, {p.breaks} breaks"))
+        for sv in p.solves:
+            if sv.name.endswith("width"):
+                result = (f"{p.sites} sites; bounds: structural {p.bound_structural}, "
+                          f"islands {p.bound_islands}")
+            elif sv.name.endswith("breaks"):
+                result = f"{p.breaks} site breaks, {p.row_breaks} row breaks"
+            else:
+                result = f"net span {p.span} columns"
+            log.append((sv.name, sv.status, sv.work, sv.variables, sv.constraints, result))
         fr = build_frame(p, circuit)
         try:
-            rt = route(fr, circuit, rules)
+            rt = route(fr, circuit, rules, limit=route_limit)
         except RouteInfeasible as e:
-            log.append(("route", "INFEASIBLE", e.work, f"try {attempt}: placement rejected"))
+            log.append(("route", "INFEASIBLE", e.work, e.variables, e.constraints,
+                        f"try {attempt}: placement rejected"))
             cuts.append(P.solution_key(p))
             continue
-        log.append(("route", rt.status, rt.work, f"length {rt.length} of cap {rt.cap}"))
+        log.append(("route", rt.status, rt.work, rt.variables, rt.constraints,
+                    f"length {rt.length} of cap {rt.cap}; met1 tracks {rt.m1_tracks} of "
+                    f"{M1_TRACK_CAP}; {rt.stubs} poly stubs"))
         return fr, rt, []
     raise SolveError(circuit.name, "place+route", f"no routable placement in {ROUTE_TRIES} tries", 0.0)
 
@@ -76,7 +89,8 @@ def collect_reports(paths, commit) -> str:
             f"CP-SAT, one worker, seed {T.SOLVER_SEED}; limits by deterministic work: placement "
             f"{P.PLACE_LIMIT} per solve, routing {ROUTE_LIMIT} per solve, at most {ROUTE_TRIES} "
             f"placements per cell.", "",
-            "| cell | step | status | deterministic work | result |", "|---|---|---|---|---|"]
+            "| cell | step | status | deterministic work | variables | constraints | result |",
+            "|---|---|---|---|---|---|---|"]
     rows = []
     for p in paths:
         text = Path(p).read_text().splitlines()
@@ -84,10 +98,10 @@ def collect_reports(paths, commit) -> str:
             raise ReportError(f"{p}: not a layout report")
         cell = Path(p).stem
         for line in text:
-            if line.startswith("| ") and not line.startswith("| step") :
+            if line.startswith("| ") and not line.startswith("| step"):
                 rows.append(f"| {cell} {line}")
             elif line.startswith("width"):
-                rows.append(f"| {cell} | size | | | {line[6:]} |")
+                rows.append(f"| {cell} | size | | | | | {line[6:]} |")
     return "\n".join(head + rows) + "\n"
 
 
@@ -130,8 +144,9 @@ def main(argv=None):
     rep = Path(args.report) if args.report else out.parent.parent / "place" / f"{circuit.name}.txt"
     rep.parent.mkdir(parents=True, exist_ok=True)
     lines = [f"# oxflo layout {args.cell_toml}: CP-SAT solves, one worker, seed {T.SOLVER_SEED}",
-             "| step | status | deterministic work | result |", "|---|---|---|---|"]
-    lines += [f"| {a} | {b} | {c:.4f} | {d} |" for a, b, c, d in log]
+             "| step | status | deterministic work | variables | constraints | result |",
+             "|---|---|---|---|---|---|"]
+    lines += [f"| {a} | {b} | {c:.4f} | {d} | {e} | {f} |" for a, b, c, d, e, f in log]
     lines.append(f"width {fr.width / T.DBU_PER_UM:.2f} um x {T.CELL_HEIGHT} um")
     rep.write_text("\n".join(lines) + "\n")
     return 0

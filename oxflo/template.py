@@ -32,30 +32,22 @@ NWELL_BOTTOM = MIDLINE
 NWELL_OVER_TOP = 0.19             # nwell reaches CELL_HEIGHT + this
 NWELL_OVER_SIDE = 0.19            # nwell reaches this far past each side
 
-# Routing rows: the met1 tracks strictly between the rails (track index 1..7).
-ROUTE_ROWS = tuple(range(1, M1_TRACKS - 1))
-# Poly contacts sit in the middle band, on these track rows only.
-POLY_CONTACT_ROWS = (3, 4, 5)
-
-# Diffusion bands (um). Devices hang from the rail side of their band. The bands end 0.19 um
-# (licon.14) short of a poly contact on track 3 (N), 0.235 um (licon.9 + psdm.5a) short of one
-# on track 5 (P), keep 0.105 um of cell edge
-# for the poly end cap (half of poly.2 after poly.8), and keep 0.34 um to nwell (diff/tap.9).
-N_BAND = (0.235, 1.02)
-P_BAND = (2.355, 3.095)
-# The npc band (nitride poly cut) over the poly-contact rows, drawn across every logic cell so
-# that abutted cells' npc merge (npc.2): 0.1 um around a poly contact on track 3 or 5, as Magic
-# grows it, and 0.09 um (licon.4) clear of the diffusion contacts.
-NPC_BAND = (1.11, 2.22)
+# Diffusion rows hang from the rails and every device grows toward the midline. The N edge keeps
+# a signal contact's li1 clear of the li1 rail, and the P edge keeps hvtp.2 between hvt pfets of
+# rows mirrored across VPWR.
+N_EDGE = 0.36                     # lower edge of every nfet
+P_EDGE = 2.96                     # upper edge of every pfet
+# The tallest finger: ndiff keeps diff/tap.9 (0.34) below the nwell, pdiff sits diff/tap.8 (0.18)
+# inside it.
+N_FINGER_MAX = 0.965
+P_FINGER_MAX = 1.115
+# li1 rows of the routing channel: li.1 + li.3
+CHANNEL_ROW_PITCH = 0.34
+# Channel rows of a flip-flop: two pad rows 0.68 apart and two li1 rows besides
+FLIPFLOP_CHANNEL_ROWS = 4
 # Implant strips at the rails: nsdm past VGND and psdm past VPWR, as far as the nwell goes past
 # VPWR, so the implants of two rows that share a rail overlap and never meet at a corner.
 IMPLANT_OVER_RAIL = NWELL_OVER_TOP
-# Diffusion contact strips stay clear of the middle routing rows 3..5.
-N_STRIP_TOP_MAX = 1.04
-P_STRIP_BOTTOM_MIN = 2.29
-
-# Routing lanes whose x lie this close are one lane (a contact column beside an li1 track).
-LANE_MERGE = 0.06
 
 # Pins and ports
 POWER_PORTS = ("VPWR", "VGND", "VPB", "VNB")
@@ -71,8 +63,7 @@ L_MIN = 0.15
 W_MIN = {"nfet": 0.36, "pfet": 0.42, "pfet_hvt": 0.42}   # nfet 0.36 under areaid.standardc (81/4)
 W_GRID = 0.01
 NFET_MODEL_MIN_W = 0.42           # below this the kit's combined models have no nfet_01v8 bin
-MAX_FINGER_W = {"nfet": round(N_BAND[1] - N_BAND[0], 3), "pfet": round(P_BAND[1] - P_BAND[0], 3),
-                "pfet_hvt": round(P_BAND[1] - P_BAND[0], 3)}
+MAX_FINGER_W = {"nfet": N_FINGER_MAX, "pfet": P_FINGER_MAX, "pfet_hvt": P_FINGER_MAX}
 # Magic layer names (the kit's tech file) for each device kind
 MAGIC_FET = {"nfet": "scnfet", "pfet": "scpfet", "pfet_hvt": "scpfethvt"}
 ROW_OF = {"nfet": "N", "pfet": "P", "pfet_hvt": "P"}

@@ -11,11 +11,15 @@ from oxflo.rules import load_rules
 
 
 def _columns(fr):
-    return sorted((c.row, c.x, c.net) for c in fr.columns)
+    return sorted((c.row, c.x, c.net) for c in fr.strips)
 
 
 def _mirrored(fr):
-    return sorted((c.row, fr.width - c.x, c.net) for c in fr.columns)
+    return sorted((c.row, fr.width - c.x, c.net) for c in fr.strips)
+
+
+def _steps(log):
+    return [row[0] for row in log]
 
 
 def test_infeasible_route_rejects_placement(monkeypatch):
@@ -35,8 +39,21 @@ def test_infeasible_route_rejects_placement(monkeypatch):
     first, second = frames
     # the rejected placement and its mirror image do not come back
     assert _columns(second) not in (_columns(first), _mirrored(first))
-    assert [s for s, *_ in log] == ["place", "route", "place", "route"]
-    assert log[1][1] == "INFEASIBLE" and log[3][1] == "OPTIMAL"
+    placing = ["place:width", "place:breaks", "place:span"]
+    assert _steps(log) == placing + ["route"] + placing + ["route"]
+    assert log[3][1] == "INFEASIBLE" and log[7][1] == "OPTIMAL"
+
+
+def test_buffer_first_placement_proven_unroutable():
+    # The 4-site buffer leaves A's pad no lane: n1 holds the left contact lane through the
+    # channel and X the one between the output gates. The router proves it and the cut gives
+    # the 5-site placement with a break, which routes.
+    log = []
+    fr, rt, _ = cli.layout(load_cell("cells/oxf_buf_x2.toml"), load_rules(), log)
+    routes = [row for row in log if row[0] == "route"]
+    assert [row[1] for row in routes] == ["INFEASIBLE", "OPTIMAL"]
+    assert fr.width == 5 * 96
+    assert rt.length <= rt.cap and rt.m1_tracks <= 2
 
 
 def test_solver_stop_writes_no_layout(monkeypatch, tmp_path):

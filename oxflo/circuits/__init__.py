@@ -6,12 +6,14 @@ from pathlib import Path
 from oxflo.circuits.model import Circuit, Device
 from oxflo.circuits.schematic import write_schematic
 from oxflo.circuits.topologies import TOPOLOGIES
-from oxflo.circuits.widths import WidthError, check_widths
+from oxflo.circuits.widths import WidthError, cap_problem, check_widths
 
 __all__ = ["Circuit", "Device", "CellError", "WidthError", "TOPOLOGIES", "check_widths",
            "load_cell", "write_schematic"]
 
-KEYS = ("cell", "topology", "widths")
+KEYS = ("cell", "topology", "widths", "layout")
+REQUIRED = ("cell", "topology", "widths")
+LAYOUT_KEYS = ("cap_n", "cap_p", "channel_rows")
 _NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
@@ -19,8 +21,32 @@ class CellError(ValueError):
     """A cell source that cannot be read into a circuit; the message names the file."""
 
 
+def _layout(path: Path, table) -> tuple[dict, int]:
+    """The [layout] table as (caps {"N": um, "P": um}, channel rows)."""
+    if not isinstance(table, dict):
+        raise CellError(f"{path}: layout is not a table")
+    missing = [k for k in LAYOUT_KEYS if k not in table]
+    if missing:
+        raise CellError(f"{path}: [layout] has no {', '.join(missing)}")
+    extra = sorted(set(table) - set(LAYOUT_KEYS))
+    if extra:
+        raise CellError(f"{path}: [layout] has unknown key(s) {', '.join(extra)} "
+                        f"(keys: {', '.join(LAYOUT_KEYS)})")
+    problems = [f"{key}: {why}" for key, row in (("cap_n", "N"), ("cap_p", "P"))
+                if (why := cap_problem(row, table[key])) is not None]
+    rows = table["channel_rows"]
+    if isinstance(rows, bool) or not isinstance(rows, int):
+        problems.append(f"channel_rows: {rows!r} is not a whole number")
+    elif rows < 1:
+        problems.append(f"channel_rows: {rows} is less than 1")
+    if problems:
+        raise CellError(f"{path}: [layout] {'; '.join(problems)}")
+    return {"N": float(table["cap_n"]), "P": float(table["cap_p"])}, rows
+
+
 def load_cell(path) -> Circuit:
-    """Read a cell source and build its circuit. The `cell` key must equal the file's stem."""
+    """Read a cell source and build its circuit. The `cell` key must equal the file's stem, and
+    a cell with devices must state its height caps in [layout]."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text(encoding="utf-8"))
@@ -28,7 +54,7 @@ def load_cell(path) -> Circuit:
         raise CellError(f"{path}: cannot read: {e.strerror or e}") from e
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
         raise CellError(f"{path}: not valid TOML: {e}") from e
-    missing = [k for k in KEYS if k not in data]
+    missing = [k for k in REQUIRED if k not in data]
     if missing:
         raise CellError(f"{path}: missing key(s) {', '.join(missing)}")
     extra = sorted(set(data) - set(KEYS))
@@ -44,7 +70,12 @@ def load_cell(path) -> Circuit:
                         f"(topologies: {', '.join(TOPOLOGIES)})")
     if not isinstance(widths, dict):
         raise CellError(f"{path}: widths is not a table")
+    caps, rows = _layout(path, data["layout"]) if "layout" in data else (None, 0)
     try:
-        return TOPOLOGIES[topology](cell, widths)
+        circuit = TOPOLOGIES[topology](cell, widths, caps, rows)
     except WidthError as e:
         raise CellError(f"{path}: {e}") from e
+    if circuit.devices and caps is None:
+        raise CellError(f"{path}: cell {cell} states no height caps "
+                        f"([layout] with {', '.join(LAYOUT_KEYS)})")
+    return circuit

@@ -28,6 +28,8 @@ class Circuit:
     directions: dict[str, str]                # port -> "input" | "output" | "inout" (power)
     devices: list[Device] = field(default_factory=list)
     kind: str = "logic"                       # "logic" or "tap"
+    caps: dict | None = None                  # tallest finger per row, "N" / "P" -> um
+    channel_rows: int = 0                     # least li1 rows the routing channel must hold
 
     @property
     def signal_ports(self) -> list[str]:

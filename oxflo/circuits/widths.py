@@ -35,16 +35,52 @@ def _hundredths(d: Decimal) -> int:
     return int(d / _W_GRID)
 
 
-def finger_count(kind: str, hundredths: int) -> int:
-    """Fingers for a total width (in 0.01 um): ceil(w / template.MAX_FINGER_W[kind])."""
-    max_thousandths = int(Decimal(repr(T.MAX_FINGER_W[kind])) * 1000)
+# Height caps: the kind whose minimum bounds each row's cap, and the row's tallest finger
+CAP_KIND = {"N": "nfet", "P": "pfet"}
+CAP_MAX = {"N": T.N_FINGER_MAX, "P": T.P_FINGER_MAX}
+
+
+def cap_problem(row: str, cap) -> str | None:
+    """Why `cap` um cannot be the height cap of `row` ("N" or "P"), or None when it can."""
+    try:
+        d = _exact(cap)
+    except TypeError as e:
+        return f"cap {e}"
+    if d % _W_GRID != 0:
+        return f"cap {d} um is off the {T.W_GRID} um grid"
+    kind = CAP_KIND[row]
+    w_min = Decimal(repr(T.W_MIN[kind]))
+    if d < w_min:
+        return f"cap {d} um is below the {kind} minimum {w_min} um"
+    w_max = Decimal(repr(CAP_MAX[row]))
+    if d > w_max:
+        return f"cap {d} um is above the tallest {row} finger {w_max} um"
+    return None
+
+
+def finger_count(kind: str, hundredths: int, cap=None) -> int:
+    """Fingers for a total width (in 0.01 um): ceil(w / cap), or ceil(w / template.MAX_FINGER_W)
+    without a cap."""
+    limit = T.MAX_FINGER_W[kind] if cap is None else cap
+    max_thousandths = int(Decimal(repr(limit)) * 1000)
     return -(-hundredths * 10 // max_thousandths)
 
 
-def check_widths(topology_devices: dict[str, str], widths: dict, *, cell: str
+def check_widths(topology_devices: dict[str, str], widths: dict, *, cell: str, caps=None
                  ) -> tuple[dict[str, float], dict[str, int]]:
-    """Return (width in um, finger count) per device, or raise WidthError with every problem."""
+    """Return (width in um, finger count) per device, or raise WidthError with every problem.
+
+    `caps` ({"N": um, "P": um}) gives the tallest finger of each row; without it the template's
+    MAX_FINGER_W is the limit.
+    """
     problems: list[tuple[str, str]] = []
+    if caps is not None:
+        if not isinstance(caps, dict) or sorted(caps) != sorted(CAP_KIND):
+            raise WidthError(cell, [("(caps)", f"caps {caps!r} is not a table of N and P")])
+        problems += [(f"(cap {row})", why) for row in CAP_KIND
+                     if (why := cap_problem(row, caps[row])) is not None]
+        if problems:
+            raise WidthError(cell, problems)
     if not isinstance(widths, dict):
         raise WidthError(cell, [("(all)", f"the width vector is a {type(widths).__name__}, "
                                           "not a table of device -> width")])
@@ -73,7 +109,7 @@ def check_widths(topology_devices: dict[str, str], widths: dict, *, cell: str
             problems.append((name, f"width {d} um is below the {kind} minimum {w_min} um"))
             continue
         h = _hundredths(d)
-        n = finger_count(kind, h)
+        n = finger_count(kind, h, None if caps is None else caps[T.ROW_OF[kind]])
         if n > 1 and Decimal(h // n) * _W_GRID < w_min:
             problems.append((name, f"width {d} um splits into {n} fingers of "
                                    f"{Decimal(h // n) * _W_GRID} um, below the {kind} "

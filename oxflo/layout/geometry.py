@@ -3,9 +3,10 @@ from dataclasses import dataclass, field
 
 from oxflo import template as T
 from oxflo.rules import load_rules
-from oxflo.layout.place import Placement, G2C
 
 U = T.DBU_PER_UM
+# npc around a poly contact, as Magic's tech file grows it
+NPC_GROW = 0.1
 
 
 def u(um: float) -> int:
@@ -35,9 +36,12 @@ class Rect:
     def overlaps(self, o: "Rect") -> bool:
         return self.x1 < o.x2 and o.x1 < self.x2 and self.y1 < o.y2 and o.y1 < self.y2
 
+    def hull(self, o: "Rect") -> "Rect":
+        return Rect(min(self.x1, o.x1), min(self.y1, o.y1), max(self.x2, o.x2), max(self.y2, o.y2))
+
 
 @dataclass
-class Column:
+class Strip:
     """A diffusion contact column: its contacts, the li1 strip over them and its net."""
     row: str
     x: int
@@ -48,11 +52,20 @@ class Column:
 
 @dataclass
 class GateLine:
+    """The fixed poly of one finger's gate, from its end cap to the nearest channel row."""
     slot: int
+    row: str
     x: int
     net: str
     poly: Rect
-    rows: tuple          # poly-contact track rows the line crosses
+
+
+@dataclass
+class Channel:
+    """The routing channel between the N and P height caps."""
+    bottom: int              # top of the N cap
+    top: int                 # bottom of the P cap
+    rows: list[int]          # li1 row centres, lowest first; pads sit on these rows
 
 
 @dataclass
@@ -60,137 +73,194 @@ class Frame:
     cell: str
     width: int
     height: int
-    diffs: list          # (row, Rect, finger) for each finger's diffusion
-    fets: list           # (kind, Rect) transistor regions
-    columns: list[Column]
-    gates: list[GateLine]
-    lanes: list          # (lo, hi, centre, poly centre): x ranges of the routing lanes
-    implants: dict = field(default_factory=dict)   # "NSDM" / "PSDM" -> [Rect]
+    diffs: list = field(default_factory=list)       # (row, Rect, finger)
+    fets: list = field(default_factory=list)        # (kind, Rect) transistor regions
+    strips: list = field(default_factory=list)      # [Strip]
+    gates: list = field(default_factory=list)       # [GateLine]
+    channel: Channel | None = None
+    lanes: list = field(default_factory=list)       # x of every gate and contact lane
+    gate_lanes: set = field(default_factory=set)    # x of the lanes that carry a gate
+    rows: list = field(default_factory=list)        # y of every li1 row (horizontal li1)
+    implants: dict = field(default_factory=dict)    # "NSDM" / "PSDM" -> [Rect]
+    npc: Rect | None = None
 
 
 class LayoutError(ValueError):
     pass
 
 
+def _rules():
+    return load_rules()
+
+
+def gate_to_contact(r) -> int:
+    """Least gate centre to diffusion contact centre: half a gate, licon.11, half a contact."""
+    return u(r["poly.1a"] / 2 + r["licon.11"] + r["licon.1"] / 2)
+
+
+def channel_margin(r) -> int:
+    """A cap edge to the nearest channel row: a poly contact keeps licon.14 from diffusion."""
+    return u(r["licon.14"] + r["licon.1"] / 2)
+
+
+def channel_of(caps: dict, rows_needed: int, cell: str, r=None) -> Channel:
+    """The channel drawn from the height caps: rows at CHANNEL_ROW_PITCH from the N cap, as
+    many as fit, centred in the space left; fails when fewer than `rows_needed` fit."""
+    r = r or _rules()
+    if not caps or "N" not in caps or "P" not in caps:
+        raise LayoutError(f"{cell}: the cell states no height caps")
+    bottom = u(T.N_EDGE) + u(caps["N"])
+    top = u(T.P_EDGE) - u(caps["P"])
+    margin = channel_margin(r)
+    pitch = u(T.CHANNEL_ROW_PITCH)
+    span = top - bottom - 2 * margin
+    count = span // pitch + 1 if span >= 0 else 0
+    if count < max(1, rows_needed):
+        raise LayoutError(f"{cell}: caps N {caps['N']} um and P {caps['P']} um leave a channel of "
+                          f"{(top - bottom) / U:.3f} um, {count} li1 rows; the cell needs "
+                          f"{max(1, rows_needed)}")
+    # Centre the rows on the 0.005 um grid
+    first = bottom + margin + (span - (count - 1) * pitch) // 2
+    return Channel(bottom, top, [first + k * pitch for k in range(count)])
+
+
 def _contacts(x: int, lo: int, hi: int, r) -> list[Rect]:
-    """Contacts centred in [lo, hi] at licon.1 + licon.2 pitch, each licon.5c inside."""
+    """Contacts centred in [lo, hi] (the span their edges may take) at licon.1 + licon.2 pitch."""
     c = u(r["licon.1"])
     pitch = c + u(r["licon.2"])
-    enc = u(r["licon.5c"]) + c // 2
-    first, last = lo + enc, hi - enc
-    if last < first:
-        raise LayoutError(f"diffusion {lo}..{hi} too short for a contact")
-    n = (last - first) // pitch + 1
-    start = first + ((last - first) - (n - 1) * pitch) // 2
-    return [Rect(x - c // 2, y - c // 2, x + c // 2, y + c // 2)
-            for y in (start + k * pitch for k in range(n))]
+    if hi - lo < c:
+        raise LayoutError(f"diffusion span {lo / U:.3f}..{hi / U:.3f} um too short for a contact")
+    n = (hi - lo - c) // pitch + 1
+    start = lo + ((hi - lo) - (n - 1) * pitch - c) // 2
+    return [Rect(x - c // 2, y, x + c // 2, y + c) for y in (start + k * pitch for k in range(n))]
 
 
-def build_frame(p: Placement, circuit) -> Frame:
-    r = load_rules()
+def _contact_span(row: str, w: int, signal: bool, r, H: int):
+    """(lo, hi) that contact edges may take on a finger of height w in its row."""
+    enc = u(r["licon.5c"])
+    li_over = u(r["li.5"])
+    if row == "N":
+        yb, yt = u(T.N_EDGE), u(T.N_EDGE) + w
+    else:
+        yb, yt = u(T.P_EDGE) - w, u(T.P_EDGE)
+    lo, hi = yb + enc, yt - enc
+    # Keep the strip's li1 on the diffusion where one contact still fits.
+    if row == "N" and hi - li_over + enc - lo >= u(r["licon.1"]):
+        hi = yt - li_over
+    if row == "P" and hi - (lo + li_over - enc) >= u(r["licon.1"]):
+        lo = yb + li_over
+    if signal:
+        # Keep a signal strip's li1 li.3 from the li1 rail.
+        keep = u(T.RAIL_HALF) + u(r["li.3"]) + li_over
+        if row == "N":
+            lo = max(lo, keep)
+        else:
+            hi = min(hi, H - keep)
+    return lo, hi
+
+
+def build_frame(p, circuit) -> Frame:
+    """Diffusion, contacts, gate poly and the channel of a placement."""
+    r = _rules()
     H = u(T.CELL_HEIGHT)
-    W = p.sites * u(T.SITE_WIDTH)
-    nlo, nhi = u(T.N_BAND[0]), u(T.N_BAND[1])
-    plo, phi = u(T.P_BAND[0]), u(T.P_BAND[1])
+    site = u(T.SITE_WIDTH)
+    W = p.sites * site
+    ch = channel_of(circuit.caps, circuit.channel_rows, p.cell, r)
     half_li = u(r["li.1"]) // 2
-    cap = u(r["poly.8"])
     half_poly = u(r["poly.1a"]) // 2
-    ext_end = G2C + u(r["licon.1"]) // 2 + u(r["licon.5a"])
-    ext_shared = half_poly + u(r["poly.7"])
-    power = {"VGND": "N", "VPWR": "P"}
+    end_cap = u(r["poly.8"])
+    beyond_gate = half_poly + u(r["poly.7"])
+    end_diff = u(r["licon.1"]) // 2 + u(r["licon.5a"])
+    power = {T.GROUND_RAIL: "N", T.POWER_RAIL: "P"}
     ports = set(circuit.ports)
+
     # nets that live only in a shared diffusion between two fingers need no contact
     uses = {}
     for f in p.fingers:
         for n in (f.src, f.drn):
             uses[n] = uses.get(n, 0) + 1
         uses[f.gate] = uses.get(f.gate, 0) + 100
-    diffs, fets, cols, gates = [], [], [], []
-    used = len(p.gate_x)
+
+    diffs, fets, strips, gates = [], [], [], []
+    slots = p.slots
     for row in ("N", "P"):
-        for s in range(used):
-            f = p.at(row, s)
+        for k, s in enumerate(slots):
+            f = p.finger(row, k)
             if f is None:
                 continue
-            X = p.gate_x[s]
+            X = s.site * site
             w = u(f.w)
-            # fingers hang from the middle band's side of their band
-            y1, y2 = (nhi - w, nhi) if row == "N" else (plo, plo + w)
-            if y1 < nlo or y2 > phi:
-                raise LayoutError(f"{p.cell}: {f.name} ({f.w} um) is wider than the {row} band")
-            left_shared = s > 0 and p.share.get((row, s - 1), False)
-            right_shared = p.share.get((row, s), False)
-            x1 = X - (ext_shared if left_shared else ext_end)
-            x2 = X + (ext_shared if right_shared else ext_end)
+            cap = u(circuit.caps[row])
+            if w > cap:
+                raise LayoutError(f"{p.cell}: {f.name} ({f.w} um) is taller than the {row} cap "
+                                  f"{circuit.caps[row]} um")
+            y1, y2 = (u(T.N_EDGE), u(T.N_EDGE) + w) if row == "N" else (u(T.P_EDGE) - w, u(T.P_EDGE))
+            left_shared = k > 0 and p.shares(row, k - 1)
+            right_shared = p.shares(row, k)
+
+            # Take the end offset of a cell edge or of an inner break.
+            def end_offset(first):
+                at_edge = (k == 0) if first else (k == len(slots) - 1)
+                return p.edge_offset if at_edge else p.break_offset
+            lo_off = end_offset(True)
+            hi_off = end_offset(False)
+            x1 = X - (beyond_gate if left_shared else lo_off + end_diff)
+            x2 = X + (beyond_gate if right_shared else hi_off + end_diff)
             diffs.append((row, Rect(x1, y1, x2, y2), f))
             fets.append((f.kind, Rect(X - half_poly, y1, X + half_poly, y2)))
-            # end contact on the left; the shared contact on the right boundary
+
+            # Place the left end contact, and the shared or right end contact.
             spots = []
             if not left_shared:
-                spots.append((X - G2C, p.left_net(f), (y1, y2)))
+                spots.append((X - lo_off, p.left_net(row, k), w))
             if right_shared:
-                g = p.at(row, s + 1)
-                net = p.right_net(f)
-                wn = min(w, u(g.w))
-                yy = (nhi - wn, nhi) if row == "N" else (plo, plo + wn)
+                g = p.finger(row, k + 1)
+                net = p.right_net(row, k)
                 if not (uses.get(net, 0) == 2 and net not in ports):
-                    spots.append(((X + p.gate_x[s + 1]) // 2, net, yy))
+                    spots.append((X + site // 2, net, min(w, u(g.w))))
             else:
-                spots.append((X + G2C, p.right_net(f), (y1, y2)))
-            for cx, net, (ya, yb) in spots:
-                if net not in power:
-                    # a signal strip keeps li.3 from the li1 rail
-                    keep = u(T.RAIL_HALF) + u(r["li.3"]) + u(r["li.5"]) - u(r["licon.5c"])
-                    if row == "N":
-                        ya = max(ya, keep)
-                    else:
-                        yb = min(yb, H - keep)
-                cs = _contacts(cx, ya, yb, r)
-                sy1 = min(c.y1 for c in cs) - u(r["li.5"])
-                sy2 = max(c.y2 for c in cs) + u(r["li.5"])
+                spots.append((X + hi_off, p.right_net(row, k), w))
+            for cx, net, wc in spots:
+                lo, hi = _contact_span(row, wc, net not in power, r, H)
+                cs = _contacts(cx, lo, hi, r)
+                sy1 = cs[0].y1 - u(r["li.5"])
+                sy2 = cs[-1].y2 + u(r["li.5"])
                 if net in power:
                     if power[net] != row:
                         raise LayoutError(f"{p.cell}: {net} on a {row} diffusion is not supported")
-                    if row == "N":
-                        sy1 = 0
-                    else:
-                        sy2 = H
-                cols.append(Column(row, cx, net, cs, Rect(cx - half_li, sy1, cx + half_li, sy2)))
-    for s in range(used):
-        fn, fp = p.at("N", s), p.at("P", s)
-        f = fn or fp
-        X = p.gate_x[s]
-        rows = T.POLY_CONTACT_ROWS
-        if fn:
-            ya = nhi - u(fn.w) - cap
-        else:
-            ya = u(T.track_y(rows[-1])) - half_poly
-        if fp:
-            yb = plo + u(fp.w) + cap
-        else:
-            yb = u(T.track_y(rows[0])) + half_poly
-        crossed = tuple(j for j in rows if ya <= u(T.track_y(j)) - half_poly and u(T.track_y(j)) + half_poly <= yb)
-        gates.append(GateLine(s, X, f.gate, Rect(X - half_poly, ya, X + half_poly, yb), crossed))
-    # lanes: gate columns, contact columns and li1 x tracks, merged when closer than LANE_MERGE
-    xs = sorted({g.x for g in gates} | {c.x for c in cols} |
-                {u(t) for t in T.li_x_tracks(W / U)})
-    tracks = {u(t) for t in T.li_x_tracks(W / U)}
-    lanes, cur = [], [xs[0]]
-    for x in xs[1:]:
-        if x - cur[-1] <= u(T.LANE_MERGE):
-            cur.append(x)
-        else:
-            lanes.append(cur)
-            cur = [x]
-    lanes.append(cur)
-    out = []
-    gxs = {g.x for g in gates}
-    for grp in lanes:
-        tr = [x for x in grp if x in tracks]
-        centre = tr[0] if tr else grp[len(grp) // 2]
-        gx = [x for x in grp if x in gxs]
-        out.append((min(grp), max(grp), centre, gx[0] if gx else centre))
-    return Frame(p.cell, W, H, diffs, fets, cols, gates, out, implants=logic_implants(W, H))
+                    sy1, sy2 = (0, sy2) if row == "N" else (sy1, H)
+                strips.append(Strip(row, cx, net, cs, Rect(cx - half_li, sy1, cx + half_li, sy2)))
+
+            # Run the gate poly from its end cap to the nearest channel row.
+            if row == "N":
+                poly = Rect(X - half_poly, y1 - end_cap, X + half_poly, ch.rows[0] + half_poly)
+            else:
+                poly = Rect(X - half_poly, ch.rows[-1] - half_poly, X + half_poly, y2 + end_cap)
+            gates.append(GateLine(k, row, X, f.gate, poly))
+
+    # Lanes every 0.24 um: gate lanes on the site edges, contact lanes on the li1 x-tracks
+    lanes = list(range(site // 2, W - site // 2 + 1, site // 2))
+    gate_lanes = {s.site * site for s in slots}
+
+    # li1 rows: the channel's, continued at the same pitch over the diffusion while they keep
+    # li.3 from the li1 rails
+    pitch = u(T.CHANNEL_ROW_PITCH)
+    low_row = u(T.RAIL_HALF) + u(r["li.3"]) + half_li
+    rows = list(ch.rows)
+    y = ch.rows[0] - pitch
+    while y >= low_row:
+        rows.insert(0, y)
+        y -= pitch
+    y = ch.rows[-1] + pitch
+    while y <= H - low_row:
+        rows.append(y)
+        y += pitch
+
+    # One npc band over the channel rows, the full width, so that abutted cells' npc merge.
+    grow = u(r["licon.1"]) // 2 + u(NPC_GROW)
+    npc = Rect(0, ch.rows[0] - grow, W, ch.rows[-1] + grow)
+    return Frame(p.cell, W, H, diffs, fets, strips, gates, ch, lanes, gate_lanes, rows,
+                 logic_implants(W, H), npc)
 
 
 def logic_implants(W: int, H: int) -> dict:

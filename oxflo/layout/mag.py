@@ -84,10 +84,10 @@ def write_mag(fr, rt, circuit, extra=()) -> str:
         shapes.append((T.MAGIC_FET[kind], r))
     for gl in fr.gates:
         shapes.append(("poly", gl.poly))
-    for col in fr.columns:
-        shapes.append(("locali", col.strip))
-        for c in col.contacts:
-            shapes.append(("ndiffc" if col.row == "N" else "pdiffc", c))
+    for st in fr.strips:
+        shapes.append(("locali", st.strip))
+        for c in st.contacts:
+            shapes.append(("ndiffc" if st.row == "N" else "pdiffc", c))
     for net, lst in rt.shapes.items():
         for lay, r in lst:
             shapes.append((LAYER_TYPE[lay], r))
@@ -143,9 +143,9 @@ def write_mag(fr, rt, circuit, extra=()) -> str:
     for layer in ("NSDM", "PSDM"):
         coords = " ".join(f"{r.x1} {r.y1} {r.x2} {r.y2}" for r in fr.implants[layer])
         lines.append(f"string MASKHINTS_{layer} {coords}")
-    if circuit.kind != "tap":
-        # one npc band over the poly-contact rows, the full width, so abutted cells' npc merge
-        y1, y2 = (u(v) for v in T.NPC_BAND)
-        lines.append(f"string MASKHINTS_NPC 0 {y1} {W} {y2}")
+    if fr.npc is not None:
+        # one npc band over the channel rows, the full width, so abutted cells' npc merge
+        r = fr.npc
+        lines.append(f"string MASKHINTS_NPC {r.x1} {r.y1} {r.x2} {r.y2}")
     lines.append("<< end >>")
     return "\n".join(lines) + "\n"

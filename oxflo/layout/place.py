@@ -8,25 +8,29 @@ from oxflo.circuits.model import Circuit
 from oxflo.layout.solver import SolveError, solve
 from oxflo.rules import load_rules
 
-# Pitches in Magic units (0.005 um), from the rule table (rules/sky130.toml):
 _R = load_rules()
-
 _u = T.to_dbu
 
-
+# Lengths in Magic units (0.005 um)
+SITE = _u(T.SITE_WIDTH)
 # gate centre to contact centre: half a gate, licon.11, half a contact (0.075 + 0.05 + 0.085)
 G2C = _u(_R["poly.1a"] / 2 + _R["licon.11"] + _R["licon.1"] / 2)
-# two contacted gates with their poly contact pads in one track row: the pad
-# (licon.1 + 2 licon.8) and poly.2 (0.27 + 0.21)
-GATE_PITCH = _u(_R["licon.1"] + 2 * _R["licon.8"] + _R["poly.2"])
-# two end contact columns of separate islands as distinct li1 lanes: li.1 + li.3
+# contact centre to the end of its diffusion
+C2D = _u(_R["licon.1"] / 2 + _R["licon.5a"])
+# end contacts of two islands as two li1 lanes: li.1 + li.3
 C2C_LI = _u(_R["li.1"] + _R["li.3"])
-# two end contact columns whose islands keep diff/tap.3: 0.27 + 2 (licon.1 / 2 + licon.5a)
-C2C_DIFF = _u(_R["difftap.3"] + 2 * (_R["licon.1"] / 2 + _R["licon.5a"]))
-# a last gate to the cell edge: G2C, half a contact, licon.5a, half of diff/tap.3
-EDGE = G2C + _u(_R["licon.1"] / 2 + _R["licon.5a"] + _R["difftap.3"] / 2)
-SITE = _u(T.SITE_WIDTH)
+# end contacts of two islands that keep diff/tap.3 between them
+C2C_DIFF = _u(_R["difftap.3"]) + 2 * C2D
+# an end contact on its contact column, midway between two gates
+END_OFFSET_COLUMN = SITE // 2
+# The gate nearest a cell edge stands one site in. Its end contact moves in until the diffusion
+# keeps half of diff/tap.3 from the edge, so abutted cells keep the full spacing.
+EDGE_OFFSET = min(END_OFFSET_COLUMN, SITE - C2D - _u(_R["difftap.3"]) // 2)
+if EDGE_OFFSET < G2C:
+    raise ValueError(f"an end contact at a cell edge needs {EDGE_OFFSET} Magic units from its gate, "
+                     f"under the {G2C} that a contact takes beside a gate")
 
+ROWS = ("N", "P")
 PLACE_LIMIT = 20.0     # deterministic work units per solve
 
 
@@ -45,30 +49,95 @@ class Finger:
     def signature(self):
         return (self.row, self.kind, self.gate, self.src, self.drn, self.w)
 
+    @property
+    def index(self) -> int:
+        _, hash_mark, k = self.name.rpartition("#")
+        return int(k) if hash_mark else 0
+
+    def left(self, flip: bool) -> str:
+        return self.drn if flip else self.src
+
+    def right(self, flip: bool) -> str:
+        return self.src if flip else self.drn
+
+
+@dataclass(frozen=True)
+class Column:
+    n: Finger | None
+    p: Finger | None
+    split: bool = field(init=False)
+
+    def __post_init__(self):
+        object.__setattr__(self, "split", bool(self.n and self.p and self.n.gate != self.p.gate))
+
+    def finger(self, row: str) -> Finger | None:
+        return self.n if row == "N" else self.p
+
+    @property
+    def signature(self):
+        return tuple(f.signature if f else None for f in (self.n, self.p))
+
+    @property
+    def orientations(self) -> list[tuple[bool, bool]]:
+        """(flip_n, flip_p) for each distinct orientation; a finger whose source and drain are
+        one net is never flipped."""
+        def flips(f):
+            return (False, True) if f and f.src != f.drn else (False,)
+        return [(fn, fp) for fn in flips(self.n) for fp in flips(self.p)]
+
+
+@dataclass(frozen=True)
+class Slot:
+    column: Column
+    site: int            # gate centre at x = site * SITE_WIDTH
+    flip_n: bool         # True: the N finger's drain on the left
+    flip_p: bool
+
+    def flip(self, row: str) -> bool:
+        return self.flip_n if row == "N" else self.flip_p
+
+
+@dataclass
+class Solve:
+    name: str
+    status: str
+    work: float
+    variables: int
+    constraints: int
+
 
 @dataclass
 class Placement:
     cell: str
     fingers: list[Finger]
-    slot: dict[str, int]           # finger name -> slot
-    flip: dict[str, bool]          # True: drain on the left
-    share: dict[tuple[str, int], bool]   # (row, s) -> shares diffusion with slot s+1
-    gate_x: list[int]              # per used slot, Magic units
+    columns: list[Column]
+    slots: list[Slot]          # left to right
     sites: int
-    breaks: int
-    work: list[float] = field(default_factory=list)   # deterministic work of each solve
+    breaks: int                # site-costing breaks
+    row_breaks: int
+    bound_structural: int      # sites
+    bound_islands: int         # sites
+    break_offset: int          # Magic units, gate to end contact at an inner break
+    edge_offset: int           # Magic units, gate to end contact at a cell edge
+    solves: list[Solve]
+    span: int = 0              # columns spanned, summed over the signal nets
 
-    def at(self, row: str, s: int):
-        for f in self.fingers:
-            if f.row == row and self.slot[f.name] == s:
-                return f
-        return None
+    def finger(self, row: str, k: int) -> Finger | None:
+        return self.slots[k].column.finger(row)
 
-    def left_net(self, f: Finger) -> str:
-        return f.drn if self.flip[f.name] else f.src
+    def left_net(self, row: str, k: int) -> str | None:
+        f = self.finger(row, k)
+        return f.left(self.slots[k].flip(row)) if f else None
 
-    def right_net(self, f: Finger) -> str:
-        return f.src if self.flip[f.name] else f.drn
+    def right_net(self, row: str, k: int) -> str | None:
+        f = self.finger(row, k)
+        return f.right(self.slots[k].flip(row)) if f else None
+
+    def shares(self, row: str, k: int) -> bool:
+        if k + 1 >= len(self.slots) or self.slots[k + 1].site != self.slots[k].site + 1:
+            return False
+        net = self.right_net(row, k)
+        return net is not None and net == self.left_net(row, k + 1)
 
     @property
     def width_um(self) -> float:
@@ -107,230 +176,325 @@ def least_islands(fingers) -> int:
     return sum(max(1, sum(odd) // 2) for odd in groups.values())
 
 
+def _common_net(p: Finger, n: Finger) -> bool:
+    return bool({p.src, p.drn} & {n.src, n.drn})
+
+
+def _stage(f: Finger) -> str | None:
+    stem, dot, suffix = f.device.rpartition(".")
+    return stem if dot and suffix in ("n", "p") else None
+
+
+def _match(ps, ns, allowed):
+    """A maximum matching of P to N fingers over the allowed pairs, by augmenting paths taken in
+    name order, so the result does not depend on the netlist order."""
+    owner = {}
+
+    def augment(p, seen):
+        for n in ns:
+            if n.name in seen or not allowed(p, n):
+                continue
+            seen.add(n.name)
+            if n.name not in owner or augment(owner[n.name], seen):
+                owner[n.name] = p
+                return True
+        return False
+
+    for p in ps:
+        augment(p, set())
+    by_name = {n.name: n for n in ns}
+    return sorted(((p, by_name[k]) for k, p in owner.items()), key=lambda pn: (pn[0].name, pn[1].name))
+
+
+def _pair(ps, ns, pairs):
+    """Pair P and N fingers, those with a source/drain net in common first, then the rest in name
+    order; returns the fingers left over."""
+    ps = sorted(ps, key=lambda f: f.name)
+    ns = sorted(ns, key=lambda f: f.name)
+    for p, n in _match(ps, ns, _common_net):
+        pairs.append((p, n))
+        ps.remove(p)
+        ns.remove(n)
+    for p, n in zip(ps, ns):
+        pairs.append((p, n))
+    k = min(len(ps), len(ns))
+    return ps[k:], ns[k:]
+
+
+def build_columns(fingers: list[Finger], split: bool = True) -> list[Column]:
+    pairs, left_p, left_n = [], [], []
+    for gate in sorted({f.gate for f in fingers}):
+        ps = [f for f in fingers if f.row == "P" and f.gate == gate]
+        ns = [f for f in fingers if f.row == "N" and f.gate == gate]
+
+        # Pair the two halves of one stage
+        for p in sorted(ps, key=lambda f: f.name):
+            twin = next((n for n in sorted(ns, key=lambda f: f.name)
+                         if _stage(n) is not None and _stage(n) == _stage(p)
+                         and n.device.endswith(".n") and p.device.endswith(".p")
+                         and n.index == p.index), None)
+            if twin is not None:
+                pairs.append((p, twin))
+                ps.remove(p)
+                ns.remove(twin)
+
+        # Pair the rest on this gate net, crosswise transmission gates included
+        rest_p, rest_n = _pair(ps, ns, pairs)
+        left_p += rest_p
+        left_n += rest_n
+
+    # Split columns of fingers that have no partner on their own gate net
+    if split:
+        left_p, left_n = _pair(left_p, left_n, pairs)
+
+    order = {f.name: i for i, f in enumerate(fingers)}
+    columns = [Column(n, p) for p, n in pairs]
+    columns += [Column(n, None) for n in left_n] + [Column(None, p) for p in left_p]
+    return sorted(columns, key=lambda c: min(order[f.name] for f in (c.n, c.p) if f))
+
+
+def _row_breaks(a: Column, fa, b: Column, fb) -> int:
+    """Rows in which both columns hold a finger and the facing nets differ."""
+    count = 0
+    for row, ia in zip(ROWS, (0, 1)):
+        left, right = a.finger(row), b.finger(row)
+        if left and right and left.right(fa[ia]) != right.left(fb[ia]):
+            count += 1
+    return count
+
+
 class PlaceModel:
-    """The CP-SAT placement model of one cell; constraints are added by named functions."""
+    """The order and flips of a cell's columns as one circuit through orientation nodes."""
 
-    def __init__(self, circuit: Circuit, fingers: list[Finger]):
-        self.circuit = circuit
-        self.f = fingers
-        self.rows = ("N", "P")
-        self.S = max(1, len(fingers))
+    def __init__(self, cell: str, fingers: list[Finger], columns: list[Column]):
+        if not columns:
+            raise ValueError(f"{cell}: nothing to place")
+        self.cell = cell
+        self.fingers = fingers
+        self.columns = columns
+        self.break_sites = 0               # set by add_end_contact_constraint
+        self.break_offset = END_OFFSET_COLUMN
         m = self.m = cp_model.CpModel()
-        S = self.S
-        nets = sorted({x for f in fingers for x in (f.src, f.drn)})
-        self.net_id = {n: i + 1 for i, n in enumerate(nets)}
-        self.a = {(f.name, s): m.NewBoolVar(f"a[{f.name},{s}]") for f in fingers for s in range(S)}
-        self.flip = {f.name: m.NewBoolVar(f"flip[{f.name}]") for f in fingers}
-        for f in fingers:
-            m.AddExactlyOne(self.a[f.name, s] for s in range(S))
-        self.occ, self.L, self.R = {}, {}, {}
-        for r in self.rows:
-            fr = [f for f in fingers if f.row == r]
-            for s in range(S):
-                occ = m.NewBoolVar(f"occ[{r},{s}]")
-                m.Add(sum(self.a[f.name, s] for f in fr) == occ)
-                self.occ[r, s] = occ
-                L = m.NewIntVar(0, len(nets), f"L[{r},{s}]")
-                R = m.NewIntVar(0, len(nets), f"R[{r},{s}]")
-                zl, zr = [], []
-                for f in fr:
-                    z0 = m.NewBoolVar("")
-                    z1 = m.NewBoolVar("")
-                    m.AddBoolAnd([self.a[f.name, s], self.flip[f.name].Not()]).OnlyEnforceIf(z0)
-                    m.AddBoolOr([self.a[f.name, s].Not(), self.flip[f.name]]).OnlyEnforceIf(z0.Not())
-                    m.AddBoolAnd([self.a[f.name, s], self.flip[f.name]]).OnlyEnforceIf(z1)
-                    m.AddBoolOr([self.a[f.name, s].Not(), self.flip[f.name].Not()]).OnlyEnforceIf(z1.Not())
-                    zl += [(z0, self.net_id[f.src]), (z1, self.net_id[f.drn])]
-                    zr += [(z0, self.net_id[f.drn]), (z1, self.net_id[f.src])]
-                m.Add(L == sum(z * n for z, n in zl))
-                m.Add(R == sum(z * n for z, n in zr))
-                self.L[r, s], self.R[r, s] = L, R
-        # a P and an N finger share a slot only on one gate net
-        for p in [f for f in fingers if f.row == "P"]:
-            for n in [f for f in fingers if f.row == "N"]:
-                if p.gate != n.gate:
-                    for s in range(S):
-                        m.AddBoolOr([self.a[p.name, s].Not(), self.a[n.name, s].Not()])
-        # used slots are contiguous from slot 0
-        self.used = {}
-        for s in range(S):
-            u = m.NewBoolVar(f"used[{s}]")
-            m.AddMaxEquality(u, [self.occ["N", s], self.occ["P", s]])
-            self.used[s] = u
-        for s in range(S - 1):
-            m.AddImplication(self.used[s + 1], self.used[s])
-        # sharing and breaks at each boundary s|s+1 of each row
-        self.share, self.brk = {}, {}
-        for r in self.rows:
-            for s in range(S - 1):
-                sh = m.NewBoolVar(f"share[{r},{s}]")
-                m.AddImplication(sh, self.occ[r, s])
-                m.AddImplication(sh, self.occ[r, s + 1])
-                m.Add(self.R[r, s] == self.L[r, s + 1]).OnlyEnforceIf(sh)
-                m.Add(self.R[r, s] >= 1).OnlyEnforceIf(sh)
-                b = m.NewBoolVar(f"break[{r},{s}]")
-                m.AddBoolOr([self.occ[r, s].Not(), self.occ[r, s + 1].Not(), sh, b])
-                m.AddImplication(b, self.occ[r, s])
-                m.AddImplication(b, self.occ[r, s + 1])
-                m.AddImplication(b, sh.Not())
-                self.share[r, s], self.brk[r, s] = sh, b
-        self.anybrk = {}
-        for s in range(S - 1):
-            ab = m.NewBoolVar(f"anybreak[{s}]")
-            m.AddMaxEquality(ab, [self.brk["N", s], self.brk["P", s]])
-            self.anybrk[s] = ab
-        # the pitch from gate s to gate s+1 (0 past the last used slot); the constraint
-        # functions below bound it from below
-        self.pitch = [m.NewIntVar(0, 2 * (G2C * 2 + C2C_DIFF), f"pitch[{s}]") for s in range(S - 1)]
-        for s in range(S - 1):
-            m.Add(self.pitch[s] >= GATE_PITCH).OnlyEnforceIf(self.used[s + 1])
-            m.Add(self.pitch[s] == 0).OnlyEnforceIf(self.used[s + 1].Not())
-        xmax = 2 * EDGE + (S - 1) * 2 * (G2C * 2 + C2C_DIFF)
-        self.sites = m.NewIntVar(1, xmax // SITE + 1, "sites")
-        m.Add(SITE * self.sites >= 2 * EDGE + sum(self.pitch))
-        self.nused = sum(self.used.values())
-        # every slot holds a P finger, an N finger or a pair on one gate net: at least
-        # (P fingers) + (N fingers) - (the most pairs the gate nets allow) slots are used
-        pairs = sum(min(sum(1 for f in fingers if f.row == "P" and f.gate == g),
-                        sum(1 for f in fingers if f.row == "N" and f.gate == g))
-                    for g in {f.gate for f in fingers})
-        m.Add(self.nused >= len(fingers) - pairs)
-        # islands: a row's finger that does not share with its left neighbour starts one. A
-        # row's fingers are edges between source/drain nets; each island is a trail, so a
-        # connected group of fingers with k odd-degree nets needs at least max(1, k/2) islands.
-        self.isl = {}
-        for r in self.rows:
-            for s in range(S):
-                i = m.NewBoolVar(f"island[{r},{s}]")
-                left = [self.share[r, s - 1]] if s > 0 else []
-                m.AddBoolAnd([self.occ[r, s]] + [x.Not() for x in left]).OnlyEnforceIf(i)
-                m.AddBoolOr([self.occ[r, s].Not()] + left + [i])
-                self.isl[r, s] = i
-            m.Add(sum(self.isl[r, s] for s in range(S)) >= least_islands([f for f in fingers if f.row == r]))
-        rows_used = sum(1 for r in self.rows if any(f.row == r for f in fingers))
-        # islands of a row are parted by a break between neighbours or by empty slots of that
-        # row, of which there are (used slots) - (the row's fingers)
-        for r in self.rows:
-            n_r = sum(1 for f in fingers if f.row == r)
-            if n_r:
-                m.Add(sum(self.anybrk.values()) >= sum(self.isl[r, s] for s in range(S)) - 1
-                      - (self.nused - n_r))
-        self.nbreaks = sum(self.isl.values()) - rows_used
-        self.break_pitch = GATE_PITCH   # raised by the constraint functions below
-        # symmetry: identical fingers take slots in order, and a placement or its mirror image
-        # (the same layout turned over) puts the first finger in the left half
-        slot_of = {f.name: sum(s * self.a[f.name, s] for s in range(S)) for f in fingers}
-        for a, b in zip(fingers, fingers[1:]):
-            if a.device == b.device and a.signature == b.signature:
-                m.Add(slot_of[a.name] < slot_of[b.name])
-        m.Add(2 * slot_of[fingers[0].name] <= self.nused - 1)
+        count = len(columns)
 
+        # Number the orientation nodes after the depot node 0
+        self.nodes = [(c, o) for c, col in enumerate(columns) for o in col.orientations]
+        node_of = {key: i + 1 for i, key in enumerate(self.nodes)}
 
-def _break_pitch_at_least(pm: PlaceModel, pitch: int) -> None:
-    """Gates on either side of a break stand at least `pitch` apart. Islands on either side of
-    an empty slot are two gate pitches apart, which must be at least as much."""
-    if pitch > 2 * GATE_PITCH:
-        raise ValueError(f"a break pitch of {pitch} exceeds two gate pitches: islands across an "
-                         "empty slot would need a constraint of their own")
-    pm.break_pitch = max(pm.break_pitch, pitch)
-    for s in range(pm.S - 1):
-        pm.m.Add(pm.pitch[s] >= pitch).OnlyEnforceIf(pm.anybrk[s])
+        # Link the nodes in one circuit; a self-loop skips a node, and the depot starts and ends
+        # the order
+        arcs = []
+        self.skip, self.start, self.end, self.arc = {}, {}, {}, {}
+        for key, i in node_of.items():
+            self.skip[key] = m.NewBoolVar(f"skip{key}")
+            self.start[key] = m.NewBoolVar(f"start{key}")
+            self.end[key] = m.NewBoolVar(f"end{key}")
+            arcs += [(i, i, self.skip[key]), (0, i, self.start[key]), (i, 0, self.end[key])]
+        for a, i in node_of.items():
+            for b, j in node_of.items():
+                if a[0] != b[0]:
+                    self.arc[a, b] = m.NewBoolVar(f"arc{a}{b}")
+                    arcs.append((i, j, self.arc[a, b]))
+        m.AddCircuit(arcs)
+
+        # Take exactly one orientation of every column
+        for c, col in enumerate(columns):
+            m.AddExactlyOne(self.skip[c, o].Not() for o in col.orientations)
+
+        # Cost the arcs
+        self.row_cost = {(a, b): _row_breaks(columns[a[0]], a[1], columns[b[0]], b[1]) for a, b in self.arc}
+        self.cost = {key: int(rows > 0) for key, rows in self.row_cost.items()}
+        self.breaks = m.NewIntVar(0, count - 1, "breaks")
+        m.Add(self.breaks == sum(lit for key, lit in self.arc.items() if self.cost[key]))
+        self.row_breaks = m.NewIntVar(0, 2 * (count - 1), "row_breaks")
+        m.Add(self.row_breaks == sum(self.row_cost[key] * lit for key, lit in self.arc.items()
+                                     if self.row_cost[key]))
+
+        # Bound the breaks by the islands, which in each row are parted by empty slots or breaks
+        self.bound_breaks = 0
+        row_bound = 0
+        for row in ROWS:
+            fr = [col.finger(row) for col in columns if col.finger(row)]
+            if fr:
+                need = len(fr) + least_islands(fr) - 1 - count
+                self.bound_breaks = max(self.bound_breaks, need)
+                row_bound += max(0, need)
+        m.Add(self.breaks >= self.bound_breaks)
+        m.Add(self.row_breaks >= row_bound)
+
+        # Number the columns along the order
+        self.pos = [m.NewIntVar(0, count - 1, f"pos{c}") for c in range(count)]
+        m.AddAllDifferent(self.pos)
+        for (c, o), lit in self.start.items():
+            m.Add(self.pos[c] == 0).OnlyEnforceIf(lit)
+        for (c, o), lit in self.end.items():
+            m.Add(self.pos[c] == count - 1).OnlyEnforceIf(lit)
+        for c in range(count):
+            for d in range(count):
+                if c != d:
+                    follows = [lit for (a, b), lit in self.arc.items() if a[0] == c and b[0] == d]
+                    nxt = m.NewBoolVar(f"next{c},{d}")
+                    m.Add(nxt == sum(follows))
+                    m.Add(self.pos[d] == self.pos[c] + 1).OnlyEnforceIf(nxt)
+
+        # Order identical columns by index
+        classes = {}
+        for c, col in enumerate(columns):
+            classes.setdefault(col.signature, []).append(c)
+        for members in classes.values():
+            for a, b in zip(members, members[1:]):
+                m.Add(self.pos[a] < self.pos[b])
+
+        # Exclude the mirror image by two columns without a twin, or by one column's half
+        lone = sorted(members[0] for members in classes.values() if len(members) == 1)
+        if len(lone) >= 2:
+            m.Add(self.pos[lone[0]] < self.pos[lone[1]])
+        elif lone and count > 1:
+            m.Add(2 * self.pos[lone[0]] <= count - 1)
+        elif count == 1:
+            # A lone column's mirror image is the same column with every finger flipped.
+            flippable = [f is not None and f.src != f.drn for f in (columns[0].n, columns[0].p)]
+            for o in columns[0].orientations:
+                if tuple(x != f for x, f in zip(o, flippable)) < o:
+                    m.Add(self.skip[0, o] == 1)
+
+        self.sites = m.NewIntVar(count + 1, 2 * count + 1, "sites")
+
+        # Span every signal net over the columns it touches
+        touches = {}
+        for c, col in enumerate(columns):
+            for f in (col.n, col.p):
+                if f is not None:
+                    for net in (f.gate, f.src, f.drn):
+                        if net not in T.POWER_PORTS:
+                            touches.setdefault(net, set()).add(c)
+        spans = []
+        for net, cols in sorted(touches.items()):
+            if len(cols) < 2:
+                continue
+            lo = m.NewIntVar(0, count - 1, f"lo[{net}]")
+            hi = m.NewIntVar(0, count - 1, f"hi[{net}]")
+            m.AddMinEquality(lo, [self.pos[c] for c in sorted(cols)])
+            m.AddMaxEquality(hi, [self.pos[c] for c in sorted(cols)])
+            spans.append(hi - lo)
+        self.span = m.NewIntVar(0, count * len(touches), "span")
+        m.Add(self.span == sum(spans))
+
+    def finish(self) -> None:
+        self.m.Add(self.sites == len(self.columns) + 1 + self.break_sites * self.breaks)
+
+    @property
+    def bound_islands(self) -> int:
+        return len(self.columns) + 1 + self.break_sites * self.bound_breaks
 
 
 def add_end_contact_constraint(pm: PlaceModel) -> None:
-    """Separate islands each end in their own contact column: the two end contacts of a break
-    stand at least li.1 + li.3 apart, so the router sees them as two lanes."""
-    _break_pitch_at_least(pm, 2 * G2C + C2C_LI)
+    """Separate islands each end in their own contact column: a break adds one site, and the two
+    end contacts then stand at least li.1 + li.3 apart."""
+    gap = 2 * SITE - 2 * pm.break_offset
+    if gap < C2C_LI:
+        raise ValueError(f"{pm.cell}: end contacts of a break stand {gap} Magic units apart, "
+                         f"under the {C2C_LI} of two li1 lanes")
+    pm.break_sites = 1
 
 
 def add_diffusion_break_constraint(pm: PlaceModel) -> None:
-    """The diffusion break: the end contacts of two separate islands stand far enough apart
-    that the islands keep diff/tap.3 (0.27 um) between them."""
-    _break_pitch_at_least(pm, 2 * G2C + C2C_DIFF)
+    """The two islands of a break keep diff/tap.3 apart: their end contacts move in toward their
+    gates, never closer than a contact may stand to a gate."""
+    gates = (1 + pm.break_sites) * SITE
+    offset = min(pm.break_offset, (gates - C2C_DIFF) // 2)
+    if offset < G2C:
+        raise ValueError(f"{pm.cell}: islands of a break {gates} Magic units apart cannot keep "
+                         f"diff/tap.3 with their end contacts {G2C} from the gates")
+    pm.break_offset = offset
 
 
-def _signature_terms(pm: PlaceModel, sol: dict, mirror: bool):
-    """Literals that hold for the solution `sol` (or its mirror image), up to swaps of
-    identical fingers: for each slot and row, the signature and orientation found there."""
-    m = pm.m
-    used = sol["used"]
-    lits = []
-    for (r, s), (sig, fl) in sol["cells"].items():
-        t = used - 1 - s if mirror else s
-        fl_t = (not fl) if mirror else fl
-        same = [f for f in pm.f if f.row == r and f.signature == sig]
-        lit = m.NewBoolVar("")
-        terms = []
-        for f in same:
-            z = m.NewBoolVar("")
-            m.AddBoolAnd([pm.a[f.name, t], pm.flip[f.name] if fl_t else pm.flip[f.name].Not()]).OnlyEnforceIf(z)
-            m.AddBoolOr([pm.a[f.name, t].Not(), pm.flip[f.name].Not() if fl_t else pm.flip[f.name]]).OnlyEnforceIf(z.Not())
-            terms.append(z)
-        m.AddMaxEquality(lit, terms)
-        lits.append(lit)
-    return lits
-
-
-def add_no_good(pm: PlaceModel, sol: dict) -> None:
-    """Exclude a placement whose routing was proven infeasible, its mirror image and swaps of
-    identical fingers, at that width; the same order stays open at a greater width."""
+def _add_cut(pm: PlaceModel, key: dict) -> None:
+    """Exclude one order of orientation nodes at one width; the same order stays open wider."""
+    nodes = [(c, tuple(o)) for c, o in key["nodes"]]
+    if sorted(c for c, _ in nodes) != list(range(len(pm.columns))):
+        raise ValueError(f"{pm.cell}: a cut names columns {sorted(c for c, _ in nodes)}, "
+                         f"not the {len(pm.columns)} of this cell")
+    lits = [pm.start[nodes[0]], pm.end[nodes[-1]]]
+    lits += [pm.arc[a, b] for a, b in zip(nodes, nodes[1:])]
     wider = pm.m.NewBoolVar("")
-    pm.m.Add(pm.sites >= sol["sites"] + 1).OnlyEnforceIf(wider)
-    pm.m.Add(pm.sites <= sol["sites"]).OnlyEnforceIf(wider.Not())
-    for mirror in (False, True):
-        lits = _signature_terms(pm, sol, mirror)
-        pm.m.AddBoolOr([wider] + [x.Not() for x in lits])
+    pm.m.Add(pm.sites >= key["sites"] + 1).OnlyEnforceIf(wider)
+    pm.m.AddBoolOr([wider] + [x.Not() for x in lits])
 
 
-def solve_placement(pm: PlaceModel, cell: str, limit: float = PLACE_LIMIT) -> Placement:
-    """Two lexicographic solves, the width in sites and then the breaks."""
-    work = []
+def _order(pm: PlaceModel, sv) -> list[tuple[int, tuple[bool, bool]]]:
+    key = next(k for k, lit in pm.start.items() if sv.Value(lit))
+    out = [key]
+    while not sv.Value(pm.end[key]):
+        key = next(b for (a, b), lit in pm.arc.items() if a == key and sv.Value(lit))
+        out.append(key)
+    return out
+
+
+def _solve(pm: PlaceModel, limit: float, name: str) -> tuple[Solve, cp_model.CpSolver]:
+    proto = pm.m.Proto()
+    variables, constraints = len(proto.variables), len(proto.constraints)
+    status, sv = solve(pm.m, limit, pm.cell, name)
+    return Solve(name, status, sv.ResponseProto().deterministic_time, variables, constraints), sv
+
+
+def solve_placement(pm: PlaceModel, limit: float = PLACE_LIMIT) -> Placement:
+    """The width in sites first, then the row breaks at that width, then the net spans."""
+    pm.finish()
+    solves = []
+
+    # Solve the width
     pm.m.Minimize(pm.sites)
-    st, sv = solve(pm.m, limit, cell, "place:width")
-    work.append(sv.ResponseProto().deterministic_time)
+    record, sv = _solve(pm, limit, "place:width")
+    solves.append(record)
     sites = sv.Value(pm.sites)
+
+    # Solve the row breaks from the width's answer
     pm.m.Add(pm.sites == sites)
-    pm.m.Minimize(pm.nbreaks)
-    st, sv = solve(pm.m, limit, cell, "place:breaks")
-    work.append(sv.ResponseProto().deterministic_time)
-    return _read(pm, sv, cell, sites, work)
+    pm.m.ClearHints()
+    for lit in list(pm.arc.values()) + list(pm.start.values()) + list(pm.end.values()):
+        pm.m.AddHint(lit, sv.Value(lit))
+    pm.m.Minimize(pm.row_breaks)
+    record, sv = _solve(pm, limit, "place:breaks")
+    solves.append(record)
 
+    # Solve the net spans from the breaks' answer, so that the router sees short nets
+    pm.m.Add(pm.row_breaks == sv.Value(pm.row_breaks))
+    pm.m.ClearHints()
+    for lit in list(pm.arc.values()) + list(pm.start.values()) + list(pm.end.values()):
+        pm.m.AddHint(lit, sv.Value(lit))
+    pm.m.Minimize(pm.span)
+    record, sv = _solve(pm, limit, "place:span")
+    solves.append(record)
 
-def _read(pm: PlaceModel, sv, cell: str, sites: int, work) -> Placement:
-    slot = {f.name: next(s for s in range(pm.S) if sv.Value(pm.a[f.name, s])) for f in pm.f}
-    flip = {f.name: bool(sv.Value(pm.flip[f.name])) for f in pm.f}
-    used = sum(sv.Value(pm.used[s]) for s in range(pm.S))
-    share = {(r, s): bool(sv.Value(pm.share[r, s])) for r in pm.rows for s in range(pm.S - 1)}
-    brk = {(r, s): bool(sv.Value(pm.brk[r, s])) for r in pm.rows for s in range(pm.S - 1)}
-    # Pack from the left with the least pitches that the constraints in force give the
-    # solution's structure; the packed gates fit in the solver's width, as its own did.
-    gx = [EDGE]
-    for s in range(1, used):
-        need = GATE_PITCH
-        if any(brk[r, s - 1] for r in pm.rows):
-            need = pm.break_pitch
-        gx.append(gx[-1] + need)
-    if gx[-1] + EDGE > SITE * sites:
-        raise SolveError(cell, "place:pack", "packed gates exceed the solved width", 0.0)
-    nb = int(sv.Value(pm.nbreaks))
-    return Placement(cell, pm.f, slot, flip, share, gx, sites, nb, work)
+    # Read the slots left to right
+    slots, site, prev = [], 1, None
+    for c, o in _order(pm, sv):
+        if prev is not None:
+            site += 1 + pm.break_sites * pm.cost[prev, (c, o)]
+        slots.append(Slot(pm.columns[c], site, o[0], o[1]))
+        prev = (c, o)
+    if site + 1 != sites:
+        raise SolveError(pm.cell, "place:read", f"slots end at site {site} of {sites}", 0.0)
+
+    return Placement(pm.cell, pm.fingers, pm.columns, slots, sites,
+                     int(sv.Value(pm.breaks)), int(sv.Value(pm.row_breaks)),
+                     len(pm.columns) + 1, pm.bound_islands, pm.break_offset, EDGE_OFFSET, solves,
+                     int(sv.Value(pm.span)))
 
 
 def solution_key(p: Placement) -> dict:
-    """The placement as the no-good cut reads it."""
-    used = len(p.gate_x)
-    cells = {}
-    for f in p.fingers:
-        cells[f.row, p.slot[f.name]] = (f.signature, p.flip[f.name])
-    return {"used": used, "cells": cells, "sites": p.sites}
+    """The placement as a no-good cut reads it: its width and its order of orientation nodes."""
+    index = {id(c): i for i, c in enumerate(p.columns)}
+    nodes = [(index[id(s.column)], (s.flip_n, s.flip_p)) for s in p.slots]
+    return {"sites": p.sites, "nodes": nodes}
 
 
-def place(circuit: Circuit, limit: float = PLACE_LIMIT, cuts=()) -> Placement:
-    """Build the model with both named constraints, add earlier no-good cuts, and solve."""
+def place(circuit: Circuit, limit: float = PLACE_LIMIT, cuts=(), split: bool = True) -> Placement:
     fingers = fingers_of(circuit)
-    pm = PlaceModel(circuit, fingers)
+    pm = PlaceModel(circuit.name, fingers, build_columns(fingers, split))
     add_end_contact_constraint(pm)
     add_diffusion_break_constraint(pm)
-    for c in cuts:
-        add_no_good(pm, c)
-    return solve_placement(pm, circuit.name, limit)
+    for key in cuts:
+        _add_cut(pm, key)
+    return solve_placement(pm, limit)

@@ -1,5 +1,5 @@
 """CP-SAT routing."""
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
@@ -7,10 +7,17 @@ from oxflo import template as T
 from oxflo.layout.geometry import Frame, Rect, u
 from oxflo.layout.solver import solve
 
-ROUTE_LIMIT = 60.0        # deterministic work units
-LENGTH_CAP_FACTOR = 0.6   # cap = factor * sum over nets of (terminals) * (lanes + rows)
-COST = {"li": 1, "po": 2, "m1": 3, "licon": 1, "mcon": 3}   # length units per grid step
-SPACE_RULE = {"li": "li.3", "po": "poly.2", "m1": "m1.2", "mcon": "ct.2", "licon": "licon.2"}
+ROUTE_LIMIT = 60.0          # deterministic work units
+M1_TRACK_CAP = 2            # met1 tracks a cell may use; each is an obstruction to the block router
+LENGTH_CAP_FACTOR = 1.0     # cap = factor * sum over nets of (terminals - 1) * (width + height)
+WINDOW_LANES = 3            # a net may use lanes this far past its terminals
+FIXED_SEARCH = True         # the search that proved the cases faster (docs/layout.md)
+
+# Length of one step in 0.01 um, weighted by layer
+WEIGHT = {"li": 1, "po": 2, "m1": 2}
+VIA_COST = {"licon": 10, "mcon": 20}
+SPACE_RULE = {"li": "li.3", "po": "poly.2", "m1": "m1.2", "licon": "licon.2", "mcon": "ct.2"}
+CUTS = ("licon", "mcon")
 POWER = T.POWER_PORTS
 
 
@@ -24,103 +31,113 @@ class Routing:
     work: float
     length: int
     cap: int
+    m1_tracks: int = 0
+    variables: int = 0
+    constraints: int = 0
+    stubs: int = 0        # poly pads moved off their gate lane
 
 
 class RouteInfeasible(Exception):
-    def __init__(self, cell, work):
+    def __init__(self, cell, work, variables=0, constraints=0):
         super().__init__(f"{cell}: routing proven INFEASIBLE")
         self.cell, self.work = cell, work
+        self.variables, self.constraints = variables, constraints
+
+
+class LayoutInputError(ValueError):
+    """A frame the router cannot take (a terminal that reaches no node of the grid)."""
 
 
 @dataclass
-class Elem:
-    rects: dict           # layer -> Rect (a via has a rect on several layers: li, po, m1, licon, mcon)
-
-
 class Grid:
-    """Nodes, edges and vias of the routing grid, each with its geometry."""
+    """Nodes, wire edges and vias of the routing grid, each with its geometry."""
+    nodes: dict = field(default_factory=dict)    # key -> {layer: Rect}
+    wires: dict = field(default_factory=dict)    # key -> (a, b, cost, {layer: Rect})
+    vias: dict = field(default_factory=dict)     # key -> (a, b, cost, {layer: Rect})
+    m1_y: dict = field(default_factory=dict)     # track index -> y
+    li_y: list = field(default_factory=list)
 
-    def __init__(self, fr: Frame, rules):
-        hl = u(rules["li.1"]) // 2
-        hp = u(rules["poly.1a"]) // 2
-        hm = u(rules["m1.1"]) // 2
-        c = u(rules["ct.1"]) // 2
-        m1e = u(rules["m1.4"])
-        m1d = u(rules["m1.5"])
-        pe = u(rules["licon.8"])
-        pd = u(rules["licon.8a"])
-        le = u(rules["li.5"])
-        edge_li = u(rules["li.3"]) // 2
-        edge_po = u(rules["poly.2"]) // 2
-        edge_m1 = u(rules["m1.2"]) // 2
-        W = fr.width
-        li_rows, po_rows = list(T.ROUTE_ROWS), list(T.POLY_CONTACT_ROWS)
-        self.li_rows, self.po_rows = li_rows, po_rows
-        Y = {j: u(T.track_y(j)) for j in range(T.M1_TRACKS)}
-        self.Y = Y
-        L = fr.lanes
-        self.nodes, self.edges = {}, {}   # key -> Elem ; edge key -> (Elem, a, b, cost)
 
-        def ok(lo, hi, half, margin):
-            return lo - half >= margin and hi + half <= W - margin
+def build_grid(fr: Frame, rules) -> Grid:
+    g = Grid()
+    hl = u(rules["li.1"]) // 2
+    hp = u(rules["poly.1a"]) // 2
+    hm = u(rules["m1.1"]) // 2
+    c = u(rules["ct.1"]) // 2
+    m1_end, m1_side = u(rules["m1.4"]), u(rules["m1.5"])
+    pad_side, pad_end = u(rules["licon.8"]), u(rules["licon.8a"])
+    li_end = u(rules["li.5"])
+    H = fr.height
+    low = u(T.RAIL_HALF) + u(rules["li.3"]) + hl
+    m1_y = {j: u(T.track_y(j)) for j in range(1, T.M1_TRACKS - 1)}
+    li_y = sorted(set(fr.rows) | {y for y in m1_y.values() if low <= y <= H - low})
+    rows = set(fr.rows)
+    g.m1_y, g.li_y = m1_y, li_y
+    X = fr.lanes
+    channel = fr.channel.rows
 
-        for i, (lo, hi, cx, px) in enumerate(L):
-            for j in li_rows:
-                if ok(lo, hi, hl, edge_li):
-                    self.nodes["li", i, j] = Elem({"li": Rect(lo - hl, Y[j] - hl, hi + hl, Y[j] + hl)})
-                if ok(cx, cx, c + m1d, edge_m1):
-                    self.nodes["m1", i, j] = Elem({"m1": Rect(cx - hm, Y[j] - hm, cx + hm, Y[j] + hm)})
-            for j in po_rows:
-                if ok(px, px, hp, edge_po):
-                    self.nodes["po", i, j] = Elem({"po": Rect(px - hp, Y[j] - hp, px + hp, Y[j] + hp)})
+    def box(x, y, h):
+        return Rect(x - h, y - h, x + h, y + h)
 
-        def add_edge(kind, a, b, rects, cost):
-            if a in self.nodes and b in self.nodes:
-                k = (kind, a, b)
-                self.edges[k] = (Elem(rects), a, b, cost)
+    # Nodes: li1 everywhere, met1 on its tracks, poly on the channel rows
+    for x in X:
+        for y in li_y:
+            g.nodes["li", x, y] = {"li": box(x, y, hl)}
+        for j, y in m1_y.items():
+            g.nodes["m1", x, j] = {"m1": box(x, y, hm)}
+        for y in channel:
+            g.nodes["po", x, y] = {"po": box(x, y, hp)}
 
-        for i, (lo, hi, cx, px) in enumerate(L):
-            for j in li_rows:
-                if i + 1 < len(L):
-                    hi2 = L[i + 1][1]
-                    add_edge("li", ("li", i, j), ("li", i + 1, j),
-                             {"li": Rect(lo - hl, Y[j] - hl, hi2 + hl, Y[j] + hl)}, COST["li"])
-                    add_edge("m1", ("m1", i, j), ("m1", i + 1, j),
-                             {"m1": Rect(cx - hm, Y[j] - hm, L[i + 1][2] + hm, Y[j] + hm)}, COST["m1"])
-                if j + 1 in li_rows:
-                    add_edge("li", ("li", i, j), ("li", i, j + 1),
-                             {"li": Rect(lo - hl, Y[j] - hl, hi + hl, Y[j + 1] + hl)}, COST["li"])
-                # mcon: li1 node to met1 node; li1 covers the cut, met1 pad m1.4/m1.5 around it
-                add_edge("mcon", ("li", i, j), ("m1", i, j),
-                         {"mcon": Rect(cx - c, Y[j] - c, cx + c, Y[j] + c),
-                          "li": Rect(cx - c, Y[j] - c, cx + c, Y[j] + c),
-                          "m1": Rect(cx - c - m1d, Y[j] - c - m1e, cx + c + m1d, Y[j] + c + m1e)},
-                         COST["mcon"])
-            for j in po_rows:
-                if i + 1 < len(L):
-                    add_edge("po", ("po", i, j), ("po", i + 1, j),
-                             {"po": Rect(px - hp, Y[j] - hp, L[i + 1][3] + hp, Y[j] + hp)}, COST["po"])
-                if j + 1 in po_rows:
-                    add_edge("po", ("po", i, j), ("po", i, j + 1),
-                             {"po": Rect(px - hp, Y[j] - hp, px + hp, Y[j + 1] + hp)}, COST["po"])
-                # licon on poly: poly pad licon.8 / licon.8a (along y); the li1 pad takes li.5
-                # along x ("licon-h") or along y ("licon-v")
-                if ok(px, px, c + pe, edge_po):
-                    cut = Rect(px - c, Y[j] - c, px + c, Y[j] + c)
-                    ppad = Rect(px - c - pe, Y[j] - c - pd, px + c + pe, Y[j] + c + pd)
-                    if ok(px, px, c + le, edge_li):
-                        add_edge("licon-h", ("po", i, j), ("li", i, j),
-                                 {"licon": cut, "po": ppad,
-                                  "li": Rect(px - c - le, Y[j] - c, px + c + le, Y[j] + c)}, COST["licon"])
-                    if ok(px, px, c, edge_li):
-                        add_edge("licon-v", ("po", i, j), ("li", i, j),
-                                 {"licon": cut, "po": ppad,
-                                  "li": Rect(px - c, Y[j] - c - le, px + c, Y[j] + c + le)}, COST["licon"])
+    def wire(layer, a, b, cost):
+        ra, rb = g.nodes[a][layer], g.nodes[b][layer]
+        g.wires[layer, a, b] = (a, b, cost, {layer: ra.hull(rb)})
+
+    # Wires: li1 along rows and lanes, met1 along tracks, poly along gate lanes and rows
+    for i, x in enumerate(X):
+        nxt = X[i + 1] if i + 1 < len(X) else None
+        for k, y in enumerate(li_y):
+            if nxt is not None:
+                wire("li", ("li", x, y), ("li", nxt, y), WEIGHT["li"] * (nxt - x) // 2)
+            if k + 1 < len(li_y):
+                wire("li", ("li", x, y), ("li", x, li_y[k + 1]), WEIGHT["li"] * (li_y[k + 1] - y) // 2)
+        for j in m1_y:
+            if nxt is not None:
+                wire("m1", ("m1", x, j), ("m1", nxt, j), WEIGHT["m1"] * (nxt - x) // 2)
+        for k, y in enumerate(channel):
+            if nxt is not None:
+                wire("po", ("po", x, y), ("po", nxt, y), WEIGHT["po"] * (nxt - x) // 2)
+            if k + 1 < len(channel) and x in fr.gate_lanes:
+                wire("po", ("po", x, y), ("po", x, channel[k + 1]), WEIGHT["po"] * (channel[k + 1] - y) // 2)
+
+    # mcon: an li1 node on a met1 track's y, met1 pad m1.4 / m1.5 around the cut
+    for x in X:
+        for j, y in m1_y.items():
+            if ("li", x, y) not in g.nodes:
+                continue
+            g.vias["mcon", ("li", x, y), ("m1", x, j)] = (
+                ("li", x, y), ("m1", x, j), VIA_COST["mcon"],
+                {"mcon": box(x, y, c),
+                 "m1": Rect(x - c - m1_side, y - c - m1_end, x + c + m1_side, y + c + m1_end)})
+
+    # licon on poly: poly pad licon.8 / licon.8a (the long side along y), li1 pad li.5 along
+    # x (licon-h) or along y (licon-v)
+    for x in X:
+        for y in channel:
+            cut = box(x, y, c)
+            ppad = Rect(x - c - pad_side, y - c - pad_end, x + c + pad_side, y + c + pad_end)
+            for kind, li in (("licon-h", Rect(x - c - li_end, y - c, x + c + li_end, y + c)),
+                             ("licon-v", Rect(x - c, y - c - li_end, x + c, y + c + li_end))):
+                if li.x1 < hl or li.x2 > fr.width - hl:
+                    continue
+                g.vias[kind, ("po", x, y), ("li", x, y)] = (
+                    ("po", x, y), ("li", x, y), VIA_COST["licon"], {"licon": cut, "po": ppad, "li": li})
+    return g
 
 
 def _fixed_shapes(fr: Frame):
-    """(layer, Rect, net) of what placement fixed: contact strips, gate lines, rails."""
-    fixed = [("li", col.strip, col.net) for col in fr.columns]
+    """(layer, Rect, net) of what placement fixed: contact strips, gate poly, rails."""
+    fixed = [("li", s.strip, s.net) for s in fr.strips]
+    fixed += [("licon", ct, s.net) for s in fr.strips for ct in s.contacts]
     fixed += [("po", gl.poly, gl.net) for gl in fr.gates]
     rh = u(T.RAIL_HALF)
     for net, y in ((T.GROUND_RAIL, 0), (T.POWER_RAIL, fr.height)):
@@ -129,108 +146,42 @@ def _fixed_shapes(fr: Frame):
     return fixed
 
 
-def _terminals(fr: Frame, g: Grid, nets):
-    """net -> [(terminal id, node keys the terminal owns)], and node key -> owning net. A contact
-    column owns the li1 nodes its strip overlaps; a gate line owns the poly nodes it crosses."""
-    um = T.DBU_PER_UM
-    term = {n: [] for n in nets}
-    for k, col in enumerate(fr.columns):
-        if col.net in term:
-            keys = [key for key, e in g.nodes.items() if key[0] == "li" and e.rects["li"].overlaps(col.strip)]
-            if not keys:
-                raise LayoutInputError(f"{fr.cell}: contact column at x={col.x / um:.3f} um reaches no li1 node")
-            term[col.net].append((("T", "col", k), keys))
-    for k, gl in enumerate(fr.gates):
-        keys = [key for key, e in g.nodes.items() if key[0] == "po" and e.rects["po"].overlaps(gl.poly)]
+def _terminals(fr: Frame, g: Grid):
+    """net -> [node keys of each terminal], and node key -> owning net. A contact strip owns the
+    li1 nodes of its lane whose centre it covers; a gate owns the poly node its line ends on."""
+    term, owned = {}, {}
+
+    def own(net, keys, what):
         if not keys:
-            raise LayoutInputError(f"{fr.cell}: gate line at x={gl.x / um:.3f} um reaches no poly node")
-        term[gl.net].append((("T", "gate", k), keys))
-    owned = {}
-    for n, ts in term.items():
-        for _, keys in ts:
-            for key in keys:
-                if owned.get(key, n) != n:
-                    raise LayoutInputError(f"{fr.cell}: node {key} is owned by {owned[key]} and {n}")
-                owned[key] = n
+            raise LayoutInputError(f"{fr.cell}: {what} reaches no node of the routing grid")
+        for key in keys:
+            if owned.get(key, net) != net:
+                raise LayoutInputError(f"{fr.cell}: node {key} is owned by {owned[key]} and {net}")
+            owned[key] = net
+        term.setdefault(net, []).append(keys)
+
+    half = u(T.SITE_WIDTH) // 4
+    for s in fr.strips:
+        lane = min(fr.lanes, key=lambda x: abs(x - s.x))
+        if abs(lane - s.x) >= half:
+            raise LayoutInputError(f"{fr.cell}: contact at x={s.x / T.DBU_PER_UM:.3f} um is off its lane")
+        keys = [("li", lane, y) for y in g.li_y if s.strip.y1 <= y <= s.strip.y2]
+        own(s.net, keys, f"contact strip at x={s.x / T.DBU_PER_UM:.3f} um")
+    for gl in fr.gates:
+        y = fr.channel.rows[0] if gl.row == "N" else fr.channel.rows[-1]
+        own(gl.net, [("po", gl.x, y)], f"gate at x={gl.x / T.DBU_PER_UM:.3f} um")
     return term, owned
 
 
-def _net_flow(m, g: Grid, x, n, ts, pin_cands, owned):
-    """One net as a connected tree: a flow from its first terminal to every other terminal and
-    to one pin access point. Flow runs one way along an arc, and a depth that grows along every
-    arc carrying flow forbids cycles, so each used element carries flow to a terminal. Returns
-    the length terms, the pin access literals and the net's terminal count."""
-    K = len(ts) + (1 if pin_cands is not None else 0)
-    arcs = [(a, b, x[n, key], cost, True) for key, (e, a, b, cost) in g.edges.items()]
-    arcs += [(tid, key, None, 0, False) for tid, keys in ts for key in keys]
-    pins = {}
-    if pin_cands is not None:
-        for key in pin_cands:
-            pa = m.NewBoolVar(f"pin[{n},{key}]")
-            pins[key] = pa
-            m.AddImplication(pa, x[n, key])
-            arcs.append((key, ("P", n), pa, 0, False))
-        m.AddExactlyOne(pins.values())
-    depth = {}
-
-    def dvar(v):
-        if v not in depth:
-            depth[v] = m.NewIntVar(0, len(g.nodes) + len(ts) + 2, "")
-        return depth[v]
-
-    bal, length = {}, []
-    top = max(K - 1, 1)
-    for a, b, lit, cost, physical in arcs:
-        f1, f2 = m.NewIntVar(0, top, ""), m.NewIntVar(0, top, "")
-        on1, on2 = m.NewBoolVar(""), m.NewBoolVar("")
-        m.Add(f1 >= 1).OnlyEnforceIf(on1)
-        m.Add(f1 == 0).OnlyEnforceIf(on1.Not())
-        m.Add(f2 >= 1).OnlyEnforceIf(on2)
-        m.Add(f2 == 0).OnlyEnforceIf(on2.Not())
-        m.Add(dvar(b) >= dvar(a) + 1).OnlyEnforceIf(on1)
-        m.Add(dvar(a) >= dvar(b) + 1).OnlyEnforceIf(on2)
-        if lit is None:
-            m.Add(f1 + f2 <= K - 1)
-        else:
-            m.Add(f1 + f2 <= (K - 1) * lit)
-            if physical:
-                m.Add(f1 + f2 >= lit)
-                length.append(cost * lit)
-        bal.setdefault(a, []).extend([(f1, -1), (f2, 1)])
-        bal.setdefault(b, []).extend([(f1, 1), (f2, -1)])
-    ends = [t for t, _ in ts] + ([("P", n)] if pin_cands is not None else [])
-    for v, lst in bal.items():
-        demand = -(K - 1) if v == ends[0] else (1 if v in ends else 0)
-        m.Add(sum(f * s for f, s in lst) == demand)
-    # a node is used only with a used element on it (or when a terminal owns it)
-    inc = {}
-    for key, (e, a, b, cost) in g.edges.items():
-        inc.setdefault(a, []).append(x[n, key])
-        inc.setdefault(b, []).append(x[n, key])
-        m.AddImplication(x[n, key], x[n, a])
-        m.AddImplication(x[n, key], x[n, b])
-    for key in g.nodes:
-        if owned.get(key) != n:
-            m.Add(x[n, key] <= sum(inc.get(key, [])))
-    return length, pins, K
-
-
-def _spacing(m, g: Grid, x, nets, fixed, owned, space):
-    """Elements of two nets closer than their layer's spacing exclude each other; so do an
-    element and a fixed shape of another net; two cuts closer than their spacing exclude each
-    other whatever their nets. Returns the elements by layer (for the pin access rule)."""
+def _conflicts(g: Grid, fixed, space):
+    """Pairs of elements (nodes and vias) closer than a layer's spacing, pairs of cuts closer
+    than theirs, and element -> nets of fixed shapes it comes too close to."""
+    elems = [(k, r) for k, r in g.nodes.items()] + [(k, v[3]) for k, v in g.vias.items()]
     by_layer = {}
-    for key, e in list(g.nodes.items()) + [(key, t[0]) for key, t in g.edges.items()]:
-        for lay, rc in e.rects.items():
+    for key, rects in elems:
+        for lay, rc in rects.items():
             by_layer.setdefault(lay, []).append((key, rc))
-    for lay in ("li", "po", "m1"):
-        fx = [(rc, n) for (l2, rc, n) in fixed if l2 == lay]
-        for key, rc in by_layer.get(lay, []):
-            for frc, fn in fx:
-                if rc.gap(frc) < space[lay]:
-                    for n in nets:
-                        if n != fn and owned.get(key) != n:
-                            m.Add(x[n, key] == 0)
+    pairs, cut_pairs = set(), set()
     for lay, lst in by_layer.items():
         lst.sort(key=lambda t: t[1].x1)
         for ia, (ka, ra) in enumerate(lst):
@@ -239,104 +190,289 @@ def _spacing(m, g: Grid, x, nets, fixed, owned, space):
                     break
                 if ka == kb or ra.gap(rb) >= space[lay]:
                     continue
-                if lay in ("mcon", "licon"):
-                    m.AddAtMostOne([x[n, ka] for n in nets] + [x[n, kb] for n in nets])
-                elif not _incident(ka, kb, g):
-                    for n in nets:
-                        others = [x[o, kb] for o in nets if o != n]
-                        if others:
-                            m.Add(x[n, ka] + sum(others) <= 1)
-    return by_layer
+                pair = (ka, kb) if repr(ka) < repr(kb) else (kb, ka)
+                (cut_pairs if lay in CUTS else pairs).add(pair)
+    near = {}
+    for lay, rc, net in fixed:
+        for key, er in by_layer.get(lay, []):
+            if er.gap(rc) < space[lay]:
+                near.setdefault(key, set()).add(net)
+    return sorted(pairs), sorted(cut_pairs), near
 
 
-def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT) -> Routing:
-    g = Grid(fr, rules)
-    cell = fr.cell
-    m = cp_model.CpModel()
-    fixed = _fixed_shapes(fr)
-    nets = sorted({c.net for c in fr.columns} | {gl.net for gl in fr.gates}
-                  | set(circuit.signal_ports))
-    nets = [n for n in nets if n not in POWER]
-    term, owned = _terminals(fr, g, nets)
-    tracks = {u(t) for t in T.li_x_tracks(fr.width / T.DBU_PER_UM)}
-    pin_cands = [key for key in g.nodes if key[0] == "li" and fr.lanes[key[1]][2] in tracks]
-    x = {(n, key): m.NewBoolVar(f"x[{n},{key}]") for n in nets for key in list(g.nodes) + list(g.edges)}
-    for key, n in owned.items():
-        m.Add(x[n, key] == 1)
-    for key in g.nodes:
-        m.AddAtMostOne(x[n, key] for n in nets)
-    # no mcon on a node over a diffusion contact strip (no stacked contacts)
-    for key, (e, a, b, cost) in g.edges.items():
-        if key[0] == "mcon" and a in owned:
-            for n in nets:
-                m.Add(x[n, key] == 0)
-    length, pinacc, cap = [], {}, 0
-    for n in nets:
-        has_pin = n in circuit.signal_ports
-        ln, pins, K = _net_flow(m, g, x, n, term[n], pin_cands if has_pin else None, owned)
-        length += ln
-        pinacc.update({(n, key): pa for key, pa in pins.items()})
-        cap += int(LENGTH_CAP_FACTOR * K * (len(fr.lanes) + len(g.li_rows)))
-    space = {lay: u(rules[SPACE_RULE[lay]]) for lay in SPACE_RULE}
-    by_layer = _spacing(m, g, x, nets, fixed, owned, space)
-    # pin access: the met1 pad of a via on the access point is clear of other nets' met1
-    c, m1d, m1e = u(rules["ct.1"]) // 2, u(rules["m1.5"]), u(rules["m1.4"])
-    for (n, key), pa in pinacc.items():
-        _, i, j = key
-        cx = fr.lanes[i][2]
-        pad = Rect(cx - c - m1d, g.Y[j] - c - m1e, cx + c + m1d, g.Y[j] + c + m1e)
-        for k2, rc in by_layer.get("m1", []):
-            if rc.gap(pad) < space["m1"]:
-                for o in nets:
-                    if o != n:
-                        m.AddImplication(pa, x[o, k2].Not())
-    # Cap the wire length instead of minimising it, so a found route is final.
-    m.Add(sum(length) <= cap)
-    # search: decide element by element, trying 'unused' first (a satisfaction search; the
-    # length cap above is the only bound on wire length)
-    order = [x[n, k] for n in nets for k in list(g.edges) + list(g.nodes)]
-    m.AddDecisionStrategy(order, cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
-    status, sv = solve(m, limit, cell, "route", allow_infeasible=True,
-                       fixed_search=True)
+def _ends(g: Grid, key):
+    if key in g.vias:
+        return {g.vias[key][0], g.vias[key][1]}
+    return {key}
+
+
+@dataclass
+class RouteModel:
+    model: cp_model.CpModel
+    grid: Grid
+    x: dict
+    nets: list
+    term: dict
+    owned: dict
+    allowed: dict
+    pins: dict
+    tracks: dict
+    length: list
+    cap: int
+    fixed: list
+
+
+def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT, fixed_search: bool = FIXED_SEARCH,
+          m1_cap: int = M1_TRACK_CAP) -> Routing:
+    rm = build_model(fr, circuit, rules, m1_cap)
+    m, x = rm.model, rm.x
+    if fixed_search:
+        order = [x[n, k] for n in rm.nets for k in list(rm.grid.wires) + list(rm.grid.vias) + list(rm.grid.nodes)
+                 if (n, k) in x]
+        m.AddDecisionStrategy(order, cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
+    size = (len(m.Proto().variables), len(m.Proto().constraints))
+    status, sv = solve(m, limit, fr.cell, "route", allow_infeasible=True, fixed_search=fixed_search)
     work = sv.ResponseProto().deterministic_time
+
     # Raise a proof of INFEASIBLE apart from other stops, because the caller rejects the
     # placement on it and places again.
     if status == "INFEASIBLE":
-        raise RouteInfeasible(cell, work)
-    shapes, cuts, pins = {}, [], {}
+        raise RouteInfeasible(fr.cell, work, *size)
+    return _read(fr, rm.grid, sv, x, rm.nets, rm.term, rm.owned, rm.pins, rm.tracks, rm.length,
+                 rm.cap, rules, status, work, size, rm.fixed)
+
+
+def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteModel:
+    g = build_grid(fr, rules)
+    cell = fr.cell
+    m = cp_model.CpModel()
+    fixed = _fixed_shapes(fr)
+    term, owned = _terminals(fr, g)
+    ports = set(circuit.signal_ports)
+    nets = sorted((set(term) | ports) - set(POWER))
+    for n in ports:
+        term.setdefault(n, [])
+    space = {lay: u(rules[SPACE_RULE[lay]]) for lay in SPACE_RULE}
+    pairs, cut_pairs, near = _conflicts(g, fixed, space)
+
+    # Give each net a window of lanes around its terminals.
+    lane_index = {x: i for i, x in enumerate(fr.lanes)}
+    window = {}
     for n in nets:
-        for key, e in g.nodes.items():
-            if sv.Value(x[n, key]):
-                shapes.setdefault(n, []).extend(e.rects.items())
-        for key, (e, a, b, cost) in g.edges.items():
-            if sv.Value(x[n, key]):
-                for lay, rc in e.rects.items():
-                    if lay in ("mcon", "licon"):
-                        cuts.append(("viali" if lay == "mcon" else "polycont", n, rc))
-                    else:
-                        shapes.setdefault(n, []).append((lay, rc))
+        xs = [lane_index[k[1]] for keys in term[n] for k in keys]
+        lo, hi = (min(xs), max(xs)) if xs else (0, len(fr.lanes) - 1)
+        window[n] = (fr.lanes[max(0, lo - WINDOW_LANES)], fr.lanes[min(len(fr.lanes) - 1, hi + WINDOW_LANES)])
+
+    def inside(n, key):
+        lo, hi = window[n]
+        return all(lo <= k[1] <= hi for k in _ends(g, key))
+
+    # Decide which nets may take each element: not a power net's, not near another net's fixed shape.
+    elements = list(g.nodes) + list(g.vias)
+    allowed = {}
+    for key in elements:
+        own_nets = {owned[k] for k in _ends(g, key) if k in owned}
+        if own_nets & set(POWER) or len(own_nets) > 1:
+            allowed[key] = []
+            continue
+        blocked = near.get(key, set())
+        cand = [n for n in nets if inside(n, key) and not (blocked - {n})]
+        if own_nets:
+            cand = [n for n in cand if n in own_nets]
+        allowed[key] = cand
+    for key in g.vias:
+        a, b = g.vias[key][0], g.vias[key][1]
+        allowed[key] = [n for n in allowed[key] if n in allowed[a] and n in allowed[b]]
+    x = {}
+    for key in elements:
+        for n in allowed[key]:
+            x[n, key] = m.NewBoolVar("")
+    for key in g.wires:
+        a, b = g.wires[key][0], g.wires[key][1]
+        for n in nets:
+            if (n, a) in x and (n, b) in x:
+                x[n, key] = m.NewBoolVar("")
+    for key, n in owned.items():
+        if n in POWER:
+            continue
+        if (n, key) not in x:
+            raise LayoutInputError(f"{cell}: a terminal node {key} of {n} is blocked by a fixed shape")
+        m.Add(x[n, key] == 1)
+
+    # Occupancy: one net a node or via at most
+    occ = {}
+    for key in elements:
+        lits = [x[n, key] for n in allowed[key]]
+        if lits:
+            o = m.NewBoolVar("")
+            m.Add(sum(lits) == o)
+            occ[key] = o
+
+    # A via or wire is used only with both its ends on the same net
+    for key, (a, b, cost, rects) in list(g.vias.items()) + list(g.wires.items()):
+        for n in nets:
+            if (n, key) in x:
+                m.AddImplication(x[n, key], x[n, a])
+                m.AddImplication(x[n, key], x[n, b])
+
+    # One cut per grid point
+    for key in g.nodes:
+        if key[0] == "po":
+            here = [occ[v] for v in g.vias if v[1] == key and v in occ]
+            if len(here) > 1:
+                m.AddAtMostOne(here)
+
+    # Spacing: written once per pair through the occupancy of the second element
+    for ka, kb in pairs:
+        if ka not in occ or kb not in occ or _ends(g, ka) & _ends(g, kb):
+            continue
+        common = [n for n in allowed[ka] if (n, kb) in x]
+        for n in common:
+            m.Add(x[n, ka] + occ[kb] - x[n, kb] <= 1)
+        if len(common) < len(allowed[ka]):
+            m.Add(occ[ka] - sum(x[n, ka] for n in common) + occ[kb] <= 1)
+    for ka, kb in cut_pairs:
+        if ka in occ and kb in occ and ka != kb:
+            m.AddBoolOr([occ[ka].Not(), occ[kb].Not()])
+
+    # met1 tracks used, capped
+    track_used = {j: m.NewBoolVar(f"track{j}") for j in g.m1_y}
+    for key in g.nodes:
+        if key[0] == "m1" and key in occ:
+            m.AddImplication(occ[key], track_used[key[2]])
+    m.Add(sum(track_used.values()) <= m1_cap)
+
+    # Nets as trees: a flow from the first terminal to every other terminal and to one pin
+    length, pin_lits, cap = [], {}, 0
+    c_half = u(rules["ct.1"]) // 2
+    for n in nets:
+        ts = term[n]
+        has_pin = n in ports
+        K = len(ts) + (1 if has_pin else 0)
+        if K < 2:
+            continue
+        cap += int(LENGTH_CAP_FACTOR * (K - 1) * (fr.width + fr.height))
+        arcs = []
+        for key, (a, b, cost, rects) in list(g.wires.items()) + list(g.vias.items()):
+            if (n, key) in x:
+                arcs.append((a, b, x[n, key]))
+                length.append(cost * x[n, key])
+        for i, keys in enumerate(ts):
+            for key in keys:
+                arcs.append((("T", n, i), key, None))
+        ends = [("T", n, i) for i in range(len(ts))]
+        if has_pin:
+            pins = {}
+            for key in g.nodes:
+                if key[0] != "li" or (n, key) not in x or key[1] in fr.gate_lanes:
+                    continue
+                if key[2] not in g.m1_y.values() or not fr.channel.bottom < key[2] < fr.channel.top:
+                    continue
+                pins[key] = m.NewBoolVar("")
+                m.AddImplication(pins[key], x[n, key])
+                arcs.append((key, ("P", n), pins[key]))
+            if not pins:
+                raise LayoutInputError(f"{cell}: {n} has no pin position in its window")
+            m.AddExactlyOne(pins.values())
+            pin_lits[n] = pins
+            ends.append(("P", n))
+        balance = {}
+        for a, b, lit in arcs:
+            f_ab, f_ba = m.NewIntVar(0, K - 1, ""), m.NewIntVar(0, K - 1, "")
+            if lit is not None:
+                m.Add(f_ab + f_ba <= (K - 1) * lit)
+            balance.setdefault(a, []).extend([(f_ab, -1), (f_ba, 1)])
+            balance.setdefault(b, []).extend([(f_ab, 1), (f_ba, -1)])
+        for v, terms in balance.items():
+            demand = -(K - 1) if v == ends[0] else (1 if v in ends else 0)
+            m.Add(sum(f * s for f, s in terms) == demand)
+
+        # a node is used only with a used wire or via on it, or when a terminal owns it
+        touch = {}
+        for key, (a, b, cost, rects) in list(g.wires.items()) + list(g.vias.items()):
+            if (n, key) in x:
+                touch.setdefault(a, []).append(x[n, key])
+                touch.setdefault(b, []).append(x[n, key])
+        for key in g.nodes:
+            if (n, key) in x and owned.get(key) != n:
+                m.Add(x[n, key] <= sum(touch.get(key, [])))
+
+    # Pin access: the met1 pad and the cut of an mcon on the pin keep clear of other nets
+    m1_side, m1_end = u(rules["m1.5"]), u(rules["m1.4"])
+    for n, pins in pin_lits.items():
+        for key, lit in pins.items():
+            _, px, py = key
+            pad = Rect(px - c_half - m1_side, py - c_half - m1_end, px + c_half + m1_side, py + c_half + m1_end)
+            cut = Rect(px - c_half, py - c_half, px + c_half, py + c_half)
+            for k2, rects in list(g.nodes.items()) + [(k, v[3]) for k, v in g.vias.items()]:
+                bad = ("m1" in rects and rects["m1"].gap(pad) < space["m1"]) or \
+                      ("mcon" in rects and rects["mcon"].gap(cut) < space["mcon"])
+                if not bad:
+                    continue
+                for o in allowed.get(k2, []):
+                    if o != n:
+                        m.AddImplication(lit, x[o, k2].Not())
+
+    # Cap the wire length instead of minimising it, so a found route is final.
+    m.Add(sum(length) <= cap)
+    return RouteModel(m, g, x, nets, term, owned, allowed, pin_lits, track_used, length, cap, fixed)
+
+
+def _read(fr, g, sv, x, nets, term, owned, pin_lits, track_used, length, cap, rules, status,
+          work, size, fixed) -> Routing:
+    used = {key for key in x if sv.Value(x[key])}
+    shapes, cuts, pins = {}, [], {}
+    stubs = 0
+    for n in nets:
+        # Keep what connects to a terminal; drop loops the satisfaction model left
+        adj = {}
+        for key, (a, b, cost, rects) in list(g.wires.items()) + list(g.vias.items()):
+            if (n, key) in used:
+                adj.setdefault(a, []).append((b, key))
+                adj.setdefault(b, []).append((a, key))
+        seen = set(k for keys in term.get(n, []) for k in keys)
+        for p, lit in pin_lits.get(n, {}).items():
+            if sv.Value(lit):
+                seen.add(p)
+        todo, keep = list(seen), set()
+        while todo:
+            v = todo.pop()
+            for w, key in adj.get(v, []):
+                keep.add(key)
+                if w not in seen:
+                    seen.add(w)
+                    todo.append(w)
+        lst = []
+        for key in seen:
+            if key in g.nodes:
+                lst.extend(g.nodes[key].items())
+        for key in keep:
+            rects = (g.wires.get(key) or g.vias[key])[3]
+            for lay, rc in rects.items():
+                if lay == "licon":
+                    cuts.append(("polycont", n, rc))
+                    if key[1][1] not in fr.gate_lanes:
+                        stubs += 1
+                elif lay == "mcon":
+                    cuts.append(("viali", n, rc))
+                else:
+                    lst.append((lay, rc))
+        if lst:
+            shapes[n] = lst
     h = u(rules["li.1"]) // 2
-    for (n, key), pa in pinacc.items():
-        if sv.Value(pa):
-            cx, y = fr.lanes[key[1]][2], g.Y[key[2]]
-            pins[n] = Rect(cx - h, y - h, cx + h, y + h)
+    for n, pl in pin_lits.items():
+        for key, lit in pl.items():
+            if sv.Value(lit):
+                pins[n] = Rect(key[1] - h, key[2] - h, key[1] + h, key[2] + h)
+
     # the fixed shapes of each routed net take part in its notch filling
     for lay, rc, n in fixed:
-        if n in shapes:
+        if n in shapes and lay in ("li", "po", "m1"):
             shapes[n].append((lay, rc))
     total = int(sum(sv.Value(t) for t in length))
-    return Routing(cell, fill_notches(shapes, rules), cuts, pins, status, work, total, cap)
-
-
-def _incident(ka, kb, g: Grid) -> bool:
-    """Two elements that share a node: they are one net whenever both are used."""
-    def ends(k):
-        return {k} if k in g.nodes else {g.edges[k][1], g.edges[k][2]}
-    return bool(ends(ka) & ends(kb))
-
-
-class LayoutInputError(ValueError):
-    """A frame the router cannot take (a terminal that reaches no node of the grid)."""
+    tracks = sum(sv.Value(t) for t in track_used.values())
+    return Routing(fr.cell, fill_notches(shapes, rules), cuts, pins, status, work, total, cap,
+                   tracks, size[0], size[1], stubs)
 
 
 def fill_notches(shapes: dict, rules) -> dict:
@@ -379,4 +515,3 @@ def fill_notches(shapes: dict, rules) -> dict:
             res += [(lay, r) for r in rects]
         out[net] = res
     return out
-

@@ -28,7 +28,7 @@ def tap_frame(cell: str, rules):
         else:
             shapes.append(("locali", Rect(x - c, y - c - le, x + c, H)))
 
-    fr = Frame(cell, W, H, [], [], [], [], [], implants=tap_implants(cell, W, H, taps, rules))
+    fr = Frame(cell, W, H, implants=tap_implants(cell, W, H, taps, rules))
     return fr, shapes
 
 

@@ -1,5 +1,9 @@
 cell = "oxf_cli"
 topology = "inverter"
+[layout]
+cap_n = 0.52
+cap_p = 0.74
+channel_rows = 2
 [widths]
 "inv.n" = 0.36
 "inv.p" = 0.42

@@ -1,0 +1,10 @@
+cell = "oxf_layout_unknown"
+topology = "inverter"
+[layout]
+cap_n = 0.52
+cap_p = 0.74
+channel_rows = 2
+cap_x = 0.5
+[widths]
+"inv.n" = 0.52
+"inv.p" = 0.74

@@ -1,0 +1,5 @@
+cell = "oxf_nocaps"
+topology = "inverter"
+[widths]
+"inv.n" = 0.52
+"inv.p" = 0.74

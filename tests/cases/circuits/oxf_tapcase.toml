@@ -1,0 +1,3 @@
+cell = "oxf_tapcase"
+topology = "tap"
+[widths]
