@@ -105,9 +105,18 @@ reproducible: views
 	  cmp $(REPRO)/first/$$(basename $$f) $$f || { echo "$$f differs between two builds"; exit 1; }; \
 	done; echo "reproducible: schematics, .mag and LEF byte-equal over two builds"
 
+# The flip-flop layout cases of the tests; a case that fails still writes its report.
+CASE_DIR     = tests/cases/circuits
+LAYOUT_CASES = ff_dffr ff_dffsr
+CASE_REPORTS := $(LAYOUT_CASES:%=build/cases/place/%.txt)
+
+build/cases/place/%.txt: $(CASE_DIR)/%.toml $(OXFLO_PY) $(RULES)
+	@mkdir -p $(@D)
+	-$(PYTHON) -m oxflo.cli layout $< -o build/cases/mag/$*.mag --report $@
+
 # The placer and router report (committed): statuses and deterministic work of every solve.
-report: $(MAGS)
-	$(PYTHON) -m oxflo.cli report $(CELLS:%=build/place/%.txt) -o docs/layout.md
+report: $(MAGS) $(CASE_REPORTS)
+	$(PYTHON) -m oxflo.cli report $(CELLS:%=build/place/%.txt) $(CASE_REPORTS) -o docs/layout.md
 
 clean:
 	rm -rf build

@@ -79,13 +79,17 @@ cell that misses the specification be signed off, and medium otherwise.
      - A toy flow model was FEASIBLE with a gap at 8 columns and 5 nets after 300 s, and UNKNOWN at
        25 and 12.
      - high
-     - Routing is a satisfaction model with a wire-length cap within committed count limits, and a
-       proven INFEASIBLE rejects the placement by a no-good cut modulo symmetry.
-     - ``tests/test_route.py`` (``test_inverter_routes``,
-       ``test_no_pin_track_is_proven_infeasible``, ``test_count_limit_fails``) and
-       ``tests/test_cli.py`` (``test_infeasible_route_rejects_placement``,
-       ``test_solver_stop_writes_no_layout``). The flip-flop-sized cases are open: step 2, with
-       the placement case a listed miss (``tests/test_place.py::test_flipflop_sized_placement_proves_its_optimum``)
+     - Routing is a satisfaction model with a wire-length cap and a met1 track cap within committed
+       count limits, and a proven INFEASIBLE rejects the placement by a no-good cut modulo
+       symmetry.
+     - ``tests/test_route.py`` (``test_count_limit_fails``,
+       ``test_unroutable_buffer_is_proven_infeasible``) and ``tests/test_cli.py``
+       (``test_infeasible_route_rejects_placement``,
+       ``test_buffer_first_placement_proven_unroutable``, ``test_solver_stop_writes_no_layout``).
+       The flip-flop-sized placement proves its optimum
+       (``tests/test_place.py::test_flipflop_sized_placement_proves_its_optimum``). The
+       flip-flop-sized routing cases are open, listed misses in ``tests/misses.txt``
+       (``tests/test_flipflop_layout.py``)
    * - DR8
      - The routed block cannot pass DRC before fill cells exist
      - A one-site gap between two flip-flops leaves nwells 0.48 um apart (nwell.2a is 1.27 um).
@@ -173,8 +177,10 @@ cell that misses the specification be signed off, and medium otherwise.
      - high
      - A routing grid with li1 spacing per node, pads moved by poly stubs to a neighbouring lane,
        and transmission gates paired crosswise in same-net columns.
-     - open: step 2, the three first cells and both flip-flop cases routed by the new engine and
-       clean in drc (``brief:cell:oxf_dffr_x1``, ``brief:cell:oxf_dffsr_x1``)
+     - ``tests/test_route.py::test_inverter_routes_with_a_stub`` (A's pad moved to the source
+       lane), signoff drc and lvs of oxf_inv_x1 and oxf_buf_x2 (two stubs). Open for the
+       flip-flops: the stub needs the neighbouring gate's poly away from its row, which two
+       columns in a row rarely leave (``tests/misses.txt``, ``brief:cell:oxf_dffr_x1``)
    * - DR18
      - The channel moves with the widths while the loop reuses the routing
      - A step of the tallest nfet from 0.61 to 0.62 um leaves one li1 row, so a reused trunk has no
@@ -182,15 +188,19 @@ cell that misses the specification be signed off, and medium otherwise.
      - high
      - Height caps per cell in its toml, the channel drawn from the caps, and a width past a cap
        placed and routed afresh as another finger count.
-     - open: step 2 for the caps, step 6 for a tune case with a neighbour just across a cap
-       (``oxflo:spec:dffsr_x1_clk_cap_vs_seed``)
+     - ``tests/test_route.py::test_channel_is_drawn_from_the_caps`` (widths inside the caps keep
+       the rows; one grid step more on a flip-flop cap leaves three rows and fails) and the cap
+       tests of ``tests/test_circuits.py``. Open: step 6 for a tune case with a neighbour just
+       across a cap (``oxflo:spec:dffsr_x1_clk_cap_vs_seed``)
    * - DR19
      - A split column's two pads collide at 0.47 um
      - Pads 0.33 um tall with centres 0.47 um apart leave 0.14 um (poly.2 is 0.21 um), and an x2
-       flip-flop with one pad row cannot draw a split column.
+       flip-flop with one pad row cannot draw any split column.
      - medium
      - Pad rows at least 0.54 um apart in flip-flops of every drive.
-     - open: step 2, the flip-flops' drc, and oxf_dffsr_x2's at step 8
+     - A flip-flop's channel holds four li1 rows (``template.FLIPFLOP_CHANNEL_ROWS``), so pads
+       can stand on rows 0.68 um apart, and the router keeps poly.2 between pads of different
+       nets on one lane (``test_channel_is_drawn_from_the_caps``). Open: the flip-flops' drc
        (``brief:cell:oxf_dffr_x1``, ``brief:cell:oxf_dffsr_x2``)
    * - DR20
      - The fixed row edges have unstated bounds
@@ -198,8 +208,10 @@ cell that misses the specification be signed off, and medium otherwise.
        mirrored HVTP ends 0.36 um apart (hvtp.2 is 0.38 um).
      - medium
      - The N edge is at least 0.36 um and the P edge at most 2.96 um from VGND.
-     - open: step 2, signoff drc and abutment of every cell on the rows at the rails
-       (``brief:cell:oxf_dffr_x1``)
+     - ``template.N_EDGE`` = 0.36 and ``template.P_EDGE`` = 2.96;
+       ``tests/test_route.py::test_rows_hang_from_the_rails``; signoff drc and abutment of
+       oxf_inv_x1, oxf_buf_x2 and oxf_tap on the rows at the rails. Open: the hvt pfets of the
+       flip-flops (``brief:cell:oxf_dffr_x1``)
    * - DR21
      - Unequal neighbours sharing diffusion need more than 0.43 um
      - 0.42 and 0.68 um nfets sharing a contact at 0.43 um break poly.4 or poly.7 in Magic, and are

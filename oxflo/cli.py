@@ -15,7 +15,7 @@ from oxflo.layout.solver import SolveError
 from oxflo.layout.tapcell import tap_frame
 from oxflo.rules import load_rules
 
-ROUTE_TRIES = 8
+ROUTE_TRIES = 4
 
 
 class ReportError(ValueError):
@@ -46,6 +46,9 @@ def layout(circuit, rules, log, limit=None):
         fr = build_frame(p, circuit)
         try:
             rt = route(fr, circuit, rules, limit=route_limit)
+        except SolveError as e:
+            log.append(("route", e.status, e.work, 0, 0, f"try {attempt}: stopped at its limit"))
+            raise
         except RouteInfeasible as e:
             log.append(("route", "INFEASIBLE", e.work, e.variables, e.constraints,
                         f"try {attempt}: placement rejected"))
@@ -102,6 +105,8 @@ def collect_reports(paths, commit) -> str:
                 rows.append(f"| {cell} {line}")
             elif line.startswith("width"):
                 rows.append(f"| {cell} | size | | | | | {line[6:]} |")
+            elif line.startswith("no layout"):
+                rows.append(f"| {cell} | no layout | | | | | {line[11:]} |")
     return "\n".join(head + rows) + "\n"
 
 
@@ -133,19 +138,23 @@ def main(argv=None):
     rules = load_rules()
     circuit = load_cell(args.cell_toml)
     log = []
-    try:
-        fr, rt, extra = layout(circuit, rules, log)
-    except SolveError as e:
-        print(f"oxflo layout: {e}", file=sys.stderr)
-        return 1
     out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(write_mag(fr, rt, circuit, extra))
     rep = Path(args.report) if args.report else out.parent.parent / "place" / f"{circuit.name}.txt"
     rep.parent.mkdir(parents=True, exist_ok=True)
     lines = [f"# oxflo layout {args.cell_toml}: CP-SAT solves, one worker, seed {T.SOLVER_SEED}",
              "| step | status | deterministic work | variables | constraints | result |",
              "|---|---|---|---|---|---|"]
+    try:
+        fr, rt, extra = layout(circuit, rules, log)
+    except SolveError as e:
+        # Write the solves that ran, so that a failed cell still has its report.
+        lines += [f"| {a} | {b} | {c:.4f} | {d} | {e2} | {f} |" for a, b, c, d, e2, f in log]
+        lines.append(f"no layout: {e}")
+        rep.write_text("\n".join(lines) + "\n")
+        print(f"oxflo layout: {e}", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(write_mag(fr, rt, circuit, extra))
     lines += [f"| {a} | {b} | {c:.4f} | {d} | {e} | {f} |" for a, b, c, d, e, f in log]
     lines.append(f"width {fr.width / T.DBU_PER_UM:.2f} um x {T.CELL_HEIGHT} um")
     rep.write_text("\n".join(lines) + "\n")

@@ -380,6 +380,9 @@ class PlaceModel:
         self.span = m.NewIntVar(0, count * len(touches), "span")
         m.Add(self.span == sum(spans))
 
+        # Bound each span by the columns its net touches
+        m.Add(self.span >= sum(len(cols) - 1 for cols in touches.values() if len(cols) > 1))
+
     def finish(self) -> None:
         self.m.Add(self.sites == len(self.columns) + 1 + self.break_sites * self.breaks)
 

@@ -11,7 +11,10 @@ ROUTE_LIMIT = 60.0          # deterministic work units
 M1_TRACK_CAP = 2            # met1 tracks a cell may use; each is an obstruction to the block router
 LENGTH_CAP_FACTOR = 1.0     # cap = factor * sum over nets of (terminals - 1) * (width + height)
 WINDOW_LANES = 3            # a net may use lanes this far past its terminals
-FIXED_SEARCH = True         # the search that proved the cases faster (docs/layout.md)
+FIXED_SEARCH = True         # the search that proved and found the cases faster (docs/layout.md)
+# Full linearisation and no probing: on the flip-flop pieces these proved INFEASIBLE in a fifth
+# of the default's work.
+SOLVER_PARAMS = {"linearization_level": 2, "cp_model_probing_level": 0}
 
 # Length of one step in 0.01 um, weighted by layer
 WEIGHT = {"li": 1, "po": 2, "m1": 2}
@@ -231,7 +234,8 @@ def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT, fixed_search: b
                  if (n, k) in x]
         m.AddDecisionStrategy(order, cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
     size = (len(m.Proto().variables), len(m.Proto().constraints))
-    status, sv = solve(m, limit, fr.cell, "route", allow_infeasible=True, fixed_search=fixed_search)
+    status, sv = solve(m, limit, fr.cell, "route", allow_infeasible=True, fixed_search=fixed_search,
+                       params=SOLVER_PARAMS)
     work = sv.ResponseProto().deterministic_time
 
     # Raise a proof of INFEASIBLE apart from other stops, because the caller rejects the

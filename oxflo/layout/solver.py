@@ -12,10 +12,12 @@ class SolveError(RuntimeError):
 
 
 def solve(model: cp_model.CpModel, limit: float, cell: str, name: str,
-          allow_infeasible: bool = False, fixed_search: bool = False):
+          allow_infeasible: bool = False, fixed_search: bool = False, params=None):
     sv = cp_model.CpSolver()
     if fixed_search:
         sv.parameters.search_branching = sv.parameters.FIXED_SEARCH
+    for key, value in (params or {}).items():
+        setattr(sv.parameters, key, value)
     sv.parameters.num_workers = T.SOLVER_WORKERS
     sv.parameters.random_seed = T.SOLVER_SEED
     sv.parameters.max_deterministic_time = float(limit)

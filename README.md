@@ -11,6 +11,30 @@ Every cell carries nsdm along its VGND edge and psdm along its VPWR edge, 0.19 u
 the nwell is, so that the implants of two rows that share a rail overlap. The tap's own implants
 sit between these strips and the midline.
 
+## Cell sources and layout
+
+A cell source, `cells/<cell>.toml`, names its topology, the width of every device and, for a
+cell with devices, its height caps:
+
+    [layout]
+    cap_n = 0.52          # tallest nfet finger, um
+    cap_p = 0.74          # tallest pfet finger, um
+    channel_rows = 2      # least li1 rows the routing channel must hold (4 for a flip-flop)
+
+The diffusion rows hang from the rails: every nfet starts 0.36 um above VGND and every pfet ends
+2.96 um above it, and each device grows toward the midline. A width past its cap is split into
+more fingers. The routing channel lies between the two caps, so a width change inside the caps
+leaves the channel and its li1 rows (0.34 um pitch) where they are.
+
+Gates stand on the site edges (x = 0.48 k) and shared contacts midway, on the li1 x-tracks. The
+placer first pairs a P and an N finger on one gate net into a column (transmission gates
+crosswise), then orders and flips the columns with one CP-SAT circuit and minimises, in turn, the
+width in sites, the diffusion breaks and the sum of the nets' spans. A diffusion break costs one
+site. The router is a CP-SAT satisfaction model on a grid of li1, poly and met1 with a cap on wire
+length and on the met1 tracks used (2). A gate's pad may move to the next lane by a poly stub.
+When the router proves a placement unroutable, that placement is excluded and the cell is placed
+again, at most 4 times. `docs/layout.md` lists every solve.
+
 ## Set-up on a fresh machine
 
 Build every view of every built cell:
