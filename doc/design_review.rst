@@ -160,8 +160,12 @@ cell that misses the specification be signed off, and medium otherwise.
      - medium
      - RESET_B also forces the gate that SET_B drives, so a joint release leaves Q = 0 with no
        race, and the cell's Verilog model says the same.
-     - open: step 2, signoff logic of oxf_dffsr_x1 at tt and ss and a bench case of the joint
-       release in each clock phase (``brief:cell:oxf_dffsr_x1``)
+     - ``tests/test_flipflops.py::test_function_tt[ff_dffsr]`` samples Q after a joint release
+       in each clock phase on the dffsr case netlist. A NAND2 gate fed by SET_B cannot also be
+       forced by RESET_B, so the netlist drives an inverted RESET_B into AOI21 gates (34
+       transistors); with plain NAND2 gates the same bench ended at Q = 1.8 V after a release
+       with CLK low. Open: step 2, signoff logic of oxf_dffsr_x1 at tt and ss
+       (``brief:cell:oxf_dffsr_x1``)
    * - DR16
      - The sign fault's replay can pick the same vector
      - With wC flipped, J of the seed, tuned and wide vectors is 1.00, 0.95 and 0.98, so the

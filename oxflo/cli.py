@@ -38,16 +38,15 @@ def layout(circuit, rules, log, limit=None):
             if sv.name.endswith("width"):
                 result = (f"{p.sites} sites; bounds: structural {p.bound_structural}, "
                           f"islands {p.bound_islands}")
-            elif sv.name.endswith("breaks"):
-                result = f"{p.breaks} site breaks, {p.row_breaks} row breaks"
             else:
-                result = f"net span {p.span} columns"
+                result = f"{p.breaks} site breaks, {p.row_breaks} row breaks"
             log.append((sv.name, sv.status, sv.work, sv.variables, sv.constraints, result))
         fr = build_frame(p, circuit)
         try:
             rt = route(fr, circuit, rules, limit=route_limit)
         except SolveError as e:
-            log.append(("route", e.status, e.work, 0, 0, f"try {attempt}: stopped at its limit"))
+            log.append(("route", e.status, e.work, getattr(e, "variables", 0),
+                        getattr(e, "constraints", 0), f"try {attempt}: stopped at its limit"))
             raise
         except RouteInfeasible as e:
             log.append(("route", "INFEASIBLE", e.work, e.variables, e.constraints,

@@ -39,9 +39,9 @@ def test_infeasible_route_rejects_placement(monkeypatch):
     first, second = frames
     # the rejected placement and its mirror image do not come back
     assert _columns(second) not in (_columns(first), _mirrored(first))
-    placing = ["place:width", "place:breaks", "place:span"]
+    placing = ["place:width", "place:breaks"]
     assert _steps(log) == placing + ["route"] + placing + ["route"]
-    assert log[3][1] == "INFEASIBLE" and log[7][1] == "OPTIMAL"
+    assert log[2][1] == "INFEASIBLE" and log[5][1] == "OPTIMAL"
 
 
 def test_buffer_first_placement_proven_unroutable():

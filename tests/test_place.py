@@ -47,7 +47,7 @@ def test_two_inverters_known_optimum():
     assert [s.site for s in p.slots] == [1, 2]
     assert p.shares("N", 0) and p.shares("P", 0)
     assert p.bound_structural == p.bound_islands == 3
-    assert [s.status for s in p.solves] == ["OPTIMAL", "OPTIMAL", "OPTIMAL"]
+    assert [s.status for s in p.solves] == ["OPTIMAL", "OPTIMAL"]
 
     # The diffusion at a cell edge keeps half of diff/tap.3 from the edge
     assert p.edge_offset == T.to_dbu(0.22)
@@ -232,5 +232,5 @@ def test_flipflop_sized_placement_proves_its_optimum():
     # A model with an objective must end OPTIMAL within its committed limit, and place()
     # raises SolveError otherwise. Both lexicographic solves must have ended.
     p = P.place(_tg_dffr())
-    assert [s.status for s in p.solves] == ["OPTIMAL", "OPTIMAL", "OPTIMAL"]
+    assert [s.status for s in p.solves] == ["OPTIMAL", "OPTIMAL"]
     assert all(s.work <= P.PLACE_LIMIT for s in p.solves)

@@ -89,10 +89,6 @@ class LayoutError(ValueError):
     pass
 
 
-def _rules():
-    return load_rules()
-
-
 def gate_to_contact(r) -> int:
     """Least gate centre to diffusion contact centre: half a gate, licon.11, half a contact."""
     return u(r["poly.1a"] / 2 + r["licon.11"] + r["licon.1"] / 2)
@@ -106,7 +102,7 @@ def channel_margin(r) -> int:
 def channel_of(caps: dict, rows_needed: int, cell: str, r=None) -> Channel:
     """The channel drawn from the height caps: rows at CHANNEL_ROW_PITCH from the N cap, as
     many as fit, centred in the space left; fails when fewer than `rows_needed` fit."""
-    r = r or _rules()
+    r = r or load_rules()
     if not caps or "N" not in caps or "P" not in caps:
         raise LayoutError(f"{cell}: the cell states no height caps")
     bottom = u(T.N_EDGE) + u(caps["N"])
@@ -161,7 +157,7 @@ def _contact_span(row: str, w: int, signal: bool, r, H: int):
 
 def build_frame(p, circuit) -> Frame:
     """Diffusion, contacts, gate poly and the channel of a placement."""
-    r = _rules()
+    r = load_rules()
     H = u(T.CELL_HEIGHT)
     site = u(T.SITE_WIDTH)
     W = p.sites * site
@@ -198,12 +194,9 @@ def build_frame(p, circuit) -> Frame:
             left_shared = k > 0 and p.shares(row, k - 1)
             right_shared = p.shares(row, k)
 
-            # Take the end offset of a cell edge or of an inner break.
-            def end_offset(first):
-                at_edge = (k == 0) if first else (k == len(slots) - 1)
-                return p.edge_offset if at_edge else p.break_offset
-            lo_off = end_offset(True)
-            hi_off = end_offset(False)
+            # Take the end offset of a cell edge or of an inner break
+            lo_off = p.edge_offset if k == 0 else p.break_offset
+            hi_off = p.edge_offset if k == len(slots) - 1 else p.break_offset
             x1 = X - (beyond_gate if left_shared else lo_off + end_diff)
             x2 = X + (beyond_gate if right_shared else hi_off + end_diff)
             diffs.append((row, Rect(x1, y1, x2, y2), f))

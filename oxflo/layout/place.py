@@ -120,7 +120,6 @@ class Placement:
     break_offset: int          # Magic units, gate to end contact at an inner break
     edge_offset: int           # Magic units, gate to end contact at a cell edge
     solves: list[Solve]
-    span: int = 0              # columns spanned, summed over the signal nets
 
     def finger(self, row: str, k: int) -> Finger | None:
         return self.slots[k].column.finger(row)
@@ -360,29 +359,6 @@ class PlaceModel:
 
         self.sites = m.NewIntVar(count + 1, 2 * count + 1, "sites")
 
-        # Span every signal net over the columns it touches
-        touches = {}
-        for c, col in enumerate(columns):
-            for f in (col.n, col.p):
-                if f is not None:
-                    for net in (f.gate, f.src, f.drn):
-                        if net not in T.POWER_PORTS:
-                            touches.setdefault(net, set()).add(c)
-        spans = []
-        for net, cols in sorted(touches.items()):
-            if len(cols) < 2:
-                continue
-            lo = m.NewIntVar(0, count - 1, f"lo[{net}]")
-            hi = m.NewIntVar(0, count - 1, f"hi[{net}]")
-            m.AddMinEquality(lo, [self.pos[c] for c in sorted(cols)])
-            m.AddMaxEquality(hi, [self.pos[c] for c in sorted(cols)])
-            spans.append(hi - lo)
-        self.span = m.NewIntVar(0, count * len(touches), "span")
-        m.Add(self.span == sum(spans))
-
-        # Bound each span by the columns its net touches
-        m.Add(self.span >= sum(len(cols) - 1 for cols in touches.values() if len(cols) > 1))
-
     def finish(self) -> None:
         self.m.Add(self.sites == len(self.columns) + 1 + self.break_sites * self.breaks)
 
@@ -442,7 +418,7 @@ def _solve(pm: PlaceModel, limit: float, name: str) -> tuple[Solve, cp_model.CpS
 
 
 def solve_placement(pm: PlaceModel, limit: float = PLACE_LIMIT) -> Placement:
-    """The width in sites first, then the row breaks at that width, then the net spans."""
+    """The width in sites first, then the row breaks at that width."""
     pm.finish()
     solves = []
 
@@ -461,15 +437,6 @@ def solve_placement(pm: PlaceModel, limit: float = PLACE_LIMIT) -> Placement:
     record, sv = _solve(pm, limit, "place:breaks")
     solves.append(record)
 
-    # Solve the net spans from the breaks' answer, so that the router sees short nets
-    pm.m.Add(pm.row_breaks == sv.Value(pm.row_breaks))
-    pm.m.ClearHints()
-    for lit in list(pm.arc.values()) + list(pm.start.values()) + list(pm.end.values()):
-        pm.m.AddHint(lit, sv.Value(lit))
-    pm.m.Minimize(pm.span)
-    record, sv = _solve(pm, limit, "place:span")
-    solves.append(record)
-
     # Read the slots left to right
     slots, site, prev = [], 1, None
     for c, o in _order(pm, sv):
@@ -482,8 +449,7 @@ def solve_placement(pm: PlaceModel, limit: float = PLACE_LIMIT) -> Placement:
 
     return Placement(pm.cell, pm.fingers, pm.columns, slots, sites,
                      int(sv.Value(pm.breaks)), int(sv.Value(pm.row_breaks)),
-                     len(pm.columns) + 1, pm.bound_islands, pm.break_offset, EDGE_OFFSET, solves,
-                     int(sv.Value(pm.span)))
+                     len(pm.columns) + 1, pm.bound_islands, pm.break_offset, EDGE_OFFSET, solves)
 
 
 def solution_key(p: Placement) -> dict:

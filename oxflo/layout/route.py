@@ -5,13 +5,13 @@ from ortools.sat.python import cp_model
 
 from oxflo import template as T
 from oxflo.layout.geometry import Frame, Rect, u
-from oxflo.layout.solver import solve
+from oxflo.layout.solver import SolveError, solve
 
 ROUTE_LIMIT = 60.0          # deterministic work units
 M1_TRACK_CAP = 2            # met1 tracks a cell may use; each is an obstruction to the block router
 LENGTH_CAP_FACTOR = 1.0     # cap = factor * sum over nets of (terminals - 1) * (width + height)
 WINDOW_LANES = 3            # a net may use lanes this far past its terminals
-FIXED_SEARCH = True         # the search that proved and found the cases faster (docs/layout.md)
+FIXED_SEARCH = False        # the fixed search stopped at its limit where the default proved a case
 # Full linearisation and no probing: on the flip-flop pieces these proved INFEASIBLE in a fifth
 # of the default's work.
 SOLVER_PARAMS = {"linearization_level": 2, "cp_model_probing_level": 0}
@@ -74,7 +74,6 @@ def build_grid(fr: Frame, rules) -> Grid:
     low = u(T.RAIL_HALF) + u(rules["li.3"]) + hl
     m1_y = {j: u(T.track_y(j)) for j in range(1, T.M1_TRACKS - 1)}
     li_y = sorted(set(fr.rows) | {y for y in m1_y.values() if low <= y <= H - low})
-    rows = set(fr.rows)
     g.m1_y, g.li_y = m1_y, li_y
     X = fr.lanes
     channel = fr.channel.rows
@@ -95,7 +94,7 @@ def build_grid(fr: Frame, rules) -> Grid:
         ra, rb = g.nodes[a][layer], g.nodes[b][layer]
         g.wires[layer, a, b] = (a, b, cost, {layer: ra.hull(rb)})
 
-    # Wires: li1 along rows and lanes, met1 along tracks, poly along gate lanes and rows
+    # Wires: li1 along every li1 y and lane, met1 along tracks, poly along gate lanes and rows
     for i, x in enumerate(X):
         nxt = X[i + 1] if i + 1 < len(X) else None
         for k, y in enumerate(li_y):
@@ -217,7 +216,6 @@ class RouteModel:
     nets: list
     term: dict
     owned: dict
-    allowed: dict
     pins: dict
     tracks: dict
     length: list
@@ -234,8 +232,12 @@ def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT, fixed_search: b
                  if (n, k) in x]
         m.AddDecisionStrategy(order, cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
     size = (len(m.Proto().variables), len(m.Proto().constraints))
-    status, sv = solve(m, limit, fr.cell, "route", allow_infeasible=True, fixed_search=fixed_search,
-                       params=SOLVER_PARAMS)
+    try:
+        status, sv = solve(m, limit, fr.cell, "route", allow_infeasible=True,
+                           fixed_search=fixed_search, params=SOLVER_PARAMS)
+    except SolveError as e:
+        e.variables, e.constraints = size
+        raise
     work = sv.ResponseProto().deterministic_time
 
     # Raise a proof of INFEASIBLE apart from other stops, because the caller rejects the
@@ -419,7 +421,7 @@ def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteM
 
     # Cap the wire length instead of minimising it, so a found route is final.
     m.Add(sum(length) <= cap)
-    return RouteModel(m, g, x, nets, term, owned, allowed, pin_lits, track_used, length, cap, fixed)
+    return RouteModel(m, g, x, nets, term, owned, pin_lits, track_used, length, cap, fixed)
 
 
 def _read(fr, g, sv, x, nets, term, owned, pin_lits, track_used, length, cap, rules, status,

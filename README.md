@@ -29,7 +29,7 @@ leaves the channel and its li1 rows (0.34 um pitch) where they are.
 Gates stand on the site edges (x = 0.48 k) and shared contacts midway, on the li1 x-tracks. The
 placer first pairs a P and an N finger on one gate net into a column (transmission gates
 crosswise), then orders and flips the columns with one CP-SAT circuit and minimises, in turn, the
-width in sites, the diffusion breaks and the sum of the nets' spans. A diffusion break costs one
+width in sites and the diffusion breaks. A diffusion break costs one
 site. The router is a CP-SAT satisfaction model on a grid of li1, poly and met1 with a cap on wire
 length and on the met1 tracks used (2). A gate's pad may move to the next lane by a poly stub.
 When the router proves a placement unroutable, that placement is excluded and the cell is placed
