@@ -202,10 +202,13 @@ cell that misses the specification be signed off, and medium otherwise.
        flip-flop with one pad row cannot draw any split column.
      - medium
      - Pad rows at least 0.54 um apart in flip-flops of every drive.
-     - A flip-flop's channel holds four li1 rows (``template.FLIPFLOP_CHANNEL_ROWS``), so pads
-       can stand on rows 0.68 um apart, and the router keeps poly.2 between pads of different
-       nets on one lane (``test_channel_is_drawn_from_the_caps``). Open: the flip-flops' drc
-       (``brief:cell:oxf_dffr_x1``, ``brief:cell:oxf_dffsr_x2``)
+     - A flip-flop's channel holds four li1 rows (``template.FLIPFLOP_CHANNEL_ROWS``, checked by
+       ``test_channel_is_drawn_from_the_caps``), so pads can stand on rows 0.68 um apart. The
+       router's spacing rows keep poly.2 between pads of different nets
+       (``tests/test_route.py::test_split_column_pads_keep_poly_spacing`` routes a split column
+       in a four-row channel; its two pads end on different lanes, so two pads on one lane are
+       not yet exercised). Open: the flip-flops' drc (``brief:cell:oxf_dffr_x1``,
+       ``brief:cell:oxf_dffsr_x2``)
    * - DR20
      - The fixed row edges have unstated bounds
      - A 0.36 um nfet from an N edge at 0.235 um puts its contact's li1 on the li1 rail, and

@@ -93,3 +93,24 @@ def test_notch_between_one_nets_shapes_is_filled():
     assert ("li", Rect(34, 0, 40, 34)) in out
     far = Rect(80, 0, 114, 34)                          # 0.23 um apart: left alone
     assert len(fill_notches({"n": [("li", a), ("li", far)]}, RULES)["n"]) == 2
+
+
+def test_split_column_pads_keep_poly_spacing():
+    # DR19: a split column's N and P gates are different nets; their pads keep poly.2
+    dirs = {"A": "input", "B": "input", "Y": "output", "Z": "output",
+            "VGND": "inout", "VNB": "inout", "VPB": "inout", "VPWR": "inout"}
+    c = Circuit("split", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y", "Z"], dirs,
+                [Device("a.n", "nfet", "Y", "A", "VGND", "VNB", 0.42),
+                 Device("b.p", "pfet", "Z", "B", "VPWR", "VPB", 0.42)],
+                caps={"N": 0.42, "P": 0.61}, channel_rows=T.FLIPFLOP_CHANNEL_ROWS)
+    p = P.place(c)
+    assert [s.column.split for s in p.slots] == [True]
+    rt = route(build_frame(p, c), c, RULES)
+    side, end = u(RULES["licon.8"]), u(RULES["licon.8a"])
+    pads = [(net, Rect(r.x1 - side, r.y1 - end, r.x2 + side, r.y2 + end))
+            for kind, net, r in rt.cuts if kind == "polycont"]
+    assert {net for net, _ in pads} == {"A", "B"}
+    for net_a, a in pads:
+        for net_b, b in pads:
+            if net_a != net_b:
+                assert a.gap(b) >= u(RULES["poly.2"])
