@@ -6,7 +6,7 @@ from oxflo.circuits.model import Circuit, Device
 from oxflo.circuits.topologies import buffer
 from oxflo.layout import place as P
 from oxflo.layout.geometry import LayoutError, Rect, build_frame, channel_of, u
-from oxflo.layout.route import RouteInfeasible, fill_notches, route
+from oxflo.layout.route import RouteInfeasible, fill_notches, route, tree_of
 from oxflo.layout.solver import SolveError
 from oxflo.rules import load_rules
 
@@ -114,3 +114,27 @@ def test_split_column_pads_keep_poly_spacing():
         for net_b, b in pads:
             if net_a != net_b:
                 assert a.gap(b) >= u(RULES["poly.2"])
+
+
+
+def _graph(edges):
+    adj = {}
+    for a, b in edges:
+        adj.setdefault(a, []).append((b, (a, b)))
+        adj.setdefault(b, []).append((a, (a, b)))
+    return adj
+
+
+def test_tree_trims_dangling_branches_and_loose_loops():
+    # A-x-B joins the terminals; x-y-z dangles, and the loop p-q-r touches nothing
+    adj = _graph([("A", "x"), ("x", "B"), ("x", "y"), ("y", "z"),
+                  ("p", "q"), ("q", "r"), ("r", "p")])
+    nodes, edges = tree_of(adj, {"A", "B"})
+    assert nodes == {"A", "x", "B"}
+    assert edges == {("A", "x"), ("x", "B")}
+
+
+def test_tree_keeps_a_terminal_at_a_leaf_and_a_lone_terminal():
+    adj = _graph([("A", "x"), ("x", "y")])
+    assert tree_of(adj, {"A", "y"}) == ({"A", "x", "y"}, {("A", "x"), ("x", "y")})
+    assert tree_of(adj, {"A"}) == ({"A"}, set())

@@ -424,30 +424,52 @@ def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteM
     return RouteModel(m, g, x, nets, term, owned, pin_lits, track_used, length, cap, fixed)
 
 
+def tree_of(adj: dict, ends: set):
+    """The nodes and edges of a net's route that join its terminals and pin (`ends`): what is
+    reached from them, less the branches that end elsewhere. `adj` maps a node to its (neighbour,
+    edge) pairs. Loops that the satisfaction model left apart are never reached, and a trimmed
+    branch would leave an li1 or met1 stub under its minimum area."""
+    seen, keep = set(ends), set()
+    todo = sorted(ends, key=repr)
+    while todo:
+        v = todo.pop()
+        for w, key in adj.get(v, []):
+            keep.add(key)
+            if w not in seen:
+                seen.add(w)
+                todo.append(w)
+
+    # Trim leaves that are not ends, until none is left
+    degree = {v: sum(1 for _, key in adj.get(v, []) if key in keep) for v in seen}
+    leaves = sorted((v for v in seen if v not in ends and degree[v] <= 1), key=repr)
+    while leaves:
+        v = leaves.pop()
+        seen.discard(v)
+        for w, key in adj.get(v, []):
+            if key in keep:
+                keep.discard(key)
+                degree[w] -= 1
+                if w in seen and w not in ends and degree[w] <= 1:
+                    leaves.append(w)
+    return seen, keep
+
+
 def _read(fr, g, sv, x, nets, term, owned, pin_lits, track_used, length, cap, rules, status,
           work, size, fixed) -> Routing:
     used = {key for key in x if sv.Value(x[key])}
     shapes, cuts, pins = {}, [], {}
     stubs = 0
     for n in nets:
-        # Keep what connects to a terminal; drop loops the satisfaction model left
         adj = {}
         for key, (a, b, cost, rects) in list(g.wires.items()) + list(g.vias.items()):
             if (n, key) in used:
                 adj.setdefault(a, []).append((b, key))
                 adj.setdefault(b, []).append((a, key))
-        seen = set(k for keys in term.get(n, []) for k in keys)
+        ends = set(k for keys in term.get(n, []) for k in keys)
         for p, lit in pin_lits.get(n, {}).items():
             if sv.Value(lit):
-                seen.add(p)
-        todo, keep = list(seen), set()
-        while todo:
-            v = todo.pop()
-            for w, key in adj.get(v, []):
-                keep.add(key)
-                if w not in seen:
-                    seen.add(w)
-                    todo.append(w)
+                ends.add(p)
+        seen, keep = tree_of(adj, ends)
         lst = []
         for key in seen:
             if key in g.nodes:
