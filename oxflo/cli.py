@@ -22,7 +22,7 @@ class ReportError(ValueError):
     pass
 
 
-def layout(circuit, rules, log, limit=None):
+def layout(circuit, rules, log):
     """Place and route `circuit`; returns (frame, routing, extra shapes). `log` gets one row per
     solve: (step, status, work, variables, constraints, result)."""
     if circuit.kind == "tap":
@@ -31,7 +31,6 @@ def layout(circuit, rules, log, limit=None):
         log.append(("tap", "no solve", 0.0, 0, 0, "1 site"))
         return fr, rt, extra
     cuts = []
-    route_limit = limit or ROUTE_LIMIT
     for attempt in range(1, ROUTE_TRIES + 1):
         p = P.place(circuit, cuts=cuts)
         for sv in p.solves:
@@ -43,10 +42,10 @@ def layout(circuit, rules, log, limit=None):
             log.append((sv.name, sv.status, sv.work, sv.variables, sv.constraints, result))
         fr = build_frame(p, circuit)
         try:
-            rt = route(fr, circuit, rules, limit=route_limit)
+            rt = route(fr, circuit, rules)
         except SolveError as e:
-            log.append(("route", e.status, e.work, getattr(e, "variables", 0),
-                        getattr(e, "constraints", 0), f"try {attempt}: stopped at its limit"))
+            log.append(("route", e.status, e.work, e.variables, e.constraints,
+                        f"try {attempt}: stopped at its limit"))
             raise
         except RouteInfeasible as e:
             log.append(("route", "INFEASIBLE", e.work, e.variables, e.constraints,
@@ -58,6 +57,11 @@ def layout(circuit, rules, log, limit=None):
                     f"{M1_TRACK_CAP}; {rt.stubs} poly stubs"))
         return fr, rt, []
     raise SolveError(circuit.name, "place+route", f"no routable placement in {ROUTE_TRIES} tries", 0.0)
+
+
+def _rows(log) -> list[str]:
+    return [f"| {step} | {status} | {work:.4f} | {variables} | {constraints} | {result} |"
+            for step, status, work, variables, constraints, result in log]
 
 
 def site_lef() -> str:
@@ -147,14 +151,14 @@ def main(argv=None):
         fr, rt, extra = layout(circuit, rules, log)
     except SolveError as e:
         # Write the solves that ran, so that a failed cell still has its report.
-        lines += [f"| {a} | {b} | {c:.4f} | {d} | {e2} | {f} |" for a, b, c, d, e2, f in log]
+        lines += _rows(log)
         lines.append(f"no layout: {e}")
         rep.write_text("\n".join(lines) + "\n")
         print(f"oxflo layout: {e}", file=sys.stderr)
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(write_mag(fr, rt, circuit, extra))
-    lines += [f"| {a} | {b} | {c:.4f} | {d} | {e} | {f} |" for a, b, c, d, e, f in log]
+    lines += _rows(log)
     lines.append(f"width {fr.width / T.DBU_PER_UM:.2f} um x {T.CELL_HEIGHT} um")
     rep.write_text("\n".join(lines) + "\n")
     return 0

@@ -358,11 +358,13 @@ def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteM
         if K < 2:
             continue
         cap += int(LENGTH_CAP_FACTOR * (K - 1) * (fr.width + fr.height))
-        arcs = []
+        arcs, touch = [], {}
         for key, (a, b, cost, rects) in list(g.wires.items()) + list(g.vias.items()):
             if (n, key) in x:
                 arcs.append((a, b, x[n, key]))
                 length.append(cost * x[n, key])
+                touch.setdefault(a, []).append(x[n, key])
+                touch.setdefault(b, []).append(x[n, key])
         for i, keys in enumerate(ts):
             for key in keys:
                 arcs.append((("T", n, i), key, None))
@@ -394,11 +396,6 @@ def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteM
             m.Add(sum(f * s for f, s in terms) == demand)
 
         # a node is used only with a used wire or via on it, or when a terminal owns it
-        touch = {}
-        for key, (a, b, cost, rects) in list(g.wires.items()) + list(g.vias.items()):
-            if (n, key) in x:
-                touch.setdefault(a, []).append(x[n, key])
-                touch.setdefault(b, []).append(x[n, key])
         for key in g.nodes:
             if (n, key) in x and owned.get(key) != n:
                 m.Add(x[n, key] <= sum(touch.get(key, [])))

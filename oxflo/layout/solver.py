@@ -9,6 +9,7 @@ class SolveError(RuntimeError):
         super().__init__(f"{cell}: CP-SAT model '{model}' ended {status} "
                          f"after {work:.3f} deterministic work units; no layout is written")
         self.cell, self.model, self.status, self.work = cell, model, status, work
+        self.variables = self.constraints = 0     # model size, where the caller knows it
 
 
 def solve(model: cp_model.CpModel, limit: float, cell: str, name: str,
