@@ -5,11 +5,12 @@ The table below holds every finding of the design reviews of Oxflo, with the cas
 fails, its severity, the fix or the reason for none, and the test, signoff check or run that
 covers it. DR ids are those of "Design review of the Oxflo architecture" (DR1-DR12 from its first
 round, DR13-DR16 from "Review of the flip-flop step", DR17-DR21 from "Review of the routing
-change"), and C ids are the cases of the second reading of the plan and the specification. An
+change"), C ids C1-C3 are the cases of the second reading of the plan and the specification, and
+C4-C5 are what the routing probes of the flip-flop cases found. An
 entry marked open names the build-order step of "Oxflo architecture", Sect. 10, and the row of
 ``signoff/pending`` or ``tests/misses.txt`` that holds it until then.
 
-The review gave DR1-DR12 categories only, so the project rated them and the cases C1-C3 itself:
+The review gave DR1-DR12 categories only, so the project rated them and the cases C1-C5 itself:
 high where the failure stops the build, fails sign-off, leaves a figure unmeasurable or lets a
 cell that misses the specification be signed off, and medium otherwise.
 
@@ -257,3 +258,39 @@ cell that misses the specification be signed off, and medium otherwise.
        project's own configuration.
      - open: step 8 for the cell and its budget bench, step 6 for the re-measure bench (the
        ``oxflo:spec:dffs_x1_*`` rows)
+   * - C4
+     - A gate beside a cell-edge contact that joins N to P has its pad shut in
+     - The first 20-site placement of ``ff_dffr`` puts clkn (in both rows) on the edge lane at
+       0.24 um, beside CLK's gate at 0.48 um and with s2's gate at 0.96 um; a placement that
+       minimises the nets over each gap puts Q there beside s2's gate. The pad's li1 needs
+       0.34 um from the branch that joins clkn's two strips, and that branch can stand neither
+       left of the edge lane (abutment) nor 0.12 um right of it, so it passes right of the pad and
+       shuts it in. The gate's net then leaves only on met1, or by poly under the branch, which the
+       next gate's poly blocks unless that column joins its gates on li1.
+     - medium
+     - None yet: the placer does not see it. A rule that the end columns keep VPWR and VGND at the
+       cell edges cost one site (21) and did not make the flip-flop routable in the probe of C5.
+     - open: step 2 (``tests/misses.txt``, the two ``test_flipflop_places_optimal_and_routes``
+       rows). Found by reading the placements and the probe's routes, outside CI
+   * - C5
+     - The column template's channel cannot carry a flip-flop within the kit's met1 budget
+     - A negotiated-congestion router run on the CP-SAT router's grid (the same elements, spacing
+       pairs, windows and pin rules, and li1 also on half lanes in the channel) found no route of
+       ``ff_dffr`` free of conflicts with 2, 3 or 4 met1 tracks, at 18 to 45 sites, on the
+       width-optimal placement, on placements that minimise the most nets over any gap (5 nets
+       where the width-optimal one has 8, proven OPTIMAL in 5.1 work units for ``ff_dffr`` and 7.8
+       for ``ff_dffsr``), with the end columns keeping the rails at the cell edges, and with the
+       transmission gates as split columns (18 sites). With all 7 met1 tracks it routed 25- and 27-site
+       placements and used every track. The kit's sky130_fd_sc_hd dfrtp_1 uses 3 met1 straps and
+       dfbbp_1 4, and of the 12 poly shapes of dfrtp_1 that cross both rows, 8 have their N and P
+       gates at different x, joined by poly that jogs in the channel (read from the kit's GDS). The probe is a heuristic: where it fails, nothing is proven.
+     - high
+     - None in this landing, and the remedy is not known yet. Ordering the N and P rows apart
+       (16 sites, most columns split, gates joined through the channel) did worse in the same
+       probe (about 250 conflicts with all 7 tracks), so what limits it is the grid as much as the
+       columns: li1 on lanes 0.24 um apart, poly only on the channel rows, pads only on a gate
+       lane or one lane off. Changing it touches the "gate columns" row of Sect. 1 and
+       Sects. 5.3 and 5.4 of "Oxflo architecture", and needs a review first.
+     - open: step 2 (``tests/misses.txt``, ``brief:cell:oxf_dffr_x1``,
+       ``brief:cell:oxf_dffsr_x1``). The probe ran outside CI; its scripts are not in the
+       repository
