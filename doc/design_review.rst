@@ -271,26 +271,31 @@ cell that misses the specification be signed off, and medium otherwise.
      - None yet: the placer does not see it. A rule that the end columns keep VPWR and VGND at the
        cell edges cost one site (21) and did not make the flip-flop routable in the probe of C5.
      - open: step 2 (``tests/misses.txt``, the two ``test_flipflop_places_optimal_and_routes``
-       rows). Found by reading the placements and the probe's routes, outside CI
+       rows). Found by reading the placements; the rule is the placement "edges" of
+       ``python benches/studies/run_routing_probe.py`` (``docs/studies/routing_probe.md``)
    * - C5
      - The column template's channel cannot carry a flip-flop within the kit's met1 budget
-     - A negotiated-congestion router run on the CP-SAT router's grid (the same elements, spacing
-       pairs, windows and pin rules, and li1 also on half lanes in the channel) found no route of
-       ``ff_dffr`` free of conflicts with 2, 3 or 4 met1 tracks, at 18 to 45 sites, on the
-       width-optimal placement, on placements that minimise the most nets over any gap (5 nets
-       where the width-optimal one has 8, proven OPTIMAL in 5.1 work units for ``ff_dffr`` and 7.8
-       for ``ff_dffsr``), with the end columns keeping the rails at the cell edges, and with the
-       transmission gates as split columns (18 sites). With all 7 met1 tracks it routed 25- and 27-site
-       placements and used every track. The kit's sky130_fd_sc_hd dfrtp_1 uses 3 met1 straps and
-       dfbbp_1 4, and of the 12 poly shapes of dfrtp_1 that cross both rows, 8 have their N and P
-       gates at different x, joined by poly that jogs in the channel (read from the kit's GDS). The probe is a heuristic: where it fails, nothing is proven.
+     - A negotiated-congestion probe on the CP-SAT router's grid (the same elements, spacing
+       pairs, windows and pin rules, li1 also on half lanes in the channel) found no route of
+       ``ff_dffr`` with 2, 3 or 4 met1 tracks at 18 to 51 sites, on the placer's placement, on
+       placements with the fewest nets over a gap (5 where the placer's has 8), with the rails at
+       the cell edges, and with each transmission gate one split column. With all 7 tracks it
+       routed ``ff_dffr`` at 25 and 27 sites and ``ff_dffsr`` at 32, using every track;
+       ``ff_dffsr`` routed with 4 tracks at 39 sites. The kit's sky130_fd_sc_hd dfrtp_1 uses 3
+       met1 straps and dfbbp_1 4, and of the 12 poly shapes of dfrtp_1 that cross both rows, 8
+       have their N and P gates at different x, joined by poly that jogs in the channel (read from
+       the kit's GDS). The CP-SAT router ended UNKNOWN after 250 work units on the 27-site
+       ``ff_dffr`` placement with 3, 4 and 7 met1 tracks alike (on its own grid, without the half
+       lanes), so at this size it finds no route
+       within any limit that CI could afford, even where one exists.
      - high
      - None in this landing, and the remedy is not known yet. Ordering the N and P rows apart
-       (16 sites, most columns split, gates joined through the channel) did worse in the same
-       probe (about 250 conflicts with all 7 tracks), so what limits it is the grid as much as the
-       columns: li1 on lanes 0.24 um apart, poly only on the channel rows, pads only on a gate
-       lane or one lane off. Changing it touches the "gate columns" row of Sect. 1 and
-       Sects. 5.3 and 5.4 of "Oxflo architecture", and needs a review first.
+       (16 sites, most columns split, gates joined through the channel) did worse in the probe
+       (321 conflicts with all 7 tracks), so what limits it is the grid as much as the columns:
+       li1 on lanes 0.24 um apart, poly only on the channel rows, pads only on a gate lane or one
+       lane off. Changing it touches the "gate columns" row of Sect. 1 and Sects. 5.3 and 5.4 of
+       "Oxflo architecture", and needs a review first.
      - open: step 2 (``tests/misses.txt``, ``brief:cell:oxf_dffr_x1``,
-       ``brief:cell:oxf_dffsr_x1``). The probe ran outside CI; its scripts are not in the
-       repository
+       ``brief:cell:oxf_dffsr_x1``). ``python benches/studies/run_routing_probe.py``
+       (``docs/studies/routing_probe.md``); the CP-SAT runs on the 27-site placement ran outside
+       CI with scratch scripts
