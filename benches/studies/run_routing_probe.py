@@ -11,8 +11,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from ortools.sat.python import cp_model  # noqa: E402
-
 from oxflo.circuits import load_cell  # noqa: E402
 from oxflo.layout import place as P  # noqa: E402
 from oxflo.layout import route as R  # noqa: E402
@@ -70,16 +68,21 @@ class ProbeError(ValueError):
 
 # Placements
 
+def _columns_of_nets(columns) -> dict:
+    """Signal net -> indices of the columns that carry it."""
+    cols = {}
+    for k, col in enumerate(columns):
+        for f in (col.n, col.p):
+            if f is not None:
+                for n in (f.gate, f.src, f.drn):
+                    if n not in POWER:
+                        cols.setdefault(n, set()).add(k)
+    return cols
+
+
 def gap_nets(p) -> list[int]:
     """Signal nets that cross each gap between neighbouring slots, counted from the slots."""
-    cols = {}
-    for k, s in enumerate(p.slots):
-        for f in (s.column.n, s.column.p):
-            if f is None:
-                continue
-            for n in (f.gate, f.src, f.drn):
-                if n not in POWER:
-                    cols.setdefault(n, set()).add(k)
+    cols = _columns_of_nets([s.column for s in p.slots])
     return [sum(1 for ks in cols.values() if min(ks) <= k < max(ks)) for k in range(len(p.slots) - 1)]
 
 
@@ -124,13 +127,7 @@ def _least_gap_nets(circuit, columns_of, edges):
     p = P.solve_placement(pm)
     m, count = pm.m, len(pm.columns)
     m.Add(pm.sites == p.sites)
-    cols = {}
-    for c, col in enumerate(pm.columns):
-        for f in (col.n, col.p):
-            if f is not None:
-                for n in (f.gate, f.src, f.drn):
-                    if n not in POWER:
-                        cols.setdefault(n, set()).add(c)
+    cols = _columns_of_nets(pm.columns)
     left = {(c, k): m.NewBoolVar("") for c in range(count) for k in range(count - 1)}
     for (c, k), lit in left.items():
         m.Add(pm.pos[c] <= k).OnlyEnforceIf(lit)
@@ -150,13 +147,7 @@ def _least_gap_nets(circuit, columns_of, edges):
         m.Add(sum(crossing) <= worst)
     m.Minimize(worst)
     status, sv = solve(m, PLACE_LIMIT, circuit.name, "probe:gaps")
-    slots, site, prev = [], 1, None
-    for c, o in P._order(pm, sv):
-        if prev is not None:
-            site += 1 + pm.break_sites * pm.cost[prev, (c, o)]
-        slots.append(P.Slot(pm.columns[c], site, o[0], o[1]))
-        prev = (c, o)
-    q = dataclasses.replace(p, slots=slots)
+    q = dataclasses.replace(p, slots=P.read_slots(pm, sv))
     solved = (status, sv.ResponseProto().deterministic_time, int(sv.Value(worst)))
     if max(gap_nets(q)) != solved[2]:
         raise ProbeError(f"{circuit.name}: the gap solve reads {solved[2]} nets, the slots "
@@ -276,7 +267,8 @@ def probe(fr, circuit, rules, tracks=None, iterations=ITERATIONS):
         if a != b:
             cutc.setdefault(a, set()).add(b)
             cutc.setdefault(b, set()).add(a)
-    pin_keep = _pin_keep(g, rm, rules, space)
+    pin_keep = {(n, key): R.pin_crowders(g, key, rules, space)
+                for n, pins in rm.pins.items() for key in pins}
     adj = {}
     for key, (a, b, cost, _) in list(g.wires.items()) + list(g.vias.items()):
         if key[0] in ("m1", "mcon"):
@@ -372,23 +364,6 @@ def probe(fr, circuit, rules, tracks=None, iterations=ITERATIONS):
             hist[e] = hist.get(e, 0) + 1
         present = min(present * GROWTH, PRESENT_MAX)
     return bad, {n for e in bad for n in use[e]}, tracks_used, iterations
-
-
-def _pin_keep(g, rm, rules, space):
-    """Elements whose met1 or mcon would crowd the mcon and met1 pad of each pin position."""
-    c = u(rules["ct.1"]) // 2
-    side, end = u(rules["m1.5"]), u(rules["m1.4"])
-    elems = list(g.nodes.items()) + [(k, v[3]) for k, v in g.vias.items()]
-    out = {}
-    for n, pins in rm.pins.items():
-        for key in pins:
-            _, px, py = key
-            pad = Rect(px - c - side, py - c - end, px + c + side, py + c + end)
-            cut = Rect(px - c, py - c, px + c, py + c)
-            out[n, key] = [k for k, rects in elems
-                           if ("m1" in rects and rects["m1"].gap(pad) < space["m1"])
-                           or ("mcon" in rects and rects["mcon"].gap(cut) < space["mcon"])]
-    return out
 
 
 # Study

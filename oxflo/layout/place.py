@@ -410,6 +410,17 @@ def _order(pm: PlaceModel, sv) -> list[tuple[int, tuple[bool, bool]]]:
     return out
 
 
+def read_slots(pm: PlaceModel, sv) -> list[Slot]:
+    """The slots of a solution, left to right; a break moves the next gate on by its sites."""
+    slots, site, prev = [], 1, None
+    for c, o in _order(pm, sv):
+        if prev is not None:
+            site += 1 + pm.break_sites * pm.cost[prev, (c, o)]
+        slots.append(Slot(pm.columns[c], site, o[0], o[1]))
+        prev = (c, o)
+    return slots
+
+
 def _solve(pm: PlaceModel, limit: float, name: str) -> tuple[Solve, cp_model.CpSolver]:
     proto = pm.m.Proto()
     variables, constraints = len(proto.variables), len(proto.constraints)
@@ -437,15 +448,9 @@ def solve_placement(pm: PlaceModel, limit: float = PLACE_LIMIT) -> Placement:
     record, sv = _solve(pm, limit, "place:breaks")
     solves.append(record)
 
-    # Read the slots left to right
-    slots, site, prev = [], 1, None
-    for c, o in _order(pm, sv):
-        if prev is not None:
-            site += 1 + pm.break_sites * pm.cost[prev, (c, o)]
-        slots.append(Slot(pm.columns[c], site, o[0], o[1]))
-        prev = (c, o)
-    if site + 1 != sites:
-        raise SolveError(pm.cell, "place:read", f"slots end at site {site} of {sites}", 0.0)
+    slots = read_slots(pm, sv)
+    if slots[-1].site + 1 != sites:
+        raise SolveError(pm.cell, "place:read", f"slots end at site {slots[-1].site} of {sites}", 0.0)
 
     return Placement(pm.cell, pm.fingers, pm.columns, slots, sites,
                      int(sv.Value(pm.breaks)), int(sv.Value(pm.row_breaks)),

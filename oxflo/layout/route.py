@@ -350,7 +350,6 @@ def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteM
 
     # Nets as trees: a flow from the first terminal to every other terminal and to one pin
     length, pin_lits, cap = [], {}, 0
-    c_half = u(rules["ct.1"]) // 2
     for n in nets:
         ts = term[n]
         has_pin = n in ports
@@ -401,17 +400,9 @@ def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteM
                 m.Add(x[n, key] <= sum(touch.get(key, [])))
 
     # Pin access: the met1 pad and the cut of an mcon on the pin keep clear of other nets
-    m1_side, m1_end = u(rules["m1.5"]), u(rules["m1.4"])
     for n, pins in pin_lits.items():
         for key, lit in pins.items():
-            _, px, py = key
-            pad = Rect(px - c_half - m1_side, py - c_half - m1_end, px + c_half + m1_side, py + c_half + m1_end)
-            cut = Rect(px - c_half, py - c_half, px + c_half, py + c_half)
-            for k2, rects in list(g.nodes.items()) + [(k, v[3]) for k, v in g.vias.items()]:
-                bad = ("m1" in rects and rects["m1"].gap(pad) < space["m1"]) or \
-                      ("mcon" in rects and rects["mcon"].gap(cut) < space["mcon"])
-                if not bad:
-                    continue
+            for k2 in pin_crowders(g, key, rules, space):
                 for o in allowed.get(k2, []):
                     if o != n:
                         m.AddImplication(lit, x[o, k2].Not())
@@ -419,6 +410,18 @@ def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteM
     # Cap the wire length instead of minimising it, so a found route is final.
     m.Add(sum(length) <= cap)
     return RouteModel(m, g, x, nets, term, owned, pin_lits, track_used, length, cap, fixed)
+
+
+def pin_crowders(g: Grid, key, rules, space) -> list:
+    """Elements whose met1 or mcon would come too close to the mcon and met1 pad of a pin on
+    the li1 node `key`."""
+    c, side, end = u(rules["ct.1"]) // 2, u(rules["m1.5"]), u(rules["m1.4"])
+    _, px, py = key
+    pad = Rect(px - c - side, py - c - end, px + c + side, py + c + end)
+    cut = Rect(px - c, py - c, px + c, py + c)
+    return [k for k, rects in list(g.nodes.items()) + [(k, v[3]) for k, v in g.vias.items()]
+            if ("m1" in rects and rects["m1"].gap(pad) < space["m1"])
+            or ("mcon" in rects and rects["mcon"].gap(cut) < space["mcon"])]
 
 
 def tree_of(adj: dict, ends: set):
