@@ -1,4 +1,4 @@
-Written from one run of `python benches/studies/run_routing_probe.py` at commit e91bf22, 2026-12-20 06:40 UTC.
+Written from one run of `python benches/studies/run_routing_probe.py` at commit 0556f28, 2026-12-20 06:51 UTC.
 
 # Routing probe: room in the channel of the column template
 
