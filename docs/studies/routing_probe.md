@@ -1,4 +1,4 @@
-Written from one run of `python benches/studies/run_routing_probe.py` at commit 0556f28, 2026-12-20 06:51 UTC.
+Written from one run of `python benches/studies/run_routing_probe.py` at commit 9d4fb36, 2026-12-20 07:23 UTC.
 
 # Routing probe: room in the channel of the column template
 
@@ -8,8 +8,9 @@ this size within its limits. A negotiated-congestion router (rip-up and reroute,
 grow where nets collide) runs on the CP-SAT router's own grid, with its windows, spacing pairs,
 cut pairs and pin rules, and with li1 also on the half lanes inside the channel. It runs
 120 rounds at most; met1 wires and mcon cost 10 times the router's cost.
-No conflict left means a route on that grid. Conflicts left prove nothing: the probe is a
-heuristic, not a proof.
+No conflict left means a route that keeps the model's occupancy, spacing, cut and pin rules on
+that grid; the model's wire-length cap and its flow rows are not checked, and the route is not
+handed to CP-SAT. Conflicts left prove nothing: the probe is a heuristic, not a proof.
 
 Placements: width is the placer's (width, then breaks); second is its next one after a no-good
 cut; gaps adds a third solve for the fewest nets over the worst gap between neighbouring
