@@ -17,10 +17,20 @@ SPEC.loader.exec_module(S)
 RULES = load_rules()
 
 
-def test_probe_routes_the_inverter():
+def test_probe_routes_the_inverter_and_cpsat_accepts_it():
     c, p, _ = S.placement("oxf_inv_x1", "width")
-    bad, nets, tracks, rounds = S.probe(build_frame(p, c), c, RULES)
-    assert not bad and not nets and rounds <= S.ITERATIONS
+    res = S.probe(build_frame(p, c), c, RULES)
+    assert not res.bad and not res.nets and res.rounds <= S.ITERATIONS
+    assert S.confirm(res)[0] == "OPTIMAL"
+
+
+def test_cpsat_rejects_a_broken_route():
+    # Drop the li1 nodes and wires of A's route: fixed to it, A's poly contact lands on no li1.
+    c, p, _ = S.placement("oxf_inv_x1", "width")
+    res = S.probe(build_frame(p, c), c, RULES)
+    res.routes["A"] = {e for e in res.routes["A"] if e[0] != "li"}
+    assert any(e[0].startswith("licon") for e in res.routes["A"])
+    assert S.confirm(res)[0] == "INFEASIBLE"
 
 
 def test_probe_agrees_with_the_router_on_the_buffer():
@@ -28,10 +38,10 @@ def test_probe_agrees_with_the_router_on_the_buffer():
     c, p4, _ = S.placement("oxf_buf_x2", "width")
     c, p5, _ = S.placement("oxf_buf_x2", "second")
     assert (p4.sites, p5.sites) == (4, 5)
-    bad, nets, _, rounds = S.probe(build_frame(p4, c), c, RULES, iterations=20)
-    assert bad and nets and rounds == 20
-    bad, nets, _, _ = S.probe(build_frame(p5, c), c, RULES)
-    assert not bad
+    res = S.probe(build_frame(p4, c), c, RULES, iterations=20)
+    assert res.bad and res.nets and res.rounds == 20
+    res = S.probe(build_frame(p5, c), c, RULES)
+    assert not res.bad and S.confirm(res)[0] == "OPTIMAL"
 
 
 def test_half_lanes_are_added_and_removed():

@@ -8,9 +8,12 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
+from ortools.sat.python import cp_model
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from oxflo import template as T  # noqa: E402
 from oxflo.circuits import load_cell  # noqa: E402
 from oxflo.layout import place as P  # noqa: E402
 from oxflo.layout import route as R  # noqa: E402
@@ -28,6 +31,7 @@ PRESENT_MAX = 1e4       # cap of that factor, so every path cost stays finite
 CONGESTION = 30         # cost of a node or via, times its congestion
 M1_WEIGHT = 10          # met1 wires and mcon cost this many times their router cost
 PLACE_LIMIT = 60.0      # deterministic work units of the gap solve
+CONFIRM_LIMIT = 30.0    # deterministic work units for CP-SAT to accept a probe route
 POWER = {"VGND", "VPWR", "VNB", "VPB"}
 RAILS = {"VGND", "VPWR"}
 
@@ -64,6 +68,16 @@ RUNS = [
 
 class ProbeError(ValueError):
     pass
+
+
+@dataclasses.dataclass
+class Probe:
+    bad: set           # elements left in conflict
+    nets: set          # nets on them
+    tracks: list       # met1 tracks used
+    rounds: int
+    routes: dict       # net -> nodes, wires, vias and ("PIN", node) of its route
+    model: object      # the router's RouteModel on the probe's grid
 
 
 # Placements
@@ -248,11 +262,10 @@ def half_lanes():
 
 # Negotiated congestion
 
-def probe(fr, circuit, rules, tracks=None, iterations=ITERATIONS):
+def probe(fr, circuit, rules, tracks=None, iterations=ITERATIONS) -> Probe:
     """Route every net by rip-up and reroute on the router's grid, its allowed elements, spacing
-    pairs and pin rules, with congestion costs that grow each round. Returns (conflicting
-    elements, their nets, met1 tracks used, rounds run); no conflicts means a route. Leftover
-    conflicts prove nothing."""
+    pairs and pin rules, with congestion costs that grow each round. No conflict left means a
+    route; conflicts left prove nothing."""
     with half_lanes():
         rm = R.build_model(fr, circuit, rules, m1_cap=len(tracks) if tracks else 7)
     g, x = rm.grid, rm.x
@@ -359,11 +372,85 @@ def probe(fr, circuit, rules, tracks=None, iterations=ITERATIONS):
                 bad.add(e)
         tracks_used = sorted({e[2] for e, ns in use.items() if ns and e[0] == "m1"})
         if not bad:
-            return set(), set(), tracks_used, rnd
+            return Probe(set(), set(), tracks_used, rnd, routes, rm)
         for e in bad:
             hist[e] = hist.get(e, 0) + 1
         present = min(present * GROWTH, PRESENT_MAX)
-    return bad, {n for e in bad for n in use[e]}, tracks_used, iterations
+    return Probe(bad, {n for e in bad for n in use[e]}, tracks_used, iterations, routes, rm)
+
+
+def _tree_flows(n, arcs, used, pin):
+    """Flow values of one net's route: a spanning tree from its first terminal, each tree arc
+    carrying the terminals and pin beyond it."""
+    first = ("T", n, 0)
+    taken = {}
+    for i, (a, b, key, _, _) in enumerate(arcs):
+        if key is not None:
+            ok = (n, key) in used
+        elif b == ("P", n):
+            ok = a == pin
+        else:
+            ok = (n, b) in used
+        if ok:
+            taken.setdefault(a, []).append((b, i))
+            taken.setdefault(b, []).append((a, i))
+    parent, order, seen = {}, [first], {first}
+    for v in order:
+        for w, i in sorted(taken.get(v, []), key=repr):
+            if w not in seen:
+                seen.add(w)
+                parent[w] = (v, i)
+                order.append(w)
+    ends = {v for v in seen if v[0] in ("T", "P")}
+    below = {v: int(v in ends and v != first) for v in seen}
+    values = {}
+    for w in reversed(order[1:]):
+        v, i = parent[w]
+        below[v] += below[w]
+        a = arcs[i][0]
+        values[i] = (below[w], 0) if a == v else (0, below[w])
+    return values, len(ends)
+
+
+def confirm(res: Probe, limit: float = CONFIRM_LIMIT):
+    """Fix the router's CP-SAT model to a probe route, with the rest of the solution as a hint;
+    returns its status and work. OPTIMAL means the model accepts exactly this route, INFEASIBLE
+    that the route breaks one of its rows. The probe's model is changed for good."""
+    rm, m = res.model, res.model.model
+    used, pin = set(), {}
+    for n, es in res.routes.items():
+        for e in es:
+            if e[0] == "PIN":
+                pin[n] = e[1]
+            else:
+                used.add((n, e))
+    used |= {(n, k) for k, n in rm.owned.items()}
+    m.ClearHints()
+    for key, var in rm.x.items():
+        m.Add(var == int(key in used))
+    taken = {e for _, e in used}
+    for e, lit in rm.occ.items():
+        m.AddHint(lit, int(e in taken))
+    for j, lit in rm.tracks.items():
+        m.AddHint(lit, int(any(e[0] == "m1" and e[2] == j for e in taken if e in rm.grid.nodes)))
+    for n, lits in rm.pins.items():
+        for key, lit in lits.items():
+            m.AddHint(lit, int(pin.get(n) == key))
+    for n, arcs in rm.flows.items():
+        values, _ = _tree_flows(n, arcs, used, pin.get(n))
+        for i, (_, _, _, f_ab, f_ba) in enumerate(arcs):
+            ab, ba = values.get(i, (0, 0))
+            m.AddHint(f_ab, ab)
+            m.AddHint(f_ba, ba)
+    sv = cp_model.CpSolver()
+    for key, value in R.SOLVER_PARAMS.items():
+        setattr(sv.parameters, key, value)
+    sv.parameters.num_workers = T.SOLVER_WORKERS
+    sv.parameters.random_seed = T.SOLVER_SEED
+    sv.parameters.max_deterministic_time = limit
+    sv.parameters.max_time_in_seconds = 1e9   # no limit by seconds
+    status = sv.StatusName(sv.Solve(m))
+    return status, sv.ResponseProto().deterministic_time
 
 
 # Study
@@ -379,8 +466,9 @@ def _probe(job):
     circuit = load_cell(ROOT / SOURCES[case])
     q = spread(p, extra)
     allowed = None if tracks == "all" else {int(t) for t in tracks.split(",")}
-    bad, nets, used, rounds = probe(build_frame(q, circuit), circuit, load_rules(), allowed)
-    return case, kind, extra, tracks, q.sites, len(bad), sorted(nets), used, rounds
+    res = probe(build_frame(q, circuit), circuit, load_rules(), allowed)
+    accepted = confirm(res) if not res.bad else None
+    return case, kind, extra, tracks, q.sites, len(res.bad), sorted(res.nets), res.tracks, res.rounds, accepted
 
 
 def main() -> None:
@@ -398,11 +486,13 @@ def main() -> None:
         gap = f"{solved[0]}, {solved[1]:.2f} work units" if solved else "none"
         lines.append(f"| {case} | {kind} | {p.sites} | {max(gap_nets(p), default=0)} | {gap} |")
     lines += ["", "| case | placement | empty sites added per break | sites | met1 tracks allowed | "
-              "conflicts left | nets in them | met1 tracks used | rounds |",
-              "|---|---|---|---|---|---|---|---|---|"]
-    for case, kind, extra, tracks, sites, bad, nets, used, rounds in rows:
+              "conflicts left | nets in them | met1 tracks used | rounds | CP-SAT fixed to the route |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for case, kind, extra, tracks, sites, bad, nets, used, rounds, accepted in rows:
+        cpsat = f"{accepted[0]}, {accepted[1]:.2f} work units" if accepted else "not run"
         lines.append(f"| {case} | {kind} | {extra} | {sites} | {tracks} | {bad} | "
-                     f"{', '.join(nets) or 'none'} | {', '.join(map(str, used)) or 'none'} | {rounds} |")
+                     f"{', '.join(nets) or 'none'} | {', '.join(map(str, used)) or 'none'} | {rounds} | "
+                     f"{cpsat} |")
     OUT.write_text("\n".join(lines) + "\n")
     print(f"wrote {OUT}")
 
@@ -417,8 +507,10 @@ INTRO = [
     f"cut pairs and pin rules, and with li1 also on the half lanes inside the channel. It runs",
     f"{ITERATIONS} rounds at most; met1 wires and mcon cost {M1_WEIGHT} times the router's cost.",
     "No conflict left means a route that keeps the model's occupancy, spacing, cut and pin rules on",
-    "that grid; the model's wire-length cap and its flow rows are not checked, and the route is not",
-    "handed to CP-SAT. Conflicts left prove nothing: the probe is a heuristic, not a proof.",
+    "that grid. Each such route is then fixed in the router's CP-SAT model on the same grid, with",
+    f"its met1 cap at the tracks allowed, and the model must accept it within {CONFIRM_LIMIT:.0f} work units:",
+    "the last column gives CP-SAT's status and work. Conflicts left prove nothing: the probe is a",
+    "heuristic, not a proof.",
     "",
     "Placements: width is the placer's (width, then breaks); second is its next one after a no-good",
     "cut; gaps adds a third solve for the fewest nets over the worst gap between neighbouring",

@@ -221,6 +221,8 @@ class RouteModel:
     length: list
     cap: int
     fixed: list
+    occ: dict = field(default_factory=dict)      # element -> occupancy literal
+    flows: dict = field(default_factory=dict)    # net -> [(a, b, element or None, f_ab, f_ba)]
 
 
 def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT, fixed_search: bool = FIXED_SEARCH,
@@ -349,7 +351,7 @@ def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteM
     m.Add(sum(track_used.values()) <= m1_cap)
 
     # Nets as trees: a flow from the first terminal to every other terminal and to one pin
-    length, pin_lits, cap = [], {}, 0
+    length, pin_lits, cap, flows = [], {}, 0, {}
     for n in nets:
         ts = term[n]
         has_pin = n in ports
@@ -360,13 +362,13 @@ def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteM
         arcs, touch = [], {}
         for key, (a, b, cost, rects) in list(g.wires.items()) + list(g.vias.items()):
             if (n, key) in x:
-                arcs.append((a, b, x[n, key]))
+                arcs.append((a, b, x[n, key], key))
                 length.append(cost * x[n, key])
                 touch.setdefault(a, []).append(x[n, key])
                 touch.setdefault(b, []).append(x[n, key])
         for i, keys in enumerate(ts):
             for key in keys:
-                arcs.append((("T", n, i), key, None))
+                arcs.append((("T", n, i), key, None, None))
         ends = [("T", n, i) for i in range(len(ts))]
         if has_pin:
             pins = {}
@@ -377,15 +379,16 @@ def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteM
                     continue
                 pins[key] = m.NewBoolVar("")
                 m.AddImplication(pins[key], x[n, key])
-                arcs.append((key, ("P", n), pins[key]))
+                arcs.append((key, ("P", n), pins[key], None))
             if not pins:
                 raise LayoutInputError(f"{cell}: {n} has no pin position in its window")
             m.AddExactlyOne(pins.values())
             pin_lits[n] = pins
             ends.append(("P", n))
         balance = {}
-        for a, b, lit in arcs:
+        for a, b, lit, key in arcs:
             f_ab, f_ba = m.NewIntVar(0, K - 1, ""), m.NewIntVar(0, K - 1, "")
+            flows.setdefault(n, []).append((a, b, key, f_ab, f_ba))
             if lit is not None:
                 m.Add(f_ab + f_ba <= (K - 1) * lit)
             balance.setdefault(a, []).extend([(f_ab, -1), (f_ba, 1)])
@@ -409,7 +412,7 @@ def build_model(fr: Frame, circuit, rules, m1_cap: int = M1_TRACK_CAP) -> RouteM
 
     # Cap the wire length instead of minimising it, so a found route is final.
     m.Add(sum(length) <= cap)
-    return RouteModel(m, g, x, nets, term, owned, pin_lits, track_used, length, cap, fixed)
+    return RouteModel(m, g, x, nets, term, owned, pin_lits, track_used, length, cap, fixed, occ, flows)
 
 
 def pin_crowders(g: Grid, key, rules, space) -> list:
