@@ -286,8 +286,9 @@ cell that misses the specification be signed off, and medium otherwise.
        have their N and P gates at different x, joined by poly that jogs in the channel (read from
        the kit's GDS). The CP-SAT router ended UNKNOWN after 250 work units on the 27-site
        ``ff_dffr`` placement with 3, 4 and 7 met1 tracks alike (on its own grid, without the half
-       lanes), so at this size it finds no route
-       within any limit that CI could afford, even where one exists.
+       lanes), so at this size its search finds no route within any limit that CI could afford,
+       even where one exists; fixed to each of the probe's five routes, the same model accepts it
+       (OPTIMAL).
      - high
      - None in this landing, and the remedy is not known yet. Ordering the N and P rows apart
        (16 sites, most columns split, gates joined through the channel) did worse in the probe
