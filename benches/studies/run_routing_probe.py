@@ -409,7 +409,7 @@ def _tree_flows(n, arcs, used, pin):
         below[v] += below[w]
         a = arcs[i][0]
         values[i] = (below[w], 0) if a == v else (0, below[w])
-    return values, len(ends)
+    return values
 
 
 def confirm(res: Probe, limit: float = CONFIRM_LIMIT):
@@ -437,7 +437,7 @@ def confirm(res: Probe, limit: float = CONFIRM_LIMIT):
         for key, lit in lits.items():
             m.AddHint(lit, int(pin.get(n) == key))
     for n, arcs in rm.flows.items():
-        values, _ = _tree_flows(n, arcs, used, pin.get(n))
+        values = _tree_flows(n, arcs, used, pin.get(n))
         for i, (_, _, _, f_ab, f_ba) in enumerate(arcs):
             ab, ba = values.get(i, (0, 0))
             m.AddHint(f_ab, ab)
