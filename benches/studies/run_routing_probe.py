@@ -8,17 +8,14 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from ortools.sat.python import cp_model
-
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from oxflo import template as T  # noqa: E402
 from oxflo.circuits import load_cell  # noqa: E402
 from oxflo.layout import place as P  # noqa: E402
 from oxflo.layout import route as R  # noqa: E402
 from oxflo.layout.geometry import Rect, build_frame, u  # noqa: E402
-from oxflo.layout.solver import solve  # noqa: E402
+from oxflo.layout.solver import SolveError, solve  # noqa: E402
 from oxflo.rules import load_rules  # noqa: E402
 
 OUT = ROOT / "docs/studies/routing_probe.md"
@@ -442,14 +439,11 @@ def confirm(res: Probe, limit: float = CONFIRM_LIMIT):
             ab, ba = values.get(i, (0, 0))
             m.AddHint(f_ab, ab)
             m.AddHint(f_ba, ba)
-    sv = cp_model.CpSolver()
-    for key, value in R.SOLVER_PARAMS.items():
-        setattr(sv.parameters, key, value)
-    sv.parameters.num_workers = T.SOLVER_WORKERS
-    sv.parameters.random_seed = T.SOLVER_SEED
-    sv.parameters.max_deterministic_time = limit
-    sv.parameters.max_time_in_seconds = 1e9   # no limit by seconds
-    status = sv.StatusName(sv.Solve(m))
+    try:
+        status, sv = solve(m, limit, "probe", "probe:confirm",
+                           allow_infeasible=True, params=R.SOLVER_PARAMS)
+    except SolveError as e:
+        return e.status, e.work
     return status, sv.ResponseProto().deterministic_time
 
 
