@@ -5,12 +5,13 @@ The table below holds every finding of the design reviews of Oxflo, with the cas
 fails, its severity, the fix or the reason for none, and the test, signoff check or run that
 covers it. DR ids are those of "Design review of the Oxflo architecture" (DR1-DR12 from its first
 round, DR13-DR16 from "Review of the flip-flop step", DR17-DR21 from "Review of the routing
-change"), C ids C1-C3 are the cases of the second reading of the plan and the specification, and
-C4-C5 are what the routing probes of the flip-flop cases found. An
+change", DR22-DR32 from "Review of the routing search"), C ids C1-C3 are the cases of the second
+reading of the plan and the specification, C4-C5 are what the routing probes of the flip-flop
+cases found, and C6-C8 what the router on the grid at the rules' pitch found. An
 entry marked open names the build-order step of "Oxflo architecture", Sect. 10, and the row of
 ``signoff/pending`` or ``tests/misses.txt`` that holds it until then.
 
-The review gave DR1-DR12 categories only, so the project rated them and the cases C1-C5 itself:
+The review gave DR1-DR12 categories only, so the project rated them and the cases C1-C8 itself:
 high where the failure stops the build, fails sign-off, leaves a figure unmeasurable or lets a
 cell that misses the specification be signed off, and medium otherwise.
 
@@ -80,17 +81,15 @@ cell that misses the specification be signed off, and medium otherwise.
      - A toy flow model was FEASIBLE with a gap at 8 columns and 5 nets after 300 s, and UNKNOWN at
        25 and 12.
      - high
-     - Routing is a satisfaction model with a wire-length cap and a met1 track cap within committed
-       count limits, and a proven INFEASIBLE rejects the placement by a no-good cut modulo
-       symmetry.
-     - ``tests/test_route.py`` (``test_count_limit_fails``,
-       ``test_unroutable_buffer_is_proven_infeasible``) and ``tests/test_cli.py``
-       (``test_infeasible_route_rejects_placement``,
-       ``test_buffer_first_placement_proven_unroutable``, ``test_solver_stop_writes_no_layout``).
+     - Routing within committed count limits, and a proven INFEASIBLE rejects the placement by
+       a no-good cut modulo symmetry. The grid model now proves the least cost instead of meeting a
+       length cap (C7), and refuses a model over its stated size (DR29).
+     - ``tests/test_route.py::test_count_limit_fails`` and ``tests/test_cli.py``
+       (``test_infeasible_route_rejects_placement``, ``test_solver_stop_writes_no_layout``).
        The flip-flop-sized placement proves its optimum
        (``tests/test_place.py::test_flipflop_sized_placement_proves_its_optimum``). The
        flip-flop-sized routing cases are open, listed misses in ``tests/misses.txt``
-       (``tests/test_flipflop_layout.py``)
+       (``tests/test_flipflop_layout.py``): their grid model is refused by its size
    * - DR8
      - The routed block cannot pass DRC before fill cells exist
      - A one-site gap between two flip-flops leaves nwells 0.48 um apart (nwell.2a is 1.27 um).
@@ -182,10 +181,9 @@ cell that misses the specification be signed off, and medium otherwise.
      - high
      - A routing grid with li1 spacing per node, pads moved by poly stubs to a neighbouring lane,
        and transmission gates paired crosswise in same-net columns.
-     - ``tests/test_route.py::test_inverter_routes_with_a_stub`` (A's pad moved to the source
-       lane), signoff drc and lvs of oxf_inv_x1 and oxf_buf_x2 (two stubs). Open for the
-       flip-flops: the stub needs the neighbouring gate's poly away from its row, which two
-       columns in a row rarely leave (``tests/misses.txt``, ``brief:cell:oxf_dffr_x1``)
+     - ``tests/test_route.py::test_inverter_routes_with_a_stub`` (A's pad on a stub at the source
+       lane), signoff drc and lvs of oxf_inv_x1 and oxf_buf_x2. Open for the flip-flops
+       (``tests/misses.txt``, ``brief:cell:oxf_dffr_x1``)
    * - DR18
      - The channel moves with the widths while the loop reuses the routing
      - A step of the tallest nfet from 0.61 to 0.62 um leaves one li1 row, so a reused trunk has no
@@ -229,6 +227,116 @@ cell that misses the specification be signed off, and medium otherwise.
        widths.
      - open: step 2, signoff drc of every cell with unequal shared neighbours
        (``brief:cell:oxf_dffr_x1``, ``brief:cell:oxf_dffsr_x1``)
+   * - DR22
+     - Pins land off the li1 x-tracks
+     - In the probe's three flip-flop routes 8 of 13 pins stood on half lanes or contact lanes
+       (CLK at 0.60, D at 7.32, Q at 1.44 um in the 25-site ``ff_dffr``).
+     - high
+     - A pin is li1 on an li1 x-track (x = 0.24 + 0.48 k) at a met1 track's y inside the channel,
+       in the router and in the routing study's search alike, with its mcon and met1 pad clear of
+       every net.
+     - ``tests/test_grid.py::test_pin_positions_are_on_the_tracks`` (every pin position of both
+       cells and both flip-flop cases), and the routed pins of oxf_inv_x1
+       (``tests/test_route.py::test_inverter_routes_with_a_stub``), oxf_buf_x2
+       (``tests/test_cli.py::test_buffer_routes_at_its_placers_four_sites``) and the study's
+       routes of both (``tests/test_routing_probe.py``)
+   * - DR23
+     - Widened breaks hide the diffusion-break fault
+     - One empty site at each of the five breaks of the 25-site ``ff_dffr`` puts the islands
+       0.75 um apart with the constraint and 0.71 um without it, both over diff/tap.3.
+     - high
+     - The climb adds sites where conflicts remain, never at every break by rule; a cell whose
+       breaks are all widened is reported as unable to show the fault.
+     - open: the flip-flop routing issue (``brief:cell:oxf_dffr_x1``,
+       ``brief:fault:no_diffusion_break``)
+   * - DR24
+     - The climb's gap rule cannot choose
+     - An empty site changes no gap's net count for a fixed order, and the least-gap order did not
+       route at 25 sites where the placer's order did.
+     - high
+     - One site at a time at the gap where the search's last round left the most conflicts, ties
+       to the left.
+     - open: the flip-flop routing issue (``brief:cell:oxf_dffr_x1``)
+   * - DR25
+     - A stated width does not fix the layout
+     - Four ``ff_dffr`` placements are OPTIMAL at 20 sites, and an unpinned OR-Tools may return
+       another tied optimum.
+     - high
+     - The placement that routes is committed as a source input, builds solve with it fixed, and
+       OR-Tools is pinned.
+     - open: the flip-flop routing issue (``brief:cell:oxf_dffr_x1``). The first cells are held
+       by signoff ``rebuilt`` and ``make reproducible``
+   * - DR26
+     - CP-SAT chooses nothing when handed the route
+     - The 25-site ``ff_dffr`` route as a complete hint came back with 0 of 19,813 literals
+       changed.
+     - medium
+     - Corridors only, no hint; then the run-level assignment.
+     - open: the track-assignment issue (``brief:cell:oxf_dffr_x1``). The grid model of the
+       first cells is given no hint
+   * - DR27
+     - The 0.24 um lane grid over-restricts li1
+     - The 4-site oxf_buf_x2 was INFEASIBLE, and OPTIMAL once li1 lanes at 0.90 and 1.24 um and a
+       row at 2.005 um were added.
+     - high
+     - li1 lanes every 0.12 um and through every contact strip, li1 rows every 0.12 um with the
+       frame's rows and every met1 track's y (C6 gives the step); straight gate poly where a
+       column's gates are one net, other gates ended poly.8 past their diffusion.
+     - ``tests/test_grid.py`` (``test_step_divides_the_site_and_gives_the_pitch``,
+       ``test_lanes_and_rows``), ``tests/test_cli.py::test_buffer_routes_at_its_placers_four_sites``,
+       ``tests/test_routing_probe.py::test_probe_routes_the_buffer``, and signoff drc, abutment,
+       lvs, pex, lef, original, rebuilt and logic of oxf_buf_x2 at 4 sites
+   * - DR28
+     - Shapes outside the model reach the layout
+     - A notch fill drawn after the solve stood 0.147 um from X (two li.3 errors in Magic), and
+       wires were held to fixed shapes only at their end nodes.
+     - high
+     - Nothing is drawn after the solve: every used element is drawn as the model placed it, wires
+       are held to fixed shapes along their length, and acceptance evaluates the width, notch and
+       area rules on each net's own shapes; a route that breaks one is solved again with the broken
+       rule added as a clause.
+     - ``tests/test_grid.py::test_wire_beside_a_fixed_shape_is_closed`` (case
+       ``tests/cases/routing/segment_middle.toml``), ``tests/test_accept.py::test_notch_needs_its_fill``
+       (case ``tests/cases/routing/notch_fill.toml``) and the width, notch and corner cases of
+       ``tests/test_accept.py``; signoff drc of oxf_inv_x1 and oxf_buf_x2
+   * - DR29
+     - CP-SAT cannot route a flip-flop corridor on the rules' pitch
+     - The 23-site ``ff_dffr`` corridor model ended UNKNOWN at 60 work units after 1,042 s; the
+       whole-cell model is 232,801 variables and 2.33 M constraints.
+     - high
+     - The search fixes the topology and CP-SAT assigns run tracks; the grid model refuses a model
+       over 40,000 variables or 200,000 constraints by name before it is built.
+     - ``tests/test_grid.py::test_model_at_the_limit_is_built_and_one_over_is_refused``,
+       ``tests/test_grid.py::test_model_size_counts_the_built_model``,
+       ``tests/test_flipflop_layout.py::test_flipflop_grid_model_is_refused_by_name``. Open: the
+       search and the assignment (``brief:cell:oxf_dffr_x1``)
+   * - DR30
+     - A route found at one width breaks at another inside the caps
+     - On the 23-site ``ff_dffr``, m.tg.p from 0.42 to 0.50 um put m1's li1 0.135 um from the dn
+       strip.
+     - high
+     - Contacts packed from the rail side; each strip's li1 and each ended gate drawn at its extent
+       at the cap, so only diffusion and contacts change with the widths.
+     - ``tests/test_route.py::test_route_at_the_caps_holds_at_every_width`` (a route at the caps
+       accepted on the frames at the least widths and in between)
+   * - DR31
+     - Accepting a route in the CP-SAT grid model costs more than the budget
+     - Building the ``ff_dffr`` model took 49 s and 1.0 GB and accepting a fixed route 30 s.
+     - high
+     - Acceptance evaluates the model's rows on the route directly (``oxflo.layout.accept``);
+       the routing study's routes go through it too.
+     - ``tests/test_accept.py`` (a planted spacing conflict, an element of two nets, a crowded
+       pin, a terminal left out, each refused). Open: ``make bench-route`` with the flip-flop
+       routing issue
+   * - DR32
+     - An nfet of 0.36 or 0.37 um cannot carry a signal contact
+     - The strip's li1 had to stay on a diffusion that ends at 0.72 um, and start 0.41 um above
+       VGND.
+     - high
+     - A signal contact's li1 may run past the diffusion edge toward the midline; the contact stays
+       licon.5c inside it.
+     - ``tests/test_route.py::test_narrow_nfet_carries_a_signal_contact`` (0.36 and 0.37 um, built
+       and routed). Open: the flip-flops' drc and lvs at 0.36 um (``brief:cell:oxf_dffr_x1``)
    * - C1
      - Constraints at one slew let timing analysis pass failing paths
      - A scalar setup, hold, recovery or removal at the middle slew is off by tens of ps at a 1 ns
@@ -300,3 +408,35 @@ cell that misses the specification be signed off, and medium otherwise.
        ``brief:cell:oxf_dffsr_x1``). ``python benches/studies/run_routing_probe.py``
        (``docs/studies/routing_probe.md``); the CP-SAT runs on the 27-site placement ran outside
        CI with scratch scripts
+   * - C6
+     - The CP-SAT grid model at a 0.06 um step costs twenty times the work of 0.12 um
+     - With li1 lanes and rows every 0.06 um the least-cost model of the 4-site oxf_buf_x2 took
+       95.6 work units (600 s) and of oxf_inv_x1 8.7; every 0.12 um, 4.6 and 0.5. Both steps give
+       two nets 0.36 um apart.
+     - medium
+     - ``LI_STEP`` = 0.12 um, the coarsest step that divides the site and gives 0.36 um; the
+       lanes also run through every contact strip, whose edge contacts stand 0.02 um off the
+       lattice.
+     - ``tests/test_grid.py::test_step_divides_the_site_and_gives_the_pitch``. The step figures
+       come from scratch runs outside CI (``/tmp`` scripts, not committed)
+   * - C7
+     - A satisfaction model with a length cap draws loose pieces and notches
+     - On the grid at the rules' pitch, CP-SAT's first solution for oxf_inv_x1 gave Y 537
+       elements, with loops joined to no terminal and notches between its own wires; trimming them
+       after the solve would draw what the model had not checked.
+     - high
+     - The grid model minimises the route's cost and must prove it OPTIMAL, with each net a tree of
+       directed arcs; nodes are used only with a wire or via on them.
+     - ``tests/test_accept.py::test_accepted_route_passes``,
+       ``tests/test_route.py::test_accepted_route_breaks_no_row``
+   * - C8
+     - Pairwise notch rules refuse shapes that a third shape joins
+     - An S-shaped jog between rows 0.145 um apart is clean in the union but was cut pairwise,
+       and the buffer's solves ran on past 12 rounds.
+     - medium
+     - The width and notch rules are evaluated on the union of each net's shapes, as facing
+       edges; a fault's clause names the route's elements in its box and the elements that could
+       fill it.
+     - ``tests/test_accept.py`` (a staircase at 0.06 and 0.12 um fails width as the kit's deck
+       reports li.1 on both; an L turn passes; a notch and a corner gap at the rule pass and one
+       unit under fail)

@@ -8,6 +8,7 @@ from oxflo.circuits import load_cell
 from oxflo.layout.route import RouteInfeasible
 from oxflo.layout.solver import SolveError
 from oxflo.rules import load_rules
+from test_route import pins_on_tracks
 
 
 def _columns(fr):
@@ -44,16 +45,14 @@ def test_infeasible_route_rejects_placement(monkeypatch):
     assert log[2][1] == "INFEASIBLE" and log[5][1] == "OPTIMAL"
 
 
-def test_buffer_first_placement_proven_unroutable():
-    # The 4-site buffer leaves A's pad no lane: n1 holds the left contact lane through the
-    # channel and X the one between the output gates. The router proves it and the cut gives
-    # the 5-site placement with a break, which routes.
+def test_buffer_routes_at_its_placers_four_sites():
+    # DR27: on the grid at the rules' pitch the placer's 4-site buffer routes, where the
+    # 0.24 um lane grid proved it unroutable
     log = []
     fr, rt, _ = cli.layout(load_cell("cells/oxf_buf_x2.toml"), load_rules(), log)
-    routes = [row for row in log if row[0] == "route"]
-    assert [row[1] for row in routes] == ["INFEASIBLE", "OPTIMAL"]
-    assert fr.width == 5 * 96
-    assert rt.length <= rt.cap and rt.m1_tracks <= 2
+    assert _steps(log) == ["place:width", "place:breaks", "route"]
+    assert log[2][1] == "OPTIMAL" and fr.width == 4 * 96
+    assert rt.m1_tracks <= 2 and set(rt.pins) == {"A", "X"} and not pins_on_tracks(fr, rt.pins)
 
 
 def test_solver_stop_writes_no_layout(monkeypatch, tmp_path):

@@ -6,8 +6,10 @@ import pytest
 from oxflo import cli
 from oxflo.circuits import load_cell
 from oxflo.layout import place as P
-from oxflo.layout.route import M1_TRACK_CAP
+from oxflo.layout.geometry import build_frame
+from oxflo.layout.route import M1_TRACK_CAP, MAX_VARIABLES, ModelTooLarge, route
 from oxflo.rules import load_rules
+from test_route import pins_on_tracks
 
 CASES = Path(__file__).resolve().parent / "cases" / "circuits"
 
@@ -24,6 +26,17 @@ def test_flipflop_places_optimal_and_routes(case):
     for step, status, work, *_ in log:
         if step.startswith("place"):
             assert status == "OPTIMAL" and work <= P.PLACE_LIMIT
-    assert rt.status == "OPTIMAL"
-    assert rt.length <= rt.cap and rt.m1_tracks <= M1_TRACK_CAP
+    assert rt.status == "OPTIMAL" and rt.m1_tracks <= M1_TRACK_CAP
     assert set(rt.pins) == {p for p in load_cell(CASES / f"{case}.toml").signal_ports}
+    assert not pins_on_tracks(fr, rt.pins)
+
+
+def test_flipflop_grid_model_is_refused_by_name():
+    # The grid model of a flip-flop is over the stated size: it is refused before it is built,
+    # with the cell and the size in the error
+    c = load_cell(CASES / "ff_dffr.toml")
+    with pytest.raises(ModelTooLarge) as e:
+        route(build_frame(P.place(c), c), c, load_rules())
+    print(e.value)
+    assert e.value.variables > MAX_VARIABLES and "ff_dffr" in str(e.value)
+    assert e.value.status == "REFUSED" and e.value.work == 0.0

@@ -3,8 +3,8 @@ import pytest
 
 from oxflo import template as T
 from oxflo.circuits import load_cell
-from oxflo.cli import layout
-from oxflo.layout.geometry import LayoutError, Rect, u
+from oxflo.layout import place as P
+from oxflo.layout.geometry import LayoutError, Rect, build_frame, u
 from oxflo.layout.tapcell import tap_frame, tap_implants
 from oxflo.rules import RuleError, load_rules
 
@@ -14,8 +14,10 @@ OVER = u(T.IMPLANT_OVER_RAIL)
 
 
 def _frame(cell):
-    fr, _, _ = layout(load_cell(f"cells/{cell}.toml"), RULES, [])
-    return fr
+    c = load_cell(f"cells/{cell}.toml")
+    if c.kind == "tap":
+        return tap_frame(c.name, RULES)[0]
+    return build_frame(P.place(c), c)
 
 
 def _rail_strips(fr):

@@ -3,10 +3,11 @@ import pytest
 
 from oxflo import template as T
 from oxflo.circuits.model import Circuit, Device
-from oxflo.circuits.topologies import buffer
+from oxflo.layout import accept as A
 from oxflo.layout import place as P
 from oxflo.layout.geometry import LayoutError, Rect, build_frame, channel_of, u
-from oxflo.layout.route import RouteInfeasible, fill_notches, route, tree_of
+from oxflo.layout.grid import build_problem
+from oxflo.layout.route import route
 from oxflo.layout.solver import SolveError
 from oxflo.rules import load_rules
 
@@ -22,27 +23,30 @@ def inverter(wn=0.52, wp=0.74, caps=CAPS):
     return c, build_frame(P.place(c), c)
 
 
+def pins_on_tracks(fr, pins: dict) -> list:
+    """Pins that are not li1 on an li1 x-track at a met1 track's y."""
+    xs = {u(x) for x in T.li_x_tracks(fr.width / T.DBU_PER_UM)}
+    ys = {u(T.track_y(j)) for j in range(1, T.M1_TRACKS - 1)}
+    return [(n, r) for n, r in pins.items() if ((r.x1 + r.x2) // 2, (r.y1 + r.y2) // 2) not in
+            {(x, y) for x in xs for y in ys} or r.x2 - r.x1 != u(RULES["li.1"])]
+
+
 def test_inverter_routes_with_a_stub():
-    # DR17: Y holds the drain lane through the channel, so A's pad cannot stay on its gate
-    # lane beside it; a poly stub moves it to the source lane, where the pin is.
+    # DR17: Y holds the drain lane through the channel, so A's pad leaves its gate lane by a
+    # stub that joins it to the gate beside it
     c, fr = inverter()
     rt = route(fr, c, RULES)
     assert rt.status == "OPTIMAL"
-    assert set(rt.pins) == {"A", "Y"}
-    assert rt.length <= rt.cap and rt.m1_tracks == 0
-    assert rt.stubs == 1
+    assert set(rt.pins) == {"A", "Y"} and not pins_on_tracks(fr, rt.pins)
+    assert rt.m1_tracks == 0 and rt.stubs == 1
     pads = [r for kind, net, r in rt.cuts if kind == "polycont" and net == "A"]
     assert len(pads) == 1 and (pads[0].x1 + pads[0].x2) // 2 not in fr.gate_lanes
 
 
-def test_unroutable_buffer_is_proven_infeasible():
-    # The 4-site buffer: no lane is left for A's pad (see test_cli)
-    c = buffer("buf", {"in.n": 0.52, "in.p": 0.74, "out.n": 1.04, "out.p": 1.48}, CAPS, 2)
-    p = P.place(c)
-    assert p.sites == 4
-    with pytest.raises(RouteInfeasible) as e:
-        route(build_frame(p, c), c, RULES)
-    assert e.value.work > 0
+def test_accepted_route_breaks_no_row():
+    c, fr = inverter()
+    rt = route(fr, c, RULES)
+    assert A.check(build_problem(fr, c, RULES), rt.used, rt.pin_nodes, m1_cap=0) == []
 
 
 def test_count_limit_fails():
@@ -72,27 +76,51 @@ def test_finger_taller_than_its_cap_fails():
 
 def test_rows_hang_from_the_rails():
     # DR20: the N edge at least 0.36 um from VGND, the P edge at most 2.96 um; devices grow
-    # toward the midline, and signal contacts keep li.3 from the li1 rails
+    # toward the midline, signal strips keep li.3 from the li1 rails and from the channel's
+    # first and last rows
     c, fr = inverter(0.42, 0.61)
     for row, r, f in fr.diffs:
         if row == "N":
             assert r.y1 == u(T.N_EDGE) and r.y1 >= u(0.36)
         else:
             assert r.y2 == u(T.P_EDGE) and r.y2 <= u(2.96)
-    rail = u(T.RAIL_HALF)
+    rail, half = u(T.RAIL_HALF), u(RULES["li.1"]) // 2
+    space = u(RULES["li.3"])
     for s in fr.strips:
         if s.net == "Y":
-            assert s.strip.y1 - rail >= u(RULES["li.3"])
-            assert fr.height - rail - s.strip.y2 >= u(RULES["li.3"])
-        assert s.strip.y2 <= fr.channel.bottom or s.strip.y1 >= fr.channel.top
+            assert s.strip.y1 - rail >= space
+            assert fr.height - rail - s.strip.y2 >= space
+        assert s.strip.y2 + space <= fr.channel.rows[0] - half or \
+            s.strip.y1 - space >= fr.channel.rows[-1] + half
 
 
-def test_notch_between_one_nets_shapes_is_filled():
-    a, b = Rect(0, 0, 34, 34), Rect(40, 0, 74, 34)      # 0.03 um apart, li.3 is 0.17 um
-    out = fill_notches({"n": [("li", a), ("li", b)]}, RULES)["n"]
-    assert ("li", Rect(34, 0, 40, 34)) in out
-    far = Rect(80, 0, 114, 34)                          # 0.23 um apart: left alone
-    assert len(fill_notches({"n": [("li", a), ("li", far)]}, RULES)["n"]) == 2
+@pytest.mark.parametrize("wn", [0.36, 0.37])
+def test_narrow_nfet_carries_a_signal_contact(wn):
+    # DR32: the contact stays licon.5c inside the diffusion, and the strip's li1 runs past the
+    # diffusion toward the midline, li.3 clear of the rail
+    c, fr = inverter(wn, 0.42, {"N": 0.42, "P": 0.61})
+    diff = next(r for row, r, f in fr.diffs if row == "N")
+    strip = next(s for s in fr.strips if s.row == "N" and s.net == "Y")
+    enc = u(RULES["licon.5c"])
+    for ct in strip.contacts:
+        assert ct.y1 - diff.y1 >= enc and diff.y2 - ct.y2 >= enc
+    assert strip.strip.y1 - u(T.RAIL_HALF) >= u(RULES["li.3"])
+    assert strip.strip.y2 > diff.y2
+    assert route(fr, c, RULES).status == "OPTIMAL"
+
+
+def test_route_at_the_caps_holds_at_every_width():
+    # DR30: strips and ended gates are drawn at the caps, so the route found on the frame at
+    # the caps passes the rows of the frames at the least widths and in between
+    c, fr = inverter(0.52, 0.74)
+    rt = route(fr, c, RULES)
+    for wn, wp in ((0.36, 0.42), (0.44, 0.60), (0.52, 0.74)):
+        cw, fw = inverter(wn, wp)
+        assert [s.strip for s in fw.strips] == [s.strip for s in fr.strips]
+        assert [g.poly for g in fw.gates] == [g.poly for g in fr.gates]
+        assert A.check(build_problem(fw, cw, RULES), rt.used, rt.pin_nodes) == []
+    narrow = inverter(0.36, 0.42)[1]
+    assert [d for _, d, _ in narrow.diffs] != [d for _, d, _ in fr.diffs]
 
 
 def test_split_column_pads_keep_poly_spacing():
@@ -105,7 +133,9 @@ def test_split_column_pads_keep_poly_spacing():
                 caps={"N": 0.42, "P": 0.61}, channel_rows=T.FLIPFLOP_CHANNEL_ROWS)
     p = P.place(c)
     assert [s.column.split for s in p.slots] == [True]
-    rt = route(build_frame(p, c), c, RULES)
+    fr = build_frame(p, c)
+    assert not fr.straight and {g.row for g in fr.gates} == {"N", "P"}
+    rt = route(fr, c, RULES)
     side, end = u(RULES["licon.8"]), u(RULES["licon.8a"])
     pads = [(net, Rect(r.x1 - side, r.y1 - end, r.x2 + side, r.y2 + end))
             for kind, net, r in rt.cuts if kind == "polycont"]
@@ -114,27 +144,3 @@ def test_split_column_pads_keep_poly_spacing():
         for net_b, b in pads:
             if net_a != net_b:
                 assert a.gap(b) >= u(RULES["poly.2"])
-
-
-
-def _graph(edges):
-    adj = {}
-    for a, b in edges:
-        adj.setdefault(a, []).append((b, (a, b)))
-        adj.setdefault(b, []).append((a, (a, b)))
-    return adj
-
-
-def test_tree_trims_dangling_branches_and_loose_loops():
-    # A-x-B joins the terminals; x-y-z dangles, and the loop p-q-r touches nothing
-    adj = _graph([("A", "x"), ("x", "B"), ("x", "y"), ("y", "z"),
-                  ("p", "q"), ("q", "r"), ("r", "p")])
-    nodes, edges = tree_of(adj, {"A", "B"})
-    assert nodes == {"A", "x", "B"}
-    assert edges == {("A", "x"), ("x", "B")}
-
-
-def test_tree_keeps_a_terminal_at_a_leaf_and_a_lone_terminal():
-    adj = _graph([("A", "x"), ("x", "y")])
-    assert tree_of(adj, {"A", "y"}) == ({"A", "x", "y"}, {("A", "x"), ("x", "y")})
-    assert tree_of(adj, {"A"}) == ({"A"}, set())

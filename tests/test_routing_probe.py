@@ -5,10 +5,11 @@ from pathlib import Path
 
 import pytest
 
+from oxflo.layout import accept as A
 from oxflo.layout import place as P
-from oxflo.layout import route as R
 from oxflo.layout.geometry import build_frame
 from oxflo.rules import load_rules
+from test_route import pins_on_tracks
 
 SPEC = importlib.util.spec_from_file_location(
     "run_routing_probe", Path(__file__).resolve().parents[1] / "benches/studies/run_routing_probe.py")
@@ -17,43 +18,47 @@ SPEC.loader.exec_module(S)
 RULES = load_rules()
 
 
-def test_probe_routes_the_inverter_and_cpsat_accepts_it():
+def _pins(res):
+    return {n: res.problem.grid.nodes[e[1]]["li"] for n, es in res.routes.items() for e in es
+            if e[0] == "PIN"}
+
+
+def test_probe_routes_the_inverter_within_the_model_rows():
+    # The search keeps ownership, spacing, cut and pin rows; acceptance may still cut its
+    # notches, which the search does not see
     c, p, _ = S.placement("oxf_inv_x1", "width")
-    res = S.probe(build_frame(p, c), c, RULES)
+    fr = build_frame(p, c)
+    res = S.probe(fr, c, RULES)
     assert not res.bad and not res.nets and res.rounds <= S.ITERATIONS
-    assert S.confirm(res)[0] == "OPTIMAL"
+    assert not [f for f in S.confirm(res) if isinstance(f, A.Violation)]
+    assert set(_pins(res)) == {"A", "Y"} and not pins_on_tracks(fr, _pins(res))
 
 
-def test_cpsat_rejects_a_broken_route():
-    # Drop the li1 nodes and wires of A's route: fixed to it, A's poly contact lands on no li1.
+def test_acceptance_refuses_a_broken_route():
+    # Drop the li1 nodes and wires of A's route: its poly contact lands on no li1.
     c, p, _ = S.placement("oxf_inv_x1", "width")
     res = S.probe(build_frame(p, c), c, RULES)
     res.routes["A"] = {e for e in res.routes["A"] if e[0] != "li"}
-    assert any(e[0].startswith("licon") for e in res.routes["A"])
-    assert S.confirm(res)[0] == "INFEASIBLE"
+    assert any(e[0] == "licon" for e in res.routes["A"])
+    assert any(isinstance(f, A.Violation) for f in S.confirm(res))
 
 
-def test_probe_agrees_with_the_router_on_the_buffer():
-    # The 4-site buffer is proven INFEASIBLE by the router (test_route); its 5-site one routes.
-    c, p4, _ = S.placement("oxf_buf_x2", "width")
-    c, p5, _ = S.placement("oxf_buf_x2", "second")
-    assert (p4.sites, p5.sites) == (4, 5)
-    res = S.probe(build_frame(p4, c), c, RULES, iterations=20)
-    assert res.bad and res.nets and res.rounds == 20
-    res = S.probe(build_frame(p5, c), c, RULES)
-    assert not res.bad and S.confirm(res)[0] == "OPTIMAL"
-
-
-def test_half_lanes_are_added_and_removed():
-    c, p, _ = S.placement("oxf_inv_x1", "width")
+@pytest.mark.parametrize("kind, sites", [("width", 4), ("second", 5)])
+def test_probe_routes_the_buffer(kind, sites):
+    # DR27: on the grid at the rules' pitch the 4-site buffer routes, as its next placement does
+    c, p, _ = S.placement("oxf_buf_x2", kind)
+    assert p.sites == sites
     fr = build_frame(p, c)
-    plain = R.build_grid(fr, RULES)
-    with S.half_lanes():
-        more = R.build_grid(fr, RULES)
-    assert R.build_grid is S.BUILD_GRID
-    halves = [k for k in more.nodes if k[0] == "li" and k[1] not in fr.lanes]
-    assert halves and all(fr.channel.bottom < k[2] < fr.channel.top for k in halves)
-    assert set(plain.nodes) < set(more.nodes)
+    res = S.probe(fr, c, RULES)
+    assert not res.bad and not [f for f in S.confirm(res) if isinstance(f, A.Violation)]
+    assert set(_pins(res)) == {"A", "X"} and not pins_on_tracks(fr, _pins(res))
+
+
+def test_round_count_too_small_leaves_conflicts():
+    # The 4-site buffer needs more than one round; a search that ends with conflicts says so
+    c, p, _ = S.placement("oxf_buf_x2", "width")
+    res = S.probe(build_frame(p, c), c, RULES, iterations=1)
+    assert res.rounds == 1 and res.bad and res.nets
 
 
 def test_gap_nets_counts_each_gap_in_both_orders():

@@ -5,17 +5,17 @@ import heapq
 import multiprocessing
 import subprocess
 import sys
-from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from oxflo.circuits import load_cell  # noqa: E402
+from oxflo.layout import accept as A  # noqa: E402
 from oxflo.layout import place as P  # noqa: E402
-from oxflo.layout import route as R  # noqa: E402
-from oxflo.layout.geometry import Rect, build_frame, u  # noqa: E402
-from oxflo.layout.solver import SolveError, solve  # noqa: E402
+from oxflo.layout.geometry import build_frame  # noqa: E402
+from oxflo.layout.grid import build_problem  # noqa: E402
+from oxflo.layout.solver import solve  # noqa: E402
 from oxflo.rules import load_rules  # noqa: E402
 
 OUT = ROOT / "docs/studies/routing_probe.md"
@@ -28,7 +28,6 @@ PRESENT_MAX = 1e4       # cap of that factor, so every path cost stays finite
 CONGESTION = 30         # cost of a node or via, times its congestion
 M1_WEIGHT = 10          # met1 wires and mcon cost this many times their router cost
 PLACE_LIMIT = 60.0      # deterministic work units of the gap solve
-CONFIRM_LIMIT = 30.0    # deterministic work units for CP-SAT to accept a probe route
 POWER = {"VGND", "VPWR", "VNB", "VPB"}
 RAILS = {"VGND", "VPWR"}
 
@@ -74,7 +73,7 @@ class Probe:
     tracks: list       # met1 tracks used
     rounds: int
     routes: dict       # net -> nodes, wires, vias and ("PIN", node) of its route
-    model: object      # the router's RouteModel on the probe's grid
+    problem: object    # the router's routing problem of the frame
 
 
 # Placements
@@ -220,79 +219,35 @@ def spread(p, extra: int):
     return dataclasses.replace(p, slots=slots, sites=p.sites + shift)
 
 
-# Grid
-
-def _with_half_lanes(fr, rules):
-    """The router's grid, with li1 also on the half lanes inside the channel, so that a branch
-    passes a pad 0.12 um off its contact lane."""
-    g = BUILD_GRID(fr, rules)
-    hl = u(rules["li.1"]) // 2
-    X = fr.lanes
-    inner = [y for y in g.li_y if fr.channel.bottom < y < fr.channel.top]
-    for a, b in zip(X, X[1:]):
-        h = (a + b) // 2
-        for y in inner:
-            g.nodes["li", h, y] = {"li": Rect(h - hl, y - hl, h + hl, y + hl)}
-            del g.wires["li", ("li", a, y), ("li", b, y)]
-            for p, q in ((a, h), (h, b)):
-                ra, rb = g.nodes["li", p, y]["li"], g.nodes["li", q, y]["li"]
-                g.wires["li", ("li", p, y), ("li", q, y)] = (
-                    ("li", p, y), ("li", q, y), R.WEIGHT["li"] * (q - p) // 2, {"li": ra.hull(rb)})
-        for y0, y1 in zip(inner, inner[1:]):
-            ra, rb = g.nodes["li", h, y0]["li"], g.nodes["li", h, y1]["li"]
-            g.wires["li", ("li", h, y0), ("li", h, y1)] = (
-                ("li", h, y0), ("li", h, y1), R.WEIGHT["li"] * (y1 - y0) // 2, {"li": ra.hull(rb)})
-    return g
-
-
-BUILD_GRID = R.build_grid
-
-
-@contextmanager
-def half_lanes():
-    R.build_grid = _with_half_lanes
-    try:
-        yield
-    finally:
-        R.build_grid = BUILD_GRID
-
-
 # Negotiated congestion
 
 def probe(fr, circuit, rules, tracks=None, iterations=ITERATIONS) -> Probe:
     """Route every net by rip-up and reroute on the router's grid, its allowed elements, spacing
     pairs and pin rules, with congestion costs that grow each round. No conflict left means a
     route; conflicts left prove nothing."""
-    with half_lanes():
-        rm = R.build_model(fr, circuit, rules, m1_cap=len(tracks) if tracks else 7)
-    g, x = rm.grid, rm.x
-    space = {lay: u(rules[R.SPACE_RULE[lay]]) for lay in R.SPACE_RULE}
-    pairs, cut_pairs, _ = R._conflicts(g, rm.fixed, space)
+    pb = build_problem(fr, circuit, rules)
+    g = pb.grid
     conf, cutc = {}, {}
-    for a, b in pairs:
-        if not (R._ends(g, a) & R._ends(g, b)):
-            conf.setdefault(a, set()).add(b)
-            conf.setdefault(b, set()).add(a)
-    for a, b in cut_pairs:
-        if a != b:
-            cutc.setdefault(a, set()).add(b)
-            cutc.setdefault(b, set()).add(a)
-    pin_keep = {(n, key): R.pin_crowders(g, key, rules, space)
-                for n, pins in rm.pins.items() for key in pins}
+    for a, b in pb.pairs:
+        conf.setdefault(a, set()).add(b)
+        conf.setdefault(b, set()).add(a)
+    for a, b in pb.cut_pairs:
+        cutc.setdefault(a, set()).add(b)
+        cutc.setdefault(b, set()).add(a)
     adj = {}
     for key, (a, b, cost, _) in list(g.wires.items()) + list(g.vias.items()):
         if key[0] in ("m1", "mcon"):
             cost *= M1_WEIGHT
         adj.setdefault(a, []).append((b, key, cost))
         adj.setdefault(b, []).append((a, key, cost))
-    nets = [n for n in rm.nets if len(rm.term.get(n, [])) + (n in rm.pins) >= 2]
+    nets = [n for n in pb.nets if pb.arity(n) >= 2]
     use, keep, hist, routes = {}, {}, {}, {n: set() for n in nets}
-    for k, n in rm.owned.items():
+    for k, n in pb.owned.items():
         if n in routes:
             use.setdefault(k, set()).add(n)
 
     def allowed(n, key):
-        if (n, key) not in x:
+        if n not in pb.allowed.get(key, ()):
             return False
         return not (tracks and key in g.nodes and key[0] == "m1" and key[2] not in tracks)
 
@@ -303,10 +258,10 @@ def probe(fr, circuit, rules, tracks=None, iterations=ITERATIONS) -> Probe:
         return CONGESTION * (1 + hist.get(e, 0)) * (1 + present * c)
 
     def route_net(n, present):
-        terms = [set(t) for t in rm.term.get(n, [])]
-        pins = set(rm.pins.get(n, {}))
+        terms = [set(t) for t in pb.term.get(n, [])]
+        pins = set(pb.pins.get(n, []))
         tree = terms.pop(0) if terms else {min(pins)}
-        need_pin, elems = bool(pins) and bool(rm.term.get(n)), set()
+        need_pin, elems = bool(pins) and bool(pb.term.get(n)), set()
         while terms or need_pin:
             targets = set().union(*terms) | (pins if need_pin else set())
             dist, prev = {v: 0 for v in tree}, {}
@@ -346,14 +301,14 @@ def probe(fr, circuit, rules, tracks=None, iterations=ITERATIONS) -> Probe:
         for n in nets:
             for e in routes[n]:
                 if e[0] == "PIN":
-                    for f in pin_keep[n, e[1]]:
+                    for f in pb.pin_keep[e[1]]:
                         keep[f].discard(n)
-                elif e in use and e not in rm.owned:
+                elif e in use and e not in pb.owned:
                     use[e].discard(n)
             routes[n] = route_net(n, present)
             for e in routes[n]:
                 if e[0] == "PIN":
-                    for f in pin_keep[n, e[1]]:
+                    for f in pb.pin_keep[e[1]]:
                         keep.setdefault(f, set()).add(n)
                 elif e in g.nodes or e in g.vias:
                     use.setdefault(e, set()).add(n)
@@ -369,82 +324,27 @@ def probe(fr, circuit, rules, tracks=None, iterations=ITERATIONS) -> Probe:
                 bad.add(e)
         tracks_used = sorted({e[2] for e, ns in use.items() if ns and e[0] == "m1"})
         if not bad:
-            return Probe(set(), set(), tracks_used, rnd, routes, rm)
+            return Probe(set(), set(), tracks_used, rnd, routes, pb)
         for e in bad:
             hist[e] = hist.get(e, 0) + 1
         present = min(present * GROWTH, PRESENT_MAX)
-    return Probe(bad, {n for e in bad for n in use[e]}, tracks_used, iterations, routes, rm)
+    return Probe(bad, {n for e in bad for n in use[e]}, tracks_used, iterations, routes, pb)
 
 
-def _tree_flows(n, arcs, used, pin):
-    """Flow values of one net's route: a spanning tree from its first terminal, each tree arc
-    carrying the terminals and pin beyond it."""
-    first = ("T", n, 0)
-    taken = {}
-    for i, (a, b, key, _, _) in enumerate(arcs):
-        if key is not None:
-            ok = (n, key) in used
-        elif b == ("P", n):
-            ok = a == pin
-        else:
-            ok = (n, b) in used
-        if ok:
-            taken.setdefault(a, []).append((b, i))
-            taken.setdefault(b, []).append((a, i))
-    parent, order, seen = {}, [first], {first}
-    for v in order:
-        for w, i in sorted(taken.get(v, []), key=repr):
-            if w not in seen:
-                seen.add(w)
-                parent[w] = (v, i)
-                order.append(w)
-    ends = {v for v in seen if v[0] in ("T", "P")}
-    below = {v: int(v in ends and v != first) for v in seen}
-    values = {}
-    for w in reversed(order[1:]):
-        v, i = parent[w]
-        below[v] += below[w]
-        a = arcs[i][0]
-        values[i] = (below[w], 0) if a == v else (0, below[w])
-    return values
-
-
-def confirm(res: Probe, limit: float = CONFIRM_LIMIT):
-    """Fix the router's CP-SAT model to a probe route, with the rest of the solution as a hint;
-    returns its status and work. OPTIMAL means the model accepts exactly this route, INFEASIBLE
-    that the route breaks one of its rows. The probe's model is changed for good."""
-    rm, m = res.model, res.model.model
-    used, pin = set(), {}
+def confirm(res: Probe) -> list:
+    """The rows of the grid model that a probe route breaks, by the router's acceptance: an
+    empty list accepts it. The search starts a net from every node its first terminal owns;
+    those that no wire or via of the route meets are left out."""
+    g = res.problem.grid
+    used, pins = {}, {}
     for n, es in res.routes.items():
+        met = {v for e in es if e[0] != "PIN" and e not in g.nodes for v in g.ends(e)}
         for e in es:
             if e[0] == "PIN":
-                pin[n] = e[1]
-            else:
-                used.add((n, e))
-    used |= {(n, k) for k, n in rm.owned.items()}
-    m.ClearHints()
-    for key, var in rm.x.items():
-        m.Add(var == int(key in used))
-    taken = {e for _, e in used}
-    for e, lit in rm.occ.items():
-        m.AddHint(lit, int(e in taken))
-    for j, lit in rm.tracks.items():
-        m.AddHint(lit, int(any(e[0] == "m1" and e[2] == j for e in taken if e in rm.grid.nodes)))
-    for n, lits in rm.pins.items():
-        for key, lit in lits.items():
-            m.AddHint(lit, int(pin.get(n) == key))
-    for n, arcs in rm.flows.items():
-        values = _tree_flows(n, arcs, used, pin.get(n))
-        for i, (_, _, _, f_ab, f_ba) in enumerate(arcs):
-            ab, ba = values.get(i, (0, 0))
-            m.AddHint(f_ab, ab)
-            m.AddHint(f_ba, ba)
-    try:
-        status, sv = solve(m, limit, "probe", "probe:confirm",
-                           allow_infeasible=True, params=R.SOLVER_PARAMS)
-    except SolveError as e:
-        return e.status, e.work
-    return status, sv.ResponseProto().deterministic_time
+                pins[n] = e[1]
+            elif e not in g.nodes or e in met or e not in res.problem.owned:
+                used.setdefault(n, set()).add(e)
+    return A.check(res.problem, used, pins)
 
 
 # Study
@@ -480,10 +380,11 @@ def main() -> None:
         gap = f"{solved[0]}, {solved[1]:.2f} work units" if solved else "none"
         lines.append(f"| {case} | {kind} | {p.sites} | {max(gap_nets(p), default=0)} | {gap} |")
     lines += ["", "| case | placement | empty sites added per break | sites | met1 tracks allowed | "
-              "conflicts left | nets in them | met1 tracks used | rounds | CP-SAT fixed to the route |",
+              "conflicts left | nets in them | met1 tracks used | rounds | acceptance |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for case, kind, extra, tracks, sites, bad, nets, used, rounds, accepted in rows:
-        cpsat = f"{accepted[0]}, {accepted[1]:.2f} work units" if accepted else "not run"
+        cpsat = "not run" if accepted is None else "accepted" if not accepted else \
+            f"{len(accepted)} rows broken, first {accepted[0]}"
         lines.append(f"| {case} | {kind} | {extra} | {sites} | {tracks} | {bad} | "
                      f"{', '.join(nets) or 'none'} | {', '.join(map(str, used)) or 'none'} | {rounds} | "
                      f"{cpsat} |")
@@ -495,16 +396,16 @@ INTRO = [
     "# Routing probe: room in the channel of the column template",
     "",
     "This study is for design-review cases C4 and C5. It asks whether the flip-flop cases can be",
-    "routed at all within a met1 budget like the kit's, which the CP-SAT router cannot answer at",
-    "this size within its limits. A negotiated-congestion router (rip-up and reroute, costs that",
-    "grow where nets collide) runs on the CP-SAT router's own grid, with its windows, spacing pairs,",
-    f"cut pairs and pin rules, and with li1 also on the half lanes inside the channel. It runs",
-    f"{ITERATIONS} rounds at most; met1 wires and mcon cost {M1_WEIGHT} times the router's cost.",
-    "No conflict left means a route that keeps the model's occupancy, spacing, cut and pin rules on",
-    "that grid. Each such route is then fixed in the router's CP-SAT model on the same grid, with",
-    f"its met1 cap at the tracks allowed, and the model must accept it within {CONFIRM_LIMIT:.0f} work units:",
-    "the last column gives CP-SAT's status and work. Conflicts left prove nothing: the probe is a",
-    "heuristic, not a proof.",
+    "routed at all within a met1 budget like the kit's, which the CP-SAT router does not take at",
+    "this size (it refuses a model over its stated size). A negotiated-congestion router (rip-up",
+    "and reroute, costs that grow where nets collide) runs on the router's own grid (li1 lanes and",
+    "rows every 0.12 um), with its windows, spacing pairs, cut pairs and pin positions (li1 on an",
+    f"li1 x-track at a met1 track's y in the channel). It runs {ITERATIONS} rounds at most; met1",
+    f"wires and mcon cost {M1_WEIGHT} times the router's cost. No conflict left means a route that",
+    "keeps the model's occupancy, spacing, cut and pin rules. Each such route is then put to the",
+    "router's acceptance, which evaluates every row of the grid model on it, the notch, width and",
+    "area of each net's own shapes included; the last column gives its verdict. Conflicts left",
+    "prove nothing: the probe is a heuristic, not a proof.",
     "",
     "Placements: width is the placer's (width, then breaks); second is its next one after a no-good",
     "cut; gaps adds a third solve for the fewest nets over the worst gap between neighbouring",

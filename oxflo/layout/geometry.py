@@ -52,12 +52,18 @@ class Strip:
 
 @dataclass
 class GateLine:
-    """The fixed poly of one finger's gate, from its end cap to the nearest channel row."""
+    """The fixed poly of one gate column. A column whose N and P gates are one net runs straight
+    from the N end cap to the P end cap (row "NP"); any other gate ends poly.8 past its diffusion
+    as drawn at the row's height cap."""
     slot: int
     row: str
     x: int
     net: str
     poly: Rect
+
+    @property
+    def straight(self) -> bool:
+        return self.row == "NP"
 
 
 @dataclass
@@ -80,6 +86,7 @@ class Frame:
     channel: Channel | None = None
     lanes: list = field(default_factory=list)       # x of every gate and contact lane
     gate_lanes: set = field(default_factory=set)    # x of the lanes that carry a gate
+    straight: set = field(default_factory=set)      # x of the gate lanes with straight N-to-P poly
     rows: list = field(default_factory=list)        # y of every li1 row (horizontal li1)
     implants: dict = field(default_factory=dict)    # "NSDM" / "PSDM" -> [Rect]
     npc: Rect | None = None
@@ -120,34 +127,31 @@ def channel_of(caps: dict, rows_needed: int, cell: str, r=None) -> Channel:
     return Channel(bottom, top, [first + k * pitch for k in range(count)])
 
 
-def _contacts(x: int, lo: int, hi: int, r) -> list[Rect]:
-    """Contacts centred in [lo, hi] (the span their edges may take) at licon.1 + licon.2 pitch."""
+def _contacts(x: int, lo: int, hi: int, row: str, r) -> list[Rect]:
+    """Contacts in [lo, hi] (the span their edges may take) at licon.1 + licon.2 pitch, packed
+    from the rail side, so that a narrower finger holds a prefix of a wider one's contacts."""
     c = u(r["licon.1"])
     pitch = c + u(r["licon.2"])
     if hi - lo < c:
         raise LayoutError(f"diffusion span {lo / U:.3f}..{hi / U:.3f} um too short for a contact")
     n = (hi - lo - c) // pitch + 1
-    start = lo + ((hi - lo) - (n - 1) * pitch - c) // 2
-    return [Rect(x - c // 2, y, x + c // 2, y + c) for y in (start + k * pitch for k in range(n))]
+    if row == "N":
+        return [Rect(x - c // 2, lo + k * pitch, x + c // 2, lo + k * pitch + c) for k in range(n)]
+    return [Rect(x - c // 2, hi - k * pitch - c, x + c // 2, hi - k * pitch) for k in range(n)][::-1]
 
 
 def _contact_span(row: str, w: int, signal: bool, r, H: int):
-    """(lo, hi) that contact edges may take on a finger of height w in its row."""
+    """(lo, hi) that contact edges may take on a finger of height w in its row: licon.5c inside
+    the diffusion, and a signal contact's li1 (li.5 past it) li.3 clear of the li1 rail. The li1
+    may run past the diffusion edge toward the midline."""
     enc = u(r["licon.5c"])
-    li_over = u(r["li.5"])
     if row == "N":
         yb, yt = u(T.N_EDGE), u(T.N_EDGE) + w
     else:
         yb, yt = u(T.P_EDGE) - w, u(T.P_EDGE)
     lo, hi = yb + enc, yt - enc
-    # Keep the strip's li1 on the diffusion where one contact still fits.
-    if row == "N" and hi - li_over + enc - lo >= u(r["licon.1"]):
-        hi = yt - li_over
-    if row == "P" and hi - (lo + li_over - enc) >= u(r["licon.1"]):
-        lo = yb + li_over
     if signal:
-        # Keep a signal strip's li1 li.3 from the li1 rail.
-        keep = u(T.RAIL_HALF) + u(r["li.3"]) + li_over
+        keep = u(T.RAIL_HALF) + u(r["li.3"]) + u(r["li.5"])
         if row == "N":
             lo = max(lo, keep)
         else:
@@ -214,26 +218,40 @@ def build_frame(p, circuit) -> Frame:
             else:
                 spots.append((X + hi_off, p.right_net(row, k), w))
             for cx, net, wc in spots:
-                lo, hi = _contact_span(row, wc, net not in power, r, H)
-                cs = _contacts(cx, lo, hi, r)
-                sy1 = cs[0].y1 - u(r["li.5"])
-                sy2 = cs[-1].y2 + u(r["li.5"])
+                signal = net not in power
+                cs = _contacts(cx, *_contact_span(row, wc, signal, r, H), row, r)
+
+                # Draw the strip's li1 over the contacts the cap would hold, so it does not
+                # change with the width.
+                at_cap = _contacts(cx, *_contact_span(row, cap, signal, r, H), row, r)
+                sy1 = at_cap[0].y1 - u(r["li.5"])
+                sy2 = at_cap[-1].y2 + u(r["li.5"])
                 if net in power:
                     if power[net] != row:
                         raise LayoutError(f"{p.cell}: {net} on a {row} diffusion is not supported")
                     sy1, sy2 = (0, sy2) if row == "N" else (sy1, H)
                 strips.append(Strip(row, cx, net, cs, Rect(cx - half_li, sy1, cx + half_li, sy2)))
 
-            # Run the gate poly from its end cap to the nearest channel row.
-            if row == "N":
-                poly = Rect(X - half_poly, y1 - end_cap, X + half_poly, ch.rows[0] + half_poly)
-            else:
-                poly = Rect(X - half_poly, ch.rows[-1] - half_poly, X + half_poly, y2 + end_cap)
-            gates.append(GateLine(k, row, X, f.gate, poly))
+    # Gate poly: straight through the channel where N and P gates are one net, else ended
+    # poly.8 past the diffusion at the cap
+    cap_n, cap_p = u(circuit.caps["N"]), u(circuit.caps["P"])
+    n_end = (u(T.N_EDGE) - end_cap, u(T.N_EDGE) + cap_n + end_cap)
+    p_end = (u(T.P_EDGE) - cap_p - end_cap, u(T.P_EDGE) + end_cap)
+    for k, s in enumerate(slots):
+        X = s.site * site
+        fn, fp = s.column.n, s.column.p
+        if fn is not None and fp is not None and fn.gate == fp.gate:
+            gates.append(GateLine(k, "NP", X, fn.gate,
+                                  Rect(X - half_poly, n_end[0], X + half_poly, p_end[1])))
+            continue
+        for row, f, (g1, g2) in (("N", fn, n_end), ("P", fp, p_end)):
+            if f is not None:
+                gates.append(GateLine(k, row, X, f.gate, Rect(X - half_poly, g1, X + half_poly, g2)))
 
     # Lanes every 0.24 um: gate lanes on the site edges, contact lanes on the li1 x-tracks
     lanes = list(range(site // 2, W - site // 2 + 1, site // 2))
     gate_lanes = {s.site * site for s in slots}
+    straight = {gl.x for gl in gates if gl.straight}
 
     # li1 rows: the channel's, continued at the same pitch over the diffusion while they keep
     # li.3 from the li1 rails
@@ -252,7 +270,7 @@ def build_frame(p, circuit) -> Frame:
     # One npc band over the channel rows, the full width, so that abutted cells' npc merge.
     grow = u(r["licon.1"]) // 2 + u(NPC_GROW)
     npc = Rect(0, ch.rows[0] - grow, W, ch.rows[-1] + grow)
-    return Frame(p.cell, W, H, diffs, fets, strips, gates, ch, lanes, gate_lanes, rows,
+    return Frame(p.cell, W, H, diffs, fets, strips, gates, ch, lanes, gate_lanes, straight, rows,
                  logic_implants(W, H), npc)
 
 

@@ -5,9 +5,9 @@ from oxflo import template as T
 
 
 class SolveError(RuntimeError):
-    def __init__(self, cell: str, model: str, status: str, work: float):
-        super().__init__(f"{cell}: CP-SAT model '{model}' ended {status} "
-                         f"after {work:.3f} deterministic work units; no layout is written")
+    def __init__(self, cell: str, model: str, status: str, work: float, text: str | None = None):
+        super().__init__(text or f"{cell}: CP-SAT model '{model}' ended {status} "
+                                 f"after {work:.3f} deterministic work units; no layout is written")
         self.cell, self.model, self.status, self.work = cell, model, status, work
         self.variables = self.constraints = 0     # model size, where the caller knows it
 

@@ -1,0 +1,111 @@
+"""Routing grid and model size tests."""
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from oxflo import template as T
+from oxflo.circuits import load_cell
+from oxflo.layout import accept as A
+from oxflo.layout import grid as G
+from oxflo.layout import place as P
+from oxflo.layout.geometry import Rect, build_frame, u
+from oxflo.layout.route import ModelTooLarge, build_model, model_size, route
+from oxflo.rules import load_rules
+
+RULES = load_rules()
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+SOURCES = ["cells/oxf_inv_x1.toml", "cells/oxf_buf_x2.toml", "tests/cases/circuits/ff_dffr.toml",
+           "tests/cases/circuits/ff_dffsr.toml"]
+
+
+def frame(source):
+    c = load_cell(ROOT / source)
+    return c, build_frame(P.place(c), c)
+
+
+def test_step_divides_the_site_and_gives_the_pitch():
+    # DR27: two nets' li1 stand at li.1 + li.3 rounded up to the step
+    step = u(G.LI_STEP)
+    assert u(T.SITE_WIDTH) % step == 0
+    pitch = math.ceil(u(RULES["li.1"] + RULES["li.3"]) / step) * step
+    assert pitch == u(0.36)
+
+
+@pytest.mark.parametrize("source", SOURCES[:2])
+def test_lanes_and_rows(source):
+    c, fr = frame(source)
+    g = G.build_grid(fr, RULES)
+    step = u(G.LI_STEP)
+    assert set(fr.lanes) <= set(g.li_x) and {s.x for s in fr.strips} <= set(g.li_x)
+    assert all(b - a <= step for a, b in zip(g.li_x, g.li_x[1:]))
+    low = u(T.RAIL_HALF) + u(RULES["li.3"]) + u(RULES["li.1"]) // 2
+    assert low <= g.li_y[0] and g.li_y[-1] <= fr.height - low
+    assert set(fr.channel.rows) <= set(g.li_y)
+    assert {y for y in g.m1_y.values() if low <= y <= fr.height - low} <= set(g.li_y)
+    assert all(b - a <= 2 * step for a, b in zip(g.li_y, g.li_y[1:]))
+
+
+def test_lattice_keeps_a_point_half_a_step_away():
+    assert G._lattice(0, 48, 24, {12}) == [0, 12, 24, 48]
+    assert G._lattice(0, 48, 24, {13}) == [0, 13, 48]
+    assert G._lattice(0, 48, 24, {11}) == [11, 24, 48]
+
+
+@pytest.mark.parametrize("source", SOURCES[:2])
+def test_model_size_counts_the_built_model(source):
+    c, fr = frame(source)
+    pb = G.build_problem(fr, c, RULES)
+    proto = build_model(pb).model.Proto()
+    assert model_size(pb) == (len(proto.variables), len(proto.constraints))
+
+
+def test_model_at_the_limit_is_built_and_one_over_is_refused():
+    c, fr = frame(SOURCES[0])
+    pb = G.build_problem(fr, c, RULES)
+    v, n = model_size(pb)
+    assert route(fr, c, RULES, max_variables=v, max_constraints=n, problem=pb).status == "OPTIMAL"
+    for limits in ((v - 1, n), (v, n - 1)):
+        with pytest.raises(ModelTooLarge, match=f"{c.name}: the CP-SAT grid model would have {v} "
+                                                f"variables and {n} constraints"):
+            route(fr, c, RULES, max_variables=limits[0], max_constraints=limits[1], problem=pb)
+
+
+@pytest.mark.parametrize("source", SOURCES)
+def test_pin_positions_are_on_the_tracks(source):
+    # DR22: every pin position of every cell and case is li1 on an li1 x-track at a met1
+    # track's y inside the channel
+    c, fr = frame(source)
+    pb = G.build_problem(fr, c, RULES)
+    xs = {u(x) for x in T.li_x_tracks(fr.width / T.DBU_PER_UM)}
+    ys = {y for y in pb.grid.m1_y.values() if fr.channel.bottom < y < fr.channel.top}
+    assert set(pb.pins) == set(c.signal_ports)
+    for n, cand in pb.pins.items():
+        assert cand and all(k[0] == "li" and k[1] in xs and k[2] in ys for k in cand), n
+
+
+def _case(name):
+    return tomllib.loads((CASES / "routing" / f"{name}.toml").read_text())
+
+
+def test_wire_beside_a_fixed_shape_is_closed(monkeypatch):
+    # DR28: a fixed shape beside the middle of a wire, clear of both its end nodes, closes the
+    # wire to every other net; a route that takes it is refused
+    case = _case("segment_middle")
+    c, fr = frame(case["cell"])
+    shape = Rect(*(u(v) for v in case["rect"]))
+    real = G.fixed_shapes
+    monkeypatch.setattr(G, "fixed_shapes", lambda fr, rules: real(fr, rules) + [("m1", shape, case["net"])])
+    pb = G.build_problem(fr, c, RULES)
+    a, b = (("m1", u(x), case["track"]) for x in case["lanes"])
+    wire = ("m1", a, b)
+    assert wire in pb.grid.wires
+    space = u(RULES["m1.2"])
+    assert pb.grid.rects(wire)["m1"].gap(shape) < space
+    assert min(pb.grid.rects(k)["m1"].gap(shape) for k in (a, b)) >= space
+    assert pb.allowed[wire] == [] and pb.allowed[a] and pb.allowed[b]
+    found = A.check(pb, {"Y": {a, b, wire}}, {})
+    assert any(isinstance(f, A.Violation) and f.rule == "ownership" and str(wire) in f.text
+               for f in found)

@@ -23,15 +23,35 @@ cell with devices, its height caps:
 
 The diffusion rows hang from the rails: every nfet starts 0.36 um above VGND and every pfet ends
 2.96 um above it, and each device grows toward the midline. A width past its cap is split into
-more fingers. The routing channel lies between the two caps, so a width change inside the caps
-leaves the channel and its li1 rows (0.34 um pitch) where they are.
+more fingers. The routing channel lies between the two caps. Contacts are packed from the rail
+side, and each contact strip's li1 and each gate that ends in the channel are drawn as the cap
+would have them, so a layout changes with the widths only in its diffusion and contacts, and a
+route found once holds for every width inside the caps. A signal contact's li1 may run past
+its diffusion toward the midline, which lets a 0.36 um nfet carry a signal contact.
 
-Gates stand on the site edges (x = 0.48 k) and shared contacts midway, on the li1 x-tracks. The
-placer first pairs a P and an N finger on one gate net into a column (transmission gates
-crosswise), then orders and flips the columns with one CP-SAT circuit and minimises, in turn, the
-width in sites and the diffusion breaks. A diffusion break costs one
-site. The router is a CP-SAT satisfaction model on a grid of li1, poly and met1 with a cap on wire
-length and on the met1 tracks used (2). A gate's pad may move to the next lane by a poly stub.
+Gates stand on the site edges (x = 0.48 k) and shared contacts midway, on the li1 x-tracks. A
+column whose N and P gates are one net has its poly straight through the channel; any other gate
+ends poly.8 past its diffusion. The placer first pairs a P and an N finger on one gate net into
+a column (transmission gates crosswise), then orders and flips the columns with one CP-SAT
+circuit and minimises, in turn, the width in sites and the diffusion breaks. A diffusion break
+costs one site.
+
+The router works on one grid: li1 lanes every 0.12 um and through every contact strip, li1 rows
+every 0.12 um with the channel's rows and every met1 track's y, met1 on its seven signal tracks,
+and poly on the channel rows. Two nets' li1 can then stand 0.36 um apart, li.1 + li.3 rounded up
+to the step. A pin is li1 on an li1 x-track (x = 0.24 + 0.48 k) at a met1 track's y inside the
+channel, with room for an mcon and its met1 pad. A poly pad stands on its gate, or beside it as a
+stub whose poly reaches the gate. Every element keeps its spacing to the fixed shapes along its
+whole length, wires included.
+
+The router is a CP-SAT model of that grid that finds the least-cost route (wire length by layer,
+vias, and li1 beside a net's own strip) and must prove it OPTIMAL, with at most 2 met1 tracks.
+Each net is a tree from its first terminal, as directed arcs that carry one flow a sink. The
+route is then accepted by evaluating every row of the model on it directly: ownership, spacing
+and cut pairs, pins, connection, and the width, notch and area rules on each net's own shapes.
+A route that breaks a notch or area rule adds that rule as a clause and is solved again, at most
+16 times; nothing is drawn that acceptance has not passed. A model over 40,000 variables or
+200,000 constraints is refused by name before it is built: the flip-flops are far above it.
 When the router proves a placement unroutable, that placement is excluded and the cell is placed
 again, at most 4 times. `docs/layout.md` lists every solve.
 
