@@ -398,30 +398,20 @@ def build_problem(fr: Frame, circuit, rules) -> Problem:
         if not cand:
             raise LayoutInputError(f"{fr.cell}: {n} has no pin position in its window")
         pins[n] = sorted(cand)
-    pin_keep = {}
-    crowd = [(k, r) for k, r in by_layer.get("m1", [])] + [(k, r) for k, r in by_layer.get("mcon", [])]
-    for key in sorted({k for cand in pins.values() for k in cand}):
-        pin_keep[key] = pin_crowders(g, key, rules, space, crowd)
+    crowd = [(lay, k, r) for lay in ("m1", "mcon") for k, r in by_layer.get(lay, [])]
+    pin_keep = {key: pin_crowders(key, rules, space, crowd)
+                for key in sorted({k for cand in pins.values() for k in cand})}
     width = {lay: u(rules[WIDTH_RULE[lay]]) for lay in WIDTH_RULE}
     area = {lay: round(rules[AREA_RULE[lay]] / T.GRID ** 2) for lay in AREA_RULE}
     return Problem(fr, g, fixed, term, owned, nets, ports, allowed, sorted(pairs), sorted(cut_pairs),
                    pins, beside, pin_keep, space, width, area)
 
 
-def pin_crowders(g: Grid, key, rules, space, crowd=None) -> list:
-    """Elements whose met1 or mcon would come too close to the mcon and met1 pad of a pin on
-    the li1 node `key`, whatever their net."""
+def pin_crowders(key, rules, space, crowd) -> list:
+    """Elements of `crowd` ((element, Rect) on met1 or mcon) that would come too close to the
+    mcon and met1 pad of a pin on the li1 node `key`, whatever their net."""
     c, side, end = u(rules["ct.1"]) // 2, u(rules["m1.5"]), u(rules["m1.4"])
     _, px, py = key
-    pad = Rect(px - c - side, py - c - end, px + c + side, py + c + end)
-    cut = Rect(px - c, py - c, px + c, py + c)
-    if crowd is None:
-        crowd = [(k, r) for k in list(g.nodes) + list(g.vias) for lay, r in g.rects(k).items()
-                 if lay in ("m1", "mcon")]
-    out = set()
-    for k, r in crowd:
-        rects = g.rects(k)
-        if ("m1" in rects and rects["m1"].gap(pad) < space["m1"]) or \
-           ("mcon" in rects and rects["mcon"].gap(cut) < space["mcon"]):
-            out.add(k)
-    return sorted(out)
+    near = {"m1": Rect(px - c - side, py - c - end, px + c + side, py + c + end),
+            "mcon": Rect(px - c, py - c, px + c, py + c)}
+    return sorted({k for lay, k, r in crowd if r.gap(near[lay]) < space[lay]}, key=repr)

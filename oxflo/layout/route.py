@@ -66,7 +66,6 @@ class RouteModel:
     pins: dict               # net -> {node: literal}
     tracks: dict             # met1 track -> literal
     length: list
-    flows: dict = field(default_factory=dict)    # net -> [(tail, head, sink, flow literal)]
 
 
 def _net_arcs(pb: Problem, n):
@@ -169,7 +168,7 @@ def build_model(pb: Problem, m1_cap: int = M1_TRACK_CAP) -> RouteModel:
 
     # Nets as trees. A used wire or via takes one direction away from the root; each sink's
     # flow runs only on taken directions. A terminal's arc to a node it owns may stay unused.
-    length, pins, flows, touch = [], {}, {}, {}
+    length, pins, touch = [], {}, {}
     for key in list(g.wires) + list(g.vias):
         cost = (g.wires.get(key) or g.vias[key])[2]
         for n in pb.allowed[key]:
@@ -196,7 +195,6 @@ def build_model(pb: Problem, m1_cap: int = M1_TRACK_CAP) -> RouteModel:
             for a, b, lit in directed:
                 f = m.NewBoolVar("")
                 m.AddImplication(f, lit)
-                flows.setdefault(n, []).append((a, b, sink, f))
                 balance.setdefault(a, []).append(-f)
                 balance.setdefault(b, []).append(f)
             for v, terms in balance.items():
@@ -220,7 +218,7 @@ def build_model(pb: Problem, m1_cap: int = M1_TRACK_CAP) -> RouteModel:
     for n, key in sorted(pb.beside, key=repr):
         length.append(BESIDE_COST * x[n, key])
     m.Minimize(sum(length))
-    return RouteModel(m, pb, x, pins, tracks, length, flows)
+    return RouteModel(m, pb, x, pins, tracks, length)
 
 
 def add_cut(rm: RouteModel, cut: A.Cut) -> None:
