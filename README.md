@@ -112,4 +112,4 @@ The specification's limits are `signoff/oxflo.limits.toml`, a locked copy that i
 | `docs/ci-budget.md` | seconds per step of a timed 2-core CI run | a timed `bash .ci/run` |
 | `doc/design_review.rst` | every design-review finding: its case, severity, fix and the test or run that covers it | updated with each issue |
 | `docs/studies/clock_slew.md` | oxf_inv_x1's delay against input slew (design-review case C1) | `python benches/studies/run_clock_slew.py` |
-| `docs/studies/routing_probe.md` | whether the flip-flop cases route on the router's grid within a met1 budget, by a negotiated-congestion probe (design-review cases C4 and C5); about 10 minutes on 8 cores | `python benches/studies/run_routing_probe.py` |
+| `docs/studies/routing_probe.md` | whether the flip-flop cases route on the router's grid within a met1 budget, by a negotiated-congestion search whose routes go to the router's acceptance (design-review cases C4 and C5); about 30 minutes on 8 cores | `python benches/studies/run_routing_probe.py` |

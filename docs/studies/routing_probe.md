@@ -1,18 +1,18 @@
-Written from one run of `python benches/studies/run_routing_probe.py` at commit fdf5e46, 2026-12-20 07:36 UTC.
+Written from one run of `python benches/studies/run_routing_probe.py` at commit 35597ae, 2026-12-20 13:22 UTC.
 
 # Routing probe: room in the channel of the column template
 
 This study is for design-review cases C4 and C5. It asks whether the flip-flop cases can be
-routed at all within a met1 budget like the kit's, which the CP-SAT router cannot answer at
-this size within its limits. A negotiated-congestion router (rip-up and reroute, costs that
-grow where nets collide) runs on the CP-SAT router's own grid, with its windows, spacing pairs,
-cut pairs and pin rules, and with li1 also on the half lanes inside the channel. It runs
-120 rounds at most; met1 wires and mcon cost 10 times the router's cost.
-No conflict left means a route that keeps the model's occupancy, spacing, cut and pin rules on
-that grid. Each such route is then fixed in the router's CP-SAT model on the same grid, with
-its met1 cap at the tracks allowed, and the model must accept it within 30 work units:
-the last column gives CP-SAT's status and work. Conflicts left prove nothing: the probe is a
-heuristic, not a proof.
+routed at all within a met1 budget like the kit's, which the CP-SAT router does not take at
+this size (it refuses a model over its stated size). A negotiated-congestion router (rip-up
+and reroute, costs that grow where nets collide) runs on the router's own grid (li1 lanes and
+rows every 0.12 um), with its windows, spacing pairs, cut pairs and pin positions (li1 on an
+li1 x-track at a met1 track's y in the channel). It runs 120 rounds at most; met1
+wires and mcon cost 10 times the router's cost. No conflict left means a route that
+keeps the model's occupancy, spacing, cut and pin rules. Each such route is then put to the
+router's acceptance, which evaluates every row of the grid model on it, the notch, width and
+area of each net's own shapes included; the last column gives its verdict. Conflicts left
+prove nothing: the probe is a heuristic, not a proof.
 
 Placements: width is the placer's (width, then breaks); second is its next one after a no-good
 cut; gaps adds a third solve for the fewest nets over the worst gap between neighbouring
@@ -34,31 +34,31 @@ y = 0.555 um to 7 at y = 2.775 um); 3 to 5 lie in the channel of a flip-flop.
 | oxf_buf_x2 | width | 4 | 2 | none |
 | oxf_inv_x1 | width | 2 | 0 | none |
 
-| case | placement | empty sites added per break | sites | met1 tracks allowed | conflicts left | nets in them | met1 tracks used | rounds | CP-SAT fixed to the route |
+| case | placement | empty sites added per break | sites | met1 tracks allowed | conflicts left | nets in them | met1 tracks used | rounds | acceptance |
 |---|---|---|---|---|---|---|---|---|---|
-| oxf_inv_x1 | width | 0 | 2 | all | 0 | none | none | 2 | OPTIMAL, 0.00 work units |
-| oxf_buf_x2 | width | 0 | 4 | all | 7 | A, n1 | none | 120 | not run |
-| oxf_buf_x2 | second | 0 | 5 | all | 0 | none | none | 2 | OPTIMAL, 0.00 work units |
-| ff_dffr | width | 0 | 20 | 3,4 | 179 | CLK, D, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 3, 4 | 120 | not run |
-| ff_dffr | width | 0 | 20 | all | 30 | CLK, D, Q, clkn, clkp, dn, m1, m3, s2, s3 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
-| ff_dffr | width | 1 | 25 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 93 | OPTIMAL, 0.00 work units |
-| ff_dffr | gaps | 0 | 20 | 2,4,6 | 189 | CLK, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 4, 6 | 120 | not run |
-| ff_dffr | gaps | 0 | 20 | all | 22 | D, Q, clkn, clkp, dn, m2, s1, s2 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
-| ff_dffr | gaps | 1 | 25 | all | 7 | Q, s2 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
-| ff_dffr | edges | 0 | 21 | 2,3,4,5 | 111 | CLK, D, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | edges | 0 | 21 | all | 13 | CLK, D, clkn, s1 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
-| ff_dffr | edges | 1 | 27 | 3,4,5 | 97 | CLK, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 3, 4, 5 | 120 | not run |
-| ff_dffr | edges | 1 | 27 | 2,3,4,5 | 64 | CLK, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | edges | 1 | 27 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 18 | OPTIMAL, 0.00 work units |
-| ff_dffr | edges | 2 | 33 | 2,3,4,5 | 47 | CLK, Q, clkn, dn, m2, s1 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | edges | 5 | 51 | 3,4,5 | 9 | m2, s1 | 3, 4, 5 | 120 | not run |
-| ff_dffr | tg-split | 0 | 18 | 2,3,4,5 | 115 | clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | tg-split | 0 | 18 | all | 71 | CLK, D, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 1, 2, 3, 4, 5, 7 | 120 | not run |
-| ff_dffr | tg-split | 1 | 21 | 2,3,4,5 | 131 | CLK, D, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | rows-apart | 0 | 16 | 2,3,4,5 | 331 | CLK, D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | rows-apart | 0 | 16 | all | 321 | CLK, D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 1, 2, 3, 4, 5, 7 | 120 | not run |
-| ff_dffsr | edges | 0 | 25 | 2,3,4,5 | 125 | D, SET_B, clkn, clkp, dn, m1, m2, m2_p, m3, rst, s1, s2, s3, s3_p | 2, 3, 4, 5 | 120 | not run |
-| ff_dffsr | edges | 0 | 25 | all | 30 | clkp, dn, m1, m2, m2_p, s1, s2 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
-| ff_dffsr | edges | 1 | 32 | 2,3,4,5 | 30 | clkn, clkp, dn, m1, m2, s1, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffsr | edges | 1 | 32 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 33 | OPTIMAL, 0.00 work units |
-| ff_dffsr | edges | 2 | 39 | 2,3,4,5 | 0 | none | 2, 3, 4, 5 | 43 | OPTIMAL, 0.00 work units |
+| oxf_inv_x1 | width | 0 | 2 | all | 0 | none | none | 2 | 1 rows broken, first li notch of Y at Rect(x1=123, y1=148, x2=127, y2=168) |
+| oxf_buf_x2 | width | 0 | 4 | all | 0 | none | none | 3 | accepted |
+| oxf_buf_x2 | second | 0 | 5 | all | 0 | none | none | 2 | accepted |
+| ff_dffr | width | 0 | 20 | 3,4 | 297 | D, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 3, 4 | 120 | not run |
+| ff_dffr | width | 0 | 20 | all | 52 | clkn, clkp, dn, m1, m2, m3, s1, s2 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
+| ff_dffr | width | 1 | 25 | all | 3 | clkp | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
+| ff_dffr | gaps | 0 | 20 | 2,4,6 | 244 | CLK, D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 4, 6 | 120 | not run |
+| ff_dffr | gaps | 0 | 20 | all | 8 | clkn, clkp, dn, s3 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
+| ff_dffr | gaps | 1 | 25 | all | 11 | CLK, clkn, clkp | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
+| ff_dffr | edges | 0 | 21 | 2,3,4,5 | 133 | CLK, D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | edges | 0 | 21 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 27 | 8 rows broken, first li notch of CLK at Rect(x1=833, y1=382, x2=847, y2=398) |
+| ff_dffr | edges | 1 | 27 | 3,4,5 | 154 | CLK, D, Q, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 3, 4, 5 | 120 | not run |
+| ff_dffr | edges | 1 | 27 | 2,3,4,5 | 84 | clkn, clkp, dn, m1, m2, m3, s1, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | edges | 1 | 27 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 93 | 20 rows broken, first li notch of Q at Rect(x1=929, y1=148, x2=953, y2=168) |
+| ff_dffr | edges | 2 | 33 | 2,3,4,5 | 19 | clkn, m3, s1, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | edges | 5 | 51 | 3,4,5 | 17 | CLK, clkp, m1, m2, s2 | 3, 4, 5 | 120 | not run |
+| ff_dffr | tg-split | 0 | 18 | 2,3,4,5 | 88 | CLK, D, clkn, clkp, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | tg-split | 0 | 18 | all | 80 | CLK, D, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 1, 2, 3, 4, 5, 7 | 120 | not run |
+| ff_dffr | tg-split | 1 | 21 | 2,3,4,5 | 86 | CLK, D, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | rows-apart | 0 | 16 | 2,3,4,5 | 383 | CLK, D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | rows-apart | 0 | 16 | all | 281 | CLK, D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
+| ff_dffsr | edges | 0 | 25 | 2,3,4,5 | 149 | CLK, D, SET_B, clkn, clkp, dn, m1, m2, m2_p, m3, rst, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffsr | edges | 0 | 25 | all | 42 | D, clkn, m1, m2, rst, s1, s2, s3 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
+| ff_dffsr | edges | 1 | 32 | 2,3,4,5 | 50 | clkn, dn, m1, m3, s1, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffsr | edges | 1 | 32 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 37 | 2 rows broken, first pin: ('m1', 768, 5) of SET_B crowds SET_B's pin at ('li', 720, 407) |
+| ff_dffsr | edges | 2 | 39 | 2,3,4,5 | 6 | clkp, s3 | 2, 3, 4, 5 | 120 | not run |
