@@ -413,21 +413,24 @@ cell that misses the specification be signed off, and medium otherwise.
        0.24 um grid are from its run at fdf5e46); the CP-SAT runs on the 27-site placement ran
        outside CI with scratch scripts
    * - C6
-     - The CP-SAT grid model at a 0.06 um step costs twenty times the work of 0.12 um
-     - With li1 lanes and rows every 0.06 um the least-cost model of the 4-site oxf_buf_x2 took
-       95.6 work units (600 s) and of oxf_inv_x1 8.7; every 0.12 um, 4.6 and 0.5. Both steps give
-       two nets 0.36 um apart.
+     - The CP-SAT grid model at a 0.06 um step costs sixteen times the work of 0.12 um
+     - With li1 lanes and rows every 0.06 um the least-cost model of the 4-site oxf_buf_x2
+       (27,498 variables, 160,197 constraints) took 183.0 work units over 2 solves (1,186 s),
+       three times the routing limit of 60 a solve, and oxf_inv_x1's 2.27 (10 s); every 0.12 um,
+       11.6 work units over 3 solves (45 s) and 0.20 (1.2 s). Both steps give two nets 0.36 um
+       apart.
      - medium
      - ``LI_STEP`` = 0.12 um, the coarsest step that divides the site and gives 0.36 um; the
        lanes also run through every contact strip, whose edge contacts stand 0.02 um off the
        lattice.
-     - ``tests/test_grid.py::test_step_divides_the_site_and_gives_the_pitch``. The step figures
-       come from scratch runs outside CI (``/tmp`` scripts, not committed)
+     - ``tests/test_grid.py::test_step_divides_the_site_and_gives_the_pitch``. The figures come
+       from one scratch run at 35597ae outside CI, on this machine's 8 cores with other jobs, that
+       set ``LI_STEP`` and raised the limits (script not committed)
    * - C7
      - A satisfaction model with a length cap draws loose pieces and notches
-     - On the grid at the rules' pitch, CP-SAT's first solution for oxf_inv_x1 gave Y 537
-       elements, with loops joined to no terminal and notches between its own wires; trimming them
-       after the solve would draw what the model had not checked.
+     - On a grid at 0.06 um, the satisfaction model's solution for oxf_inv_x1 gave Y 537
+       elements, with loops joined to no terminal and notches between its own wires (a scratch
+       run outside CI); trimming them after the solve would draw what the model had not checked.
      - high
      - The grid model minimises the route's cost and must prove it OPTIMAL, with each net a tree of
        directed arcs; nodes are used only with a wire or via on them.

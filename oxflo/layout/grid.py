@@ -7,8 +7,8 @@ from oxflo import template as T
 from oxflo.layout.geometry import Frame, Rect, u
 
 # li1 lanes and rows every LI_STEP: it divides the 0.48 um site and puts two nets' li1 at
-# li.1 + li.3 (0.34 um) rounded up to 0.36 um. 0.06 um gives the same pitch with four times the
-# nodes, and CP-SAT then took twenty times the work on oxf_buf_x2 (docs/layout.md).
+# li.1 + li.3 (0.34 um) rounded up to 0.36 um. 0.06 um gives the same pitch, and CP-SAT then
+# took sixteen times the work to prove oxf_buf_x2's least cost, over the routing limit.
 LI_STEP = 0.12
 WINDOW = 0.72               # um a net may run past its outermost terminals
 M1_TRACKS = tuple(range(1, T.M1_TRACKS - 1))     # signal tracks, 1 at 0.555 um to 7 at 2.775 um
