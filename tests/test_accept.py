@@ -91,7 +91,8 @@ def test_planted_spacing_conflict_is_refused(inverter):
 def test_element_taken_by_two_nets_or_off_the_grid_is_refused(inverter):
     pb, rt = inverter
     used = _copy(rt.used)
-    used["A"].add(next(k for k in rt.used["Y"] if k[0] == "li" and k not in pb.owned))
+    used["A"].add(next(k for k in sorted(rt.used["Y"], key=repr)
+                       if k in pb.grid.nodes and k[0] == "li" and k not in pb.owned))
     used["Y"].add(("li", -1, -1))
     rules = {f.rule for f in A.check(pb, used, rt.pin_nodes) if isinstance(f, A.Violation)}
     assert rules == {"ownership"}
