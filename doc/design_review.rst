@@ -7,7 +7,9 @@ covers it. DR ids are those of "Design review of the Oxflo architecture" (DR1-DR
 round, DR13-DR16 from "Review of the flip-flop step", DR17-DR21 from "Review of the routing
 change", DR22-DR32 from "Review of the routing search"), C ids C1-C3 are the cases of the second
 reading of the plan and the specification, C4-C5 are what the routing probes of the flip-flop
-cases found, and C6-C8 what the router on the grid at the rules' pitch found. An
+cases found, C6-C8 what the router on the grid at the rules' pitch found, and R1-R3 the
+findings of one reviewer's reading of that router (the change, the issue and the plan, with
+scratch layouts through Magic, KLayout and signoff). An
 entry marked open names the build-order step of "Oxflo architecture", Sect. 10, and the row of
 ``signoff/pending`` or ``tests/misses.txt`` that holds it until then.
 
@@ -447,3 +449,35 @@ cell that misses the specification be signed off, and medium otherwise.
      - ``tests/test_accept.py`` (a staircase at 0.06 and 0.12 um fails width as the kit's deck
        reports li.1 on both; an L turn passes; a notch and a corner gap at the rule pass and one
        unit under fail)
+   * - R1
+     - A poly contact on the flip-flops' top channel row breaks Magic's rule to P diffusion
+     - Magic's full rules keep a poly contact 0.235 um from P diffusion (licon.9 + psdm.5a, the
+       tech file's line 4343), where the channel kept licon.14 (0.19 um) on both sides. With the
+       flip-flops' caps (0.42/0.61 um) the top row's contact stood 0.19 um from a pfet at its
+       cap: signoff drc of oxf_inv_x1 at those caps failed with 3 marks at y = 2.372 um. The
+       DR30 test missed it, because the first cells' caps leave 0.055 um of slack.
+     - high
+     - licon.9 and psdm.5a in the rule table; poly contacts only on channel rows whose cut keeps
+       licon.14 from the N cap and licon.9 + psdm.5a from the P cap, which leaves a flip-flop's top
+       row to li1 and poly.
+     - ``tests/test_grid.py`` (``test_pad_rows_keep_the_contact_rules``, each limit and one unit
+       past it; ``test_flipflop_caps_keep_pads_off_the_top_row``),
+       ``tests/test_route.py::test_route_at_the_caps_holds_at_every_width`` at the flip-flops'
+       caps; a scratch run of signoff drc, lvs and abutment with oxf_inv_x1 and oxf_buf_x2 set
+       to those caps (widths at the caps and at the least widths) passed
+   * - R2
+     - The flip-flops' model sizes in the listed misses and pending rows were stale
+     - They gave 97,417 variables for ``ff_dffr``, from a grid before its rows were fixed; the
+       refused model has 183,029.
+     - high
+     - The sizes restated from the refusal, and the refusal test reads the listed miss.
+     - ``tests/test_flipflop_layout.py::test_flipflop_grid_model_is_refused_by_name`` (both
+       cases)
+   * - R3
+     - The reports were not renewed
+     - ``docs/layout.md`` still showed the 5-site buffer and ``docs/ci-budget.md`` the run of
+       d534023; C6 gave figures of an earlier router.
+     - medium
+     - ``make report`` at a clean commit, a timed 2-core run, C6 from one run of the committed
+       router.
+     - ``docs/layout.md``, ``docs/ci-budget.md``

@@ -9,6 +9,7 @@ from oxflo.layout import place as P
 from oxflo.layout.geometry import build_frame
 from oxflo.layout.route import M1_TRACK_CAP, MAX_VARIABLES, ModelTooLarge, route
 from oxflo.rules import load_rules
+from conftest import read_misses
 from test_route import pins_on_tracks
 
 CASES = Path(__file__).resolve().parent / "cases" / "circuits"
@@ -31,12 +32,15 @@ def test_flipflop_places_optimal_and_routes(case):
     assert not pins_on_tracks(fr, rt.pins)
 
 
-def test_flipflop_grid_model_is_refused_by_name():
+@pytest.mark.parametrize("case", ["ff_dffr", "ff_dffsr"])
+def test_flipflop_grid_model_is_refused_by_name(case):
     # The grid model of a flip-flop is over the stated size: it is refused before it is built,
-    # with the cell and the size in the error
-    c = load_cell(CASES / "ff_dffr.toml")
+    # with the cell and the size in the error, and the listed miss gives that size
+    c = load_cell(CASES / f"{case}.toml")
     with pytest.raises(ModelTooLarge) as e:
         route(build_frame(P.place(c), c), c, load_rules())
     print(e.value)
-    assert e.value.variables > MAX_VARIABLES and "ff_dffr" in str(e.value)
+    assert e.value.variables > MAX_VARIABLES and case in str(e.value)
     assert e.value.status == "REFUSED" and e.value.work == 0.0
+    reason = read_misses()[f"tests/test_flipflop_layout.py::test_flipflop_places_optimal_and_routes[{case}]"]
+    assert f"{e.value.variables} variables and {e.value.constraints} constraints" in reason

@@ -2,6 +2,7 @@
 import math
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -10,7 +11,7 @@ from oxflo.circuits import load_cell
 from oxflo.layout import accept as A
 from oxflo.layout import grid as G
 from oxflo.layout import place as P
-from oxflo.layout.geometry import Rect, build_frame, u
+from oxflo.layout.geometry import Channel, Rect, build_frame, u
 from oxflo.layout.route import ModelTooLarge, build_model, model_size, route
 from oxflo.rules import load_rules
 
@@ -46,6 +47,30 @@ def test_lanes_and_rows(source):
     assert set(fr.channel.rows) <= set(g.li_y)
     assert {y for y in g.m1_y.values() if low <= y <= fr.height - low} <= set(g.li_y)
     assert all(b - a <= 2 * step for a, b in zip(g.li_y, g.li_y[1:]))
+
+
+def test_pad_rows_keep_the_contact_rules():
+    # A poly contact keeps licon.14 from the N cap and licon.9 + psdm.5a from the P cap: a row
+    # at each limit takes pads, one unit nearer does not
+    c = u(RULES["licon.1"]) // 2
+    low = 100 + u(RULES["licon.14"]) + c
+    high = 500 - u(RULES["licon.9"]) - u(RULES["psdm.5a"]) - c
+
+    def rows(*ys):
+        return G.pad_rows(SimpleNamespace(channel=Channel(100, 500, list(ys))), RULES)
+
+    assert rows(low, high) == [low, high]
+    assert rows(low - 1, high + 1) == []
+    assert u(RULES["licon.9"]) + u(RULES["psdm.5a"]) == u(0.235)
+
+
+def test_flipflop_caps_keep_pads_off_the_top_row():
+    # Magic's rule for a poly contact beside P diffusion (0.235 um) leaves the top row of a
+    # flip-flop's four to li1 and poly only
+    c, fr = frame(SOURCES[2])
+    g = G.build_grid(fr, RULES)
+    pads = {k[4] for k in g.vias if k[0] == "licon"}
+    assert pads == set(fr.channel.rows[:-1]) and len(fr.channel.rows) == T.FLIPFLOP_CHANNEL_ROWS
 
 
 def test_lattice_keeps_a_point_half_a_step_away():

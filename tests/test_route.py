@@ -109,17 +109,20 @@ def test_narrow_nfet_carries_a_signal_contact(wn):
     assert route(fr, c, RULES).status == "OPTIMAL"
 
 
-def test_route_at_the_caps_holds_at_every_width():
+@pytest.mark.parametrize("caps", [CAPS, {"N": 0.42, "P": 0.61}])
+def test_route_at_the_caps_holds_at_every_width(caps):
     # DR30: strips and ended gates are drawn at the caps, so the route found on the frame at
-    # the caps passes the rows of the frames at the least widths and in between
-    c, fr = inverter(0.52, 0.74)
+    # the caps passes the rows of the frames at the least widths and in between; the
+    # flip-flops' caps leave the channel no slack
+    c, fr = inverter(caps["N"], caps["P"], caps)
     rt = route(fr, c, RULES)
-    for wn, wp in ((0.36, 0.42), (0.44, 0.60), (0.52, 0.74)):
-        cw, fw = inverter(wn, wp)
+    middle = (round((0.36 + caps["N"]) / 2, 2), round((0.42 + caps["P"]) / 2, 2))
+    for wn, wp in ((0.36, 0.42), middle, (caps["N"], caps["P"])):
+        cw, fw = inverter(wn, wp, caps)
         assert [s.strip for s in fw.strips] == [s.strip for s in fr.strips]
         assert [g.poly for g in fw.gates] == [g.poly for g in fr.gates]
         assert A.check(build_problem(fw, cw, RULES), rt.used, rt.pin_nodes) == []
-    narrow = inverter(0.36, 0.42)[1]
+    narrow = inverter(0.36, 0.42, caps)[1]
     assert [d for _, d, _ in narrow.diffs] != [d for _, d, _ in fr.diffs]
 
 

@@ -86,6 +86,17 @@ def li_rows(fr: Frame, rules, m1_y: dict) -> list[int]:
     return _lattice(low, high, step, fixed)
 
 
+def pad_rows(fr: Frame, rules) -> list[int]:
+    """The channel rows that may hold a poly contact: its cut licon.14 clear of the N cap and
+    licon.9 + psdm.5a clear of the P cap, as Magic's rules ask of a poly contact beside
+    P diffusion."""
+    c = u(rules["licon.1"]) // 2
+    n_side = u(rules["licon.14"])
+    p_side = u(rules["licon.9"]) + u(rules["psdm.5a"])
+    ch = fr.channel
+    return [y for y in ch.rows if y - c - ch.bottom >= n_side and ch.top - (y + c) >= p_side]
+
+
 def build_grid(fr: Frame, rules) -> Grid:
     g = Grid()
     hl = u(rules["li.1"]) // 2
@@ -173,7 +184,7 @@ def build_grid(fr: Frame, rules) -> Grid:
     # (h) or along y (v). A pad stands on a gate lane, or on a contact lane as a stub whose
     # poly reaches the gate lane beside it (a narrower join would leave a poly.2 notch).
     for x in lanes:
-        for y in rows:
+        for y in pad_rows(fr, rules):
             cut = box(x, y, c)
             ppad = Rect(x - c - pad_side, y - c - pad_end, x + c + pad_side, y + c + pad_end)
             sides = [0] if x % site == 0 else [s for s in (-1, 1) if 0 < x + s * site // 2 < fr.width]

@@ -145,6 +145,13 @@ what = "poly enclosure of licon, one direction"
 klayout = "not in the KLayout deck"
 magic = "surround pc/a *poly,mrp1,xhrpoly,uhrpoly 80 directional (licon.8a), line 4421"
 
+[rules."licon.9"]
+value = 0.11
+unit = "um"
+what = "poly licon spacing to psdm"
+klayout = "not in the KLayout deck"
+magic = "not in the drc section on its own; with psdm.5a it is spacing pc allpdifflv,allpdiffmv 235 touching_illegal (licon.9 + psdm.5a), line 4343"
+
 [rules."licon.11"]
 value = 0.05
 unit = "um"
@@ -294,6 +301,13 @@ unit = "um"
 what = "psdm width"
 klayout = "psdm.2 (lines 410 and 423): psdm.outside(areaid_ce).width(0.38, euclidian)"
 magic = "not in the drc section"
+
+[rules."psdm.5a"]
+value = 0.125
+unit = "um"
+what = "psdm enclosure of pdiff"
+klayout = "not in the KLayout deck"
+magic = "not in the drc section on its own; with licon.9 it is spacing pc allpdifflv,allpdiffmv 235 touching_illegal (licon.9 + psdm.5a), line 4343"
 
 [rules."nsd.5b"]
 value = 0.125
