@@ -9,6 +9,7 @@ from oxflo import template as T
 from oxflo.circuits import load_cell
 from oxflo.layout import place as P
 from oxflo.layout.geometry import build_frame
+from oxflo.layout.grid import LI_STEP
 from oxflo.layout.mag import write_mag
 from oxflo.layout.route import (CUT_ROUNDS, M1_TRACK_CAP, MAX_CONSTRAINTS, MAX_VARIABLES,
                                 ROUTE_LIMIT, ModelTooLarge, RouteInfeasible, Routing, route)
@@ -100,7 +101,8 @@ def collect_reports(paths, commit) -> str:
             f"{datetime.date.today()})", "",
             f"CP-SAT, one worker, seed {T.SOLVER_SEED}; limits by deterministic work: placement "
             f"{P.PLACE_LIMIT} per solve, routing {ROUTE_LIMIT} per solve, at most {CUT_ROUNDS} "
-            f"routing solves and {ROUTE_TRIES} placements per cell. The grid model is refused "
+            f"routing solves and {ROUTE_TRIES} placements per cell. li1 lanes and rows stand every "
+            f"{LI_STEP} um. The grid model is refused "
             f"over {MAX_VARIABLES} variables or {MAX_CONSTRAINTS} constraints. Variables and "
             f"constraints of a routing row are those of its last solve.", "",
             "| cell | step | status | deterministic work | variables | constraints | result |",
