@@ -183,13 +183,14 @@ def build_grid(fr: Frame, rules) -> Grid:
     # licon on poly: poly pad licon.8 / licon.8a (the long side along y), li1 pad li.5 along x
     # (h) or along y (v). A pad stands on a gate lane, or on a contact lane as a stub whose
     # poly reaches the gate lane beside it (a narrower join would leave a poly.2 notch).
+    pads = pad_rows(fr, rules)
     for x in lanes:
-        for y in pad_rows(fr, rules):
-            cut = box(x, y, c)
-            ppad = Rect(x - c - pad_side, y - c - pad_end, x + c + pad_side, y + c + pad_end)
-            sides = [0] if x % site == 0 else [s for s in (-1, 1) if 0 < x + s * site // 2 < fr.width]
+        sides = [0] if x % site == 0 else [s for s in (-1, 1) if 0 < x + s * site // 2 < fr.width]
+        for y in pads:
             if ("li", x, y) not in g.nodes:
                 continue
+            cut = box(x, y, c)
+            ppad = Rect(x - c - pad_side, y - c - pad_end, x + c + pad_side, y + c + pad_end)
             for kind, li in (("h", Rect(x - c - li_end, y - c, x + c + li_end, y + c)),
                              ("v", Rect(x - c, y - c - li_end, x + c, y + c + li_end))):
                 if li.x1 < hl or li.x2 > fr.width - hl:
