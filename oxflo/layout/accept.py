@@ -32,8 +32,9 @@ class Violation:
 
 def check(pb: Problem, used: dict, pin_nodes: dict, m1_cap: int | None = None) -> list:
     """Every row of the grid model that the route `used` (net -> elements) and its pins
-    (port -> li1 node) break: a Violation for ownership, spacing, cuts, pins, tracks and
-    connection, a Cut for a notch between shapes of one net or an area under its minimum."""
+    (port -> li1 node) break: a Violation for ownership, spacing, cuts, pins, tracks and a
+    terminal left out, a Cut for a loose piece, a width or notch fault of one net's shapes, or
+    an area under its minimum."""
     out = []
     g = pb.grid
     owner = {}

@@ -262,7 +262,7 @@ def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT, m1_cap: int = M
         if not found:
             total = int(round(sv.ObjectiveValue()))
             tracks = len({k[2] for keys in used.values() for k in keys if k[0] == "m1" and k in pb.grid.nodes})
-            return _routing(pb, used, pin_nodes, rules, status, work, total, tracks, size, rnd)
+            return _routing(pb, used, pin_nodes, status, work, total, tracks, size, rnd)
         # Rows only remove solutions, so the least cost found is a bound for the next solve.
         rm.model.Add(sum(rm.length) >= int(round(sv.ObjectiveValue())))
         for cut in found:
@@ -280,8 +280,7 @@ def _read(rm: RouteModel, sv) -> tuple[dict, dict]:
     return used, pin_nodes
 
 
-def _routing(pb: Problem, used, pin_nodes, rules, status, work, length, tracks, size,
-             rounds) -> Routing:
+def _routing(pb: Problem, used, pin_nodes, status, work, length, tracks, size, rounds) -> Routing:
     g = pb.grid
     shapes, cuts, pins, stubs = {}, [], {}, 0
     for n in sorted(used):
