@@ -400,8 +400,9 @@ cell that misses the specification be signed off, and medium otherwise.
        even where one exists; fixed to each of the probe's five routes, the same model accepts it
        (OPTIMAL). On the grid at the rules' pitch (li1 every 0.12 um, pins on the x-tracks), the
        same search routed ``ff_dffr`` at 21 sites and ``ff_dffsr`` at 32, each with every met1
-       track, and acceptance found 8 and 2 rows broken in those routes (notches the search does
-       not see, and a net's own met1 beside its pin); with 2 to 5 tracks neither routed.
+       track, and acceptance found 1 and 5 rows broken in those routes (notches of a net's own
+       shapes, which the search does not see); with 2 to 5 tracks neither routed, ``ff_dffr``
+       keeping 4 conflicts at 51 sites and ``ff_dffsr`` 3 at 39.
      - high
      - None in this landing, and the remedy is not known yet. Ordering the N and P rows apart
        (16 sites, most columns split, gates joined through the channel) did worse in the probe
@@ -411,7 +412,7 @@ cell that misses the specification be signed off, and medium otherwise.
        "Oxflo architecture", and needs a review first.
      - open: step 2 (``tests/misses.txt``, ``brief:cell:oxf_dffr_x1``,
        ``brief:cell:oxf_dffsr_x1``). ``python benches/studies/run_routing_probe.py``
-       (``docs/studies/routing_probe.md``, run at 35597ae on the new grid; the figures of the
+       (``docs/studies/routing_probe.md``, run at 60638ff on the new grid; the figures of the
        0.24 um grid are from its run at fdf5e46); the CP-SAT runs on the 27-site placement ran
        outside CI with scratch scripts
    * - C6

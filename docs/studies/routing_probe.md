@@ -1,4 +1,4 @@
-Written from one run of `python benches/studies/run_routing_probe.py` at commit 35597ae, 2026-12-20 13:22 UTC.
+Written from one run of `python benches/studies/run_routing_probe.py` at commit 60638ff, 2026-12-20 14:48 UTC.
 
 # Routing probe: room in the channel of the column template
 
@@ -39,26 +39,26 @@ y = 0.555 um to 7 at y = 2.775 um); 3 to 5 lie in the channel of a flip-flop.
 | oxf_inv_x1 | width | 0 | 2 | all | 0 | none | none | 2 | 1 rows broken, first li notch of Y at Rect(x1=123, y1=148, x2=127, y2=168) |
 | oxf_buf_x2 | width | 0 | 4 | all | 0 | none | none | 3 | accepted |
 | oxf_buf_x2 | second | 0 | 5 | all | 0 | none | none | 2 | accepted |
-| ff_dffr | width | 0 | 20 | 3,4 | 297 | D, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 3, 4 | 120 | not run |
-| ff_dffr | width | 0 | 20 | all | 52 | clkn, clkp, dn, m1, m2, m3, s1, s2 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
+| ff_dffr | width | 0 | 20 | 3,4 | 286 | D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 3, 4 | 120 | not run |
+| ff_dffr | width | 0 | 20 | all | 28 | clkn, dn, m2, s1, s2 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
 | ff_dffr | width | 1 | 25 | all | 3 | clkp | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
-| ff_dffr | gaps | 0 | 20 | 2,4,6 | 244 | CLK, D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 4, 6 | 120 | not run |
-| ff_dffr | gaps | 0 | 20 | all | 8 | clkn, clkp, dn, s3 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
-| ff_dffr | gaps | 1 | 25 | all | 11 | CLK, clkn, clkp | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
-| ff_dffr | edges | 0 | 21 | 2,3,4,5 | 133 | CLK, D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | edges | 0 | 21 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 27 | 8 rows broken, first li notch of CLK at Rect(x1=833, y1=382, x2=847, y2=398) |
-| ff_dffr | edges | 1 | 27 | 3,4,5 | 154 | CLK, D, Q, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 3, 4, 5 | 120 | not run |
-| ff_dffr | edges | 1 | 27 | 2,3,4,5 | 84 | clkn, clkp, dn, m1, m2, m3, s1, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | edges | 1 | 27 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 93 | 20 rows broken, first li notch of Q at Rect(x1=929, y1=148, x2=953, y2=168) |
-| ff_dffr | edges | 2 | 33 | 2,3,4,5 | 19 | clkn, m3, s1, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | edges | 5 | 51 | 3,4,5 | 17 | CLK, clkp, m1, m2, s2 | 3, 4, 5 | 120 | not run |
-| ff_dffr | tg-split | 0 | 18 | 2,3,4,5 | 88 | CLK, D, clkn, clkp, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | tg-split | 0 | 18 | all | 80 | CLK, D, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 1, 2, 3, 4, 5, 7 | 120 | not run |
-| ff_dffr | tg-split | 1 | 21 | 2,3,4,5 | 86 | CLK, D, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | rows-apart | 0 | 16 | 2,3,4,5 | 383 | CLK, D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffr | rows-apart | 0 | 16 | all | 281 | CLK, D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
-| ff_dffsr | edges | 0 | 25 | 2,3,4,5 | 149 | CLK, D, SET_B, clkn, clkp, dn, m1, m2, m2_p, m3, rst, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffsr | edges | 0 | 25 | all | 42 | D, clkn, m1, m2, rst, s1, s2, s3 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
-| ff_dffsr | edges | 1 | 32 | 2,3,4,5 | 50 | clkn, dn, m1, m3, s1, s3 | 2, 3, 4, 5 | 120 | not run |
-| ff_dffsr | edges | 1 | 32 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 37 | 2 rows broken, first pin: ('m1', 768, 5) of SET_B crowds SET_B's pin at ('li', 720, 407) |
-| ff_dffsr | edges | 2 | 39 | 2,3,4,5 | 6 | clkp, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | gaps | 0 | 20 | 2,4,6 | 224 | CLK, D, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 4, 6 | 120 | not run |
+| ff_dffr | gaps | 0 | 20 | all | 35 | CLK, D, clkp, dn, m1, m2, m3, s1, s2 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
+| ff_dffr | gaps | 1 | 25 | all | 29 | D, clkn, clkp, dn, m2, s2 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
+| ff_dffr | edges | 0 | 21 | 2,3,4,5 | 107 | CLK, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | edges | 0 | 21 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 66 | 1 rows broken, first li notch of m3 at Rect(x1=1601, y1=498, x2=1605, y2=518) |
+| ff_dffr | edges | 1 | 27 | 3,4,5 | 134 | CLK, D, Q, clkn, clkp, dn, m1, m2, m3, s1, s3 | 3, 4, 5 | 120 | not run |
+| ff_dffr | edges | 1 | 27 | 2,3,4,5 | 84 | CLK, clkn, clkp, dn, m1, m2, m3, s1, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | edges | 1 | 27 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 55 | 3 rows broken, first li notch of m3 at Rect(x1=2081, y1=498, x2=2085, y2=518) |
+| ff_dffr | edges | 2 | 33 | 2,3,4,5 | 15 | clkn, s1, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | edges | 5 | 51 | 3,4,5 | 4 | clkp, dn, m1 | 3, 4, 5 | 120 | not run |
+| ff_dffr | tg-split | 0 | 18 | 2,3,4,5 | 110 | CLK, D, clkn, clkp, dn, m1, m2, m3, s1, s2 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | tg-split | 0 | 18 | all | 101 | CLK, D, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 1, 2, 3, 4, 5, 7 | 120 | not run |
+| ff_dffr | tg-split | 1 | 21 | 2,3,4,5 | 82 | D, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | rows-apart | 0 | 16 | 2,3,4,5 | 366 | CLK, D, Q, RESET_B, clkn, clkp, dn, m1, m2, m3, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffr | rows-apart | 0 | 16 | all | 289 | CLK, D, Q, RESET_B, clkn, clkp, m1, m2, m3, s1, s2, s3 | 1, 2, 3, 4, 5, 7 | 120 | not run |
+| ff_dffsr | edges | 0 | 25 | 2,3,4,5 | 156 | CLK, D, clkn, clkp, dn, m1, m2, m2_p, m3, rst, s1, s2, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffsr | edges | 0 | 25 | all | 35 | D, clkn, dn, m1, m2, m2_p, s1, s2 | 1, 2, 3, 4, 5, 6, 7 | 120 | not run |
+| ff_dffsr | edges | 1 | 32 | 2,3,4,5 | 28 | CLK, clkn, clkp, m1, m2, s1, s3 | 2, 3, 4, 5 | 120 | not run |
+| ff_dffsr | edges | 1 | 32 | all | 0 | none | 1, 2, 3, 4, 5, 6, 7 | 79 | 5 rows broken, first li notch of CLK at Rect(x1=1495, y1=260, x2=1519, y2=262) |
+| ff_dffsr | edges | 2 | 39 | 2,3,4,5 | 3 | m2 | 2, 3, 4, 5 | 120 | not run |
