@@ -381,14 +381,15 @@ def build_problem(fr: Frame, circuit, rules) -> Problem:
     # An li1 node beside its own net's strip, off the strip's lane, may leave a notch or a
     # step; the router's cost steers away from such nodes
     beside = set()
+    li_nodes = [(k, g.nodes[k]["li"]) for k in g.nodes if k[0] == "li" and k not in owned]
+    li_arr = np.array([(r.x1, r.y1, r.x2, r.y2) for _, r in li_nodes], dtype=np.int64)
     for s in fr.strips:
         if s.net in POWER:
             continue
         r = s.strip
-        for key, rc in by_layer.get("li", []):
-            if key not in g.nodes or owned.get(key) is not None or s.net not in allowed[key]:
-                continue
-            if (rc.x1, rc.x2) != (r.x1, r.x2) and rc.gap(r) < space["li"]:
+        for i in np.nonzero(gaps(li_arr, r) < space["li"])[0]:
+            key, rc = li_nodes[i]
+            if s.net in allowed[key] and (rc.x1, rc.x2) != (r.x1, r.x2):
                 beside.add((s.net, key))
     for key in g.vias:
         a, b = g.vias[key][:2]
