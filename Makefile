@@ -31,7 +31,7 @@ SITE_LEF   := build/lef/oxf_site.lef
 .DEFAULT_GOAL := views
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: views schematics mag gds lef ext site update-views test check clean reproducible report
+.PHONY: views schematics mag gds lef ext site update-views test check clean reproducible report bench-route
 
 views: schematics mag gds lef ext site
 
@@ -114,9 +114,20 @@ build/cases/place/%.txt: $(CASE_DIR)/%.toml $(OXFLO_PY) $(RULES)
 	@mkdir -p $(@D)
 	-$(PYTHON) -m oxflo.cli layout $< -o build/cases/mag/$*.mag --report $@
 
+# The width climb of each flip-flop case from the placer's width, one worker an order.
+CLIMB_REPORTS := $(LAYOUT_CASES:%=build/cases/climb/%.txt)
+
+build/cases/climb/%.txt: $(CASE_DIR)/%.toml $(OXFLO_PY) $(RULES)
+	@mkdir -p $(@D)
+	-$(PYTHON) -m oxflo.cli climb $< --workers 3 --report $@
+
 # The placer and router report (committed): statuses and deterministic work of every solve.
-report: $(MAGS) $(CASE_REPORTS)
-	$(PYTHON) -m oxflo.cli report $(CELLS:%=build/place/%.txt) $(CASE_REPORTS) -o docs/layout.md
+report: $(MAGS) $(CASE_REPORTS) $(CLIMB_REPORTS)
+	$(PYTHON) -m oxflo.cli report $(CELLS:%=build/place/%.txt) $(CASE_REPORTS) $(CLIMB_REPORTS) -o docs/layout.md
+
+# Search and acceptance of each flip-flop case at its committed placement, on one core.
+bench-route:
+	taskset -c 0 $(PYTHON) benches/bench_route.py
 
 clean:
 	rm -rf build

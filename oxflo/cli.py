@@ -7,12 +7,16 @@ from pathlib import Path
 
 from oxflo import template as T
 from oxflo.circuits import load_cell
+from oxflo.layout import accept as A
+from oxflo.layout import climb as C
 from oxflo.layout import place as P
+from oxflo.layout import search as S
 from oxflo.layout.geometry import build_frame
-from oxflo.layout.grid import LI_STEP
+from oxflo.layout.grid import LI_STEP, build_problem
 from oxflo.layout.mag import write_mag
 from oxflo.layout.route import (CUT_ROUNDS, M1_TRACK_CAP, MAX_CONSTRAINTS, MAX_VARIABLES,
-                                ROUTE_LIMIT, ModelTooLarge, RouteInfeasible, Routing, route)
+                                ROUTE_LIMIT, ModelTooLarge, RouteInfeasible, Routing, route,
+                                routing_of)
 from oxflo.layout.solver import SolveError
 from oxflo.layout.tapcell import tap_frame
 from oxflo.rules import load_rules
@@ -32,16 +36,13 @@ def layout(circuit, rules, log):
         rt = Routing(circuit.name, {}, [], {}, "none", 0.0, 0)
         log.append(("tap", "no solve", 0.0, 0, 0, "1 site"))
         return fr, rt, extra
+    if circuit.placement:
+        return layout_committed(circuit, rules, log)
     cuts = []
     for attempt in range(1, ROUTE_TRIES + 1):
         p = P.place(circuit, cuts=cuts)
-        for sv in p.solves:
-            if sv.name.endswith("width"):
-                result = (f"{p.sites} sites; bounds: structural {p.bound_structural}, "
-                          f"islands {p.bound_islands}")
-            else:
-                result = f"{p.breaks} site breaks, {p.row_breaks} row breaks"
-            log.append((sv.name, sv.status, sv.work, sv.variables, sv.constraints, result))
+        _log_place(p, log, f"{p.sites} sites; bounds: structural {p.bound_structural}, "
+                           f"islands {p.bound_islands}")
         fr = build_frame(p, circuit)
         try:
             rt = route(fr, circuit, rules)
@@ -66,9 +67,81 @@ def layout(circuit, rules, log):
     raise SolveError(circuit.name, "place+route", f"no routable placement in {ROUTE_TRIES} tries", 0.0)
 
 
+def _log_place(p, log, result) -> None:
+    for sv in p.solves:
+        if sv.name.endswith("width"):
+            text = result
+        elif sv.name.endswith("gaps"):
+            text = f"{max(P.gap_nets(p), default=0)} signal nets over the worst gap"
+        else:
+            text = f"{p.breaks} site breaks, {p.row_breaks} row breaks"
+        log.append((sv.name, sv.status, sv.work, sv.variables, sv.constraints, text))
+
+
+def layout_committed(circuit, rules, log, rounds: int = S.ROUNDS):
+    """Place at the committed order, flips and empty sites, then search and accept the route.
+    The placement model still runs, so its break constraint acts on every build."""
+    committed = P.load_committed(circuit.placement, circuit)
+    p = P.place_committed(circuit, committed)
+    _log_place(p, log, f"{p.sites} sites, committed order {committed['order']} with "
+                       f"{sum(p.added)} empty sites added; bounds: structural "
+                       f"{p.bound_structural}, islands {p.bound_islands}")
+    fr = build_frame(p, circuit)
+    pb = build_problem(fr, circuit, rules)
+    s = S.search(pb, rounds)
+    tracks = ", ".join(map(str, s.tracks)) or "none"
+    if not s.routed:
+        log.append(("search", S.NO_ROUTE, None, None, None,
+                    f"{s.rounds} rounds, {len(s.conflicts)} elements left in conflict"))
+        raise S.NoRouteFound(circuit.name, s.rounds, len(s.conflicts), s.nets)
+    log.append(("search", "ROUTED", None, None, None,
+                f"{s.rounds} rounds, {s.fills} elements added at notches; met1 tracks {tracks}"))
+    found = A.check(pb, s.used, s.pin_nodes)
+    if found:
+        log.append(("accept", "REJECTED", None, None, None, f"{len(found)} rows broken, first {found[0]}"))
+        raise SolveError(circuit.name, "accept", "REJECTED", 0.0,
+                         f"{circuit.name}: acceptance finds {len(found)} rows of the grid model "
+                         f"broken, first {found[0]}; no layout is written")
+    rt = routing_of(pb, s.used, s.pin_nodes, "ACCEPTED", s.rounds)
+    log.append(("accept", "ACCEPTED", None, None, None,
+                f"every row of the grid model kept; met1 {rt.m1_length / T.DBU_PER_UM:.2f} um "
+                f"on {rt.m1_tracks} tracks; {rt.stubs} poly stubs"))
+    return fr, rt, []
+
+
+def _cell(value, form) -> str:
+    return "" if value is None else format(value, form)
+
+
 def _rows(log) -> list[str]:
-    return [f"| {step} | {status} | {work:.4f} | {variables} | {constraints} | {result} |"
+    return [f"| {step} | {status} | {_cell(work, '.4f')} | {_cell(variables, '')} | "
+            f"{_cell(constraints, '')} | {result} |"
             for step, status, work, variables, constraints, result in log]
+
+
+def climb_text(cell_toml, tries, found, committed) -> str:
+    """The climb's tries as a report, and whether it ends at the committed placement."""
+    lines = [f"# oxflo climb {cell_toml}: search of each order from its placement up, "
+             f"{S.ROUNDS} rounds a try, at most {C.CLIMB_SITES} empty sites an order",
+             "| order | sites | empty sites at gaps | outcome | rounds | conflicts left | nets in them "
+             "| met1 tracks | next site at gap | seconds |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for t in tries:
+        outcome = "routed" if t.routed else "no route found"
+        lines.append(f"| {t.order} | {t.sites} | {', '.join(map(str, t.added)) or 'none'} | {outcome} "
+                     f"| {t.rounds} | {t.conflicts} | {', '.join(t.nets) or 'none'} | "
+                     f"{', '.join(map(str, t.tracks)) or 'none'} | "
+                     f"{'' if t.worst is None else t.worst} | {t.seconds:.0f} |")
+    if found is None:
+        lines.append("climb: no order routed")
+    else:
+        order, p = found
+        lines.append(f"climb: routed at {p.sites} sites, order {order}")
+        if committed is not None:
+            same = P.committed_text(p, committed[1], "") == P.committed_text(*committed, "")
+            lines.append("committed: " + ("the climb ends at the committed placement" if same else
+                                          "the climb ends elsewhere than the committed placement"))
+    return "\n".join(lines) + "\n"
 
 
 def site_lef() -> str:
@@ -96,7 +169,8 @@ def clean_commit(cwd=None) -> str:
 
 
 def collect_reports(paths, commit) -> str:
-    """build/place/<cell>.txt files -> one Markdown report naming the command, commit and date."""
+    """build/place/<cell>.txt and build/cases/climb/<case>.txt files -> one Markdown report
+    naming the command, commit and date."""
     head = [f"# Layout solves (generated by `oxflo report`, from `make report`; commit {commit}, "
             f"{datetime.date.today()})", "",
             f"CP-SAT, one worker, seed {T.SOLVER_SEED}; limits by deterministic work: placement "
@@ -104,15 +178,22 @@ def collect_reports(paths, commit) -> str:
             f"routing solves and {ROUTE_TRIES} placements per cell. li1 lanes and rows stand every "
             f"{LI_STEP} um. The grid model is refused "
             f"over {MAX_VARIABLES} variables or {MAX_CONSTRAINTS} constraints. Variables and "
-            f"constraints of a routing row are those of its last solve.", "",
+            f"constraints of a routing row are those of its last solve. A cell with a committed "
+            f"placement is placed at it and routed by the search ({S.ROUNDS} rounds at most), "
+            f"whose route acceptance then evaluates against every row of the grid model.", "",
             "| cell | step | status | deterministic work | variables | constraints | result |",
             "|---|---|---|---|---|---|---|"]
-    rows = []
+    rows, climbs = [], []
     for p in paths:
         text = Path(p).read_text().splitlines()
+        cell = Path(p).stem
+        if text and text[0].startswith("# oxflo climb"):
+            climbs += ["", f"## Width climb of {cell}", "", text[0][2:] + ".", ""]
+            climbs += [line for line in text[1:] if line.startswith("|")]
+            climbs += [""] + [line for line in text[1:] if not line.startswith("|")]
+            continue
         if not text or not text[0].startswith("# oxflo layout"):
             raise ReportError(f"{p}: not a layout report")
-        cell = Path(p).stem
         for line in text:
             if line.startswith("| ") and not line.startswith("| step"):
                 rows.append(f"| {cell} {line}")
@@ -120,7 +201,7 @@ def collect_reports(paths, commit) -> str:
                 rows.append(f"| {cell} | size | | | | | {line[6:]} |")
             elif line.startswith("no layout"):
                 rows.append(f"| {cell} | no layout | | | | | {line[11:]} |")
-    return "\n".join(head + rows) + "\n"
+    return "\n".join(head + rows + climbs) + "\n"
 
 
 def main(argv=None):
@@ -132,6 +213,11 @@ def main(argv=None):
     a.add_argument("--report", default=None)
     s = sub.add_parser("site", help="write the site LEF")
     s.add_argument("-o", "--out", required=True)
+    c = sub.add_parser("climb", help="search each order from the placer's width up")
+    c.add_argument("cell_toml")
+    c.add_argument("--report", required=True)
+    c.add_argument("--write", default=None, help="write the placement that routes to this file")
+    c.add_argument("--workers", type=int, default=1)
     r = sub.add_parser("report", help="collect the layout reports into one table")
     r.add_argument("reports", nargs="+")
     r.add_argument("-o", "--out", required=True)
@@ -150,6 +236,8 @@ def main(argv=None):
         return 0
     rules = load_rules()
     circuit = load_cell(args.cell_toml)
+    if args.cmd == "climb":
+        return _climb(args, circuit, rules)
     log = []
     out = Path(args.out)
     rep = Path(args.report) if args.report else out.parent.parent / "place" / f"{circuit.name}.txt"
@@ -171,6 +259,25 @@ def main(argv=None):
     lines += _rows(log)
     lines.append(f"width {fr.width / T.DBU_PER_UM:.2f} um x {T.CELL_HEIGHT} um")
     rep.write_text("\n".join(lines) + "\n")
+    return 0
+
+
+def _climb(args, circuit, rules) -> int:
+    committed = None
+    if circuit.placement:
+        loaded = P.load_committed(circuit.placement, circuit)
+        committed = (P.place_committed(circuit, loaded), loaded["order"])
+    tries, found = C.climb(circuit, rules, workers=args.workers)
+    rep = Path(args.report)
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(climb_text(args.cell_toml, tries, found, committed))
+    if found is None:
+        print(f"oxflo climb: {circuit.name}: no order routed", file=sys.stderr)
+        return 1
+    if args.write:
+        header = (f"# Generated by `oxflo climb {args.cell_toml} --write {args.write}`: the placement "
+                  f"that the routing search found, an input of every build; do not edit.")
+        Path(args.write).write_text(P.committed_text(found[1], found[0], header))
     return 0
 
 

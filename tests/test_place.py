@@ -234,3 +234,23 @@ def test_flipflop_sized_placement_proves_its_optimum():
     p = P.place(_tg_dffr())
     assert [s.status for s in p.solves] == ["OPTIMAL", "OPTIMAL"]
     assert all(s.work <= P.PLACE_LIMIT for s in p.solves)
+
+
+def test_rails_at_edges_turn_the_outputs_inward():
+    # The placer shares the rails in the middle. With VGND and VPWR on both outer contacts the
+    # outputs face each other across a break, one site more.
+    c = cell("two_inv", inv("i1", "A", "Y1") + inv("i2", "B", "Y2"), ["A", "B"], ["Y1", "Y2"])
+    assert P.place_order(c, "placer").sites == 3
+    p = P.place_order(c, "edges")
+    assert (p.sites, p.breaks, p.row_breaks) == (4, 1, 2)
+    outer = {p.left_net(row, 0) for row in P.ROWS} | {p.right_net(row, 1) for row in P.ROWS}
+    assert outer == {"VGND", "VPWR"}
+    assert [s.name for s in p.solves] == ["place:width", "place:breaks", "place:gaps"]
+    assert P.gap_nets(p) == [0]
+
+
+def test_rails_at_edges_without_a_rail_fails():
+    # A lone transmission gate has no rail contact to put at an edge
+    c = cell("tg_only", tg("tg1", "a", "b", "G", "G"), ["G"])
+    with pytest.raises(P.SolveError, match="tg_only: CP-SAT model 'place:width' ended INFEASIBLE"):
+        P.place_order(c, "edges")

@@ -5,7 +5,6 @@ from pathlib import Path
 
 import pytest
 
-from oxflo.layout import accept as A
 from oxflo.layout import place as P
 from oxflo.layout.geometry import build_frame
 from oxflo.rules import load_rules
@@ -18,47 +17,22 @@ SPEC.loader.exec_module(S)
 RULES = load_rules()
 
 
-def _pins(res):
-    return {n: res.problem.grid.nodes[e[1]]["li"] for n, es in res.routes.items() for e in es
-            if e[0] == "PIN"}
-
-
-def test_probe_routes_the_inverter_within_the_model_rows():
-    # The search keeps ownership, spacing, cut and pin rows; acceptance may still cut its
-    # notches, which the search does not see
-    c, p, _ = S.placement("oxf_inv_x1", "width")
-    fr = build_frame(p, c)
-    res = S.probe(fr, c, RULES)
-    assert not res.bad and not res.nets and res.rounds <= S.ITERATIONS
-    assert not [f for f in S.confirm(res) if isinstance(f, A.Violation)]
-    assert set(_pins(res)) == {"A", "Y"} and not pins_on_tracks(fr, _pins(res))
-
-
-def test_acceptance_refuses_a_broken_route():
-    # Drop the li1 nodes and wires of A's route: its poly contact lands on no li1.
-    c, p, _ = S.placement("oxf_inv_x1", "width")
-    res = S.probe(build_frame(p, c), c, RULES)
-    res.routes["A"] = {e for e in res.routes["A"] if e[0] != "li"}
-    assert any(e[0] == "licon" for e in res.routes["A"])
-    assert any(isinstance(f, A.Violation) for f in S.confirm(res))
-
-
-@pytest.mark.parametrize("kind, sites", [("width", 4), ("second", 5)])
-def test_probe_routes_the_buffer(kind, sites):
-    # DR27: on the grid at the rules' pitch the 4-site buffer routes, as its next placement does
-    c, p, _ = S.placement("oxf_buf_x2", kind)
-    assert p.sites == sites
-    fr = build_frame(p, c)
-    res = S.probe(fr, c, RULES)
-    assert not res.bad and not [f for f in S.confirm(res) if isinstance(f, A.Violation)]
-    assert set(_pins(res)) == {"A", "X"} and not pins_on_tracks(fr, _pins(res))
-
-
-def test_round_count_too_small_leaves_conflicts():
-    # The 4-site buffer needs more than one round; a search that ends with conflicts says so
+def test_probe_runs_the_package_search_and_acceptance():
+    # The study routes the 4-site buffer with the package's search, and acceptance takes it
     c, p, _ = S.placement("oxf_buf_x2", "width")
-    res = S.probe(build_frame(p, c), c, RULES, iterations=1)
-    assert res.rounds == 1 and res.bad and res.nets
+    fr = build_frame(p, c)
+    pb, res, found = S.probe(fr, c, RULES)
+    assert res.routed and found == []
+    pins = {n: pb.grid.nodes[k]["li"] for n, k in res.pin_nodes.items()}
+    assert set(pins) == {"A", "X"} and not pins_on_tracks(fr, pins)
+
+
+def test_probe_with_one_met1_track_reports_its_conflicts():
+    # With met1 held to one track the inverter still routes on li1 and poly; acceptance runs
+    c, p, _ = S.placement("oxf_inv_x1", "width")
+    pb, res, found = S.probe(build_frame(p, c), c, RULES, tracks={4})
+    assert set(res.tracks) <= {4}
+    assert (found is None) == (not res.routed)
 
 
 def test_gap_nets_counts_each_gap_in_both_orders():

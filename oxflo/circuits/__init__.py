@@ -14,6 +14,7 @@ __all__ = ["Circuit", "Device", "CellError", "WidthError", "TOPOLOGIES", "check_
 KEYS = ("cell", "topology", "widths", "layout")
 REQUIRED = ("cell", "topology", "widths")
 LAYOUT_KEYS = ("cap_n", "cap_p", "channel_rows")
+LAYOUT_OPTIONAL = ("placement",)
 _NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
@@ -21,17 +22,18 @@ class CellError(ValueError):
     """A cell source that cannot be read into a circuit; the message names the file."""
 
 
-def _layout(path: Path, table) -> tuple[dict, int]:
-    """The [layout] table as (caps {"N": um, "P": um}, channel rows)."""
+def _layout(path: Path, table) -> tuple[dict, int, str | None]:
+    """The [layout] table as (caps {"N": um, "P": um}, channel rows, committed placement path or
+    None)."""
     if not isinstance(table, dict):
         raise CellError(f"{path}: layout is not a table")
     missing = [k for k in LAYOUT_KEYS if k not in table]
     if missing:
         raise CellError(f"{path}: [layout] has no {', '.join(missing)}")
-    extra = sorted(set(table) - set(LAYOUT_KEYS))
+    extra = sorted(set(table) - set(LAYOUT_KEYS) - set(LAYOUT_OPTIONAL))
     if extra:
         raise CellError(f"{path}: [layout] has unknown key(s) {', '.join(extra)} "
-                        f"(keys: {', '.join(LAYOUT_KEYS)})")
+                        f"(keys: {', '.join(LAYOUT_KEYS + LAYOUT_OPTIONAL)})")
     problems = [f"{key}: {why}" for key, row in (("cap_n", "N"), ("cap_p", "P"))
                 if (why := cap_problem(row, table[key])) is not None]
     rows = table["channel_rows"]
@@ -39,9 +41,15 @@ def _layout(path: Path, table) -> tuple[dict, int]:
         problems.append(f"channel_rows: {rows!r} is not a whole number")
     elif rows < 1:
         problems.append(f"channel_rows: {rows} is less than 1")
+    placement = table.get("placement")
+    if placement is not None and (not isinstance(placement, str) or not placement.strip()
+                                  or Path(placement).is_absolute()):
+        problems.append(f"placement: {placement!r} is not a file name relative to the source")
     if problems:
         raise CellError(f"{path}: [layout] {'; '.join(problems)}")
-    return {"N": float(table["cap_n"]), "P": float(table["cap_p"])}, rows
+    if placement is not None:
+        placement = str((path.parent / placement).resolve())
+    return {"N": float(table["cap_n"]), "P": float(table["cap_p"])}, rows, placement
 
 
 def load_cell(path) -> Circuit:
@@ -70,7 +78,7 @@ def load_cell(path) -> Circuit:
                         f"(topologies: {', '.join(TOPOLOGIES)})")
     if not isinstance(widths, dict):
         raise CellError(f"{path}: widths is not a table")
-    caps, rows = _layout(path, data["layout"]) if "layout" in data else (None, 0)
+    caps, rows, placement = _layout(path, data["layout"]) if "layout" in data else (None, 0, None)
     try:
         circuit = TOPOLOGIES[topology](cell, widths, caps, rows)
     except WidthError as e:
@@ -78,4 +86,5 @@ def load_cell(path) -> Circuit:
     if circuit.devices and caps is None:
         raise CellError(f"{path}: cell {cell} states no height caps "
                         f"([layout] with {', '.join(LAYOUT_KEYS)})")
+    circuit.placement = placement
     return circuit

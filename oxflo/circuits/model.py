@@ -30,6 +30,7 @@ class Circuit:
     kind: str = "logic"                       # "logic" or "tap"
     caps: dict | None = None                  # tallest finger per row, "N" / "P" -> um
     channel_rows: int = 0                     # least li1 rows the routing channel must hold
+    placement: str | None = None              # committed placement file, absolute path
 
     @property
     def signal_ports(self) -> list[str]:

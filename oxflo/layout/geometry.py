@@ -278,3 +278,43 @@ def logic_implants(W: int, H: int) -> dict:
     """nsdm over the N half and psdm over the P half, each past its rail."""
     mid, over = u(T.MIDLINE), u(T.IMPLANT_OVER_RAIL)
     return {"NSDM": [Rect(0, -over, W, mid)], "PSDM": [Rect(0, mid, W, H + over)]}
+
+
+def island_gaps(frame) -> list:
+    """(row, gap, left finger name, right finger name) for each pair of neighbouring diffusion
+    islands of a row, the gap in Magic units; rectangles that touch or overlap are one island."""
+    out = []
+
+    # Check each diffusion
+    for row, rect, f in frame.diffs:
+        if row not in ("N", "P") or not isinstance(rect, Rect) or rect.x1 >= rect.x2 \
+                or rect.y1 >= rect.y2 or not isinstance(getattr(f, "name", None), str):
+            raise LayoutError(f"{frame.cell}: diffusion {getattr(f, 'name', f)!r} in row {row!r} "
+                              f"is not a finger's rectangle in an N or P row: {rect!r}")
+    for row in ("N", "P"):
+        pieces = sorted(((rect, f) for r, rect, f in frame.diffs if r == row),
+                        key=lambda piece: (piece[0].x1, piece[0].x2, piece[0].y1, piece[1].name))
+
+        # Merge touching pieces into islands
+        owner = list(range(len(pieces)))
+
+        def find(i):
+            while owner[i] != i:
+                owner[i] = owner[owner[i]]
+                i = owner[i]
+            return i
+        for i, (a, _) in enumerate(pieces):
+            for j in range(i + 1, len(pieces)):
+                if a.gap(pieces[j][0]) <= 0:
+                    owner[find(j)] = find(i)
+        islands = {}
+        for i, piece in enumerate(pieces):
+            islands.setdefault(find(i), []).append(piece)
+
+        # Measure each gap from an island's right end to the next one's left end
+        ends = sorted((min(r.x1 for r, _ in group), max(r.x2 for r, _ in group),
+                       min(group, key=lambda piece: piece[0].x1)[1].name,
+                       max(group, key=lambda piece: piece[0].x2)[1].name) for group in islands.values())
+        for (_, x2, _, right_end), (x1, _, left_end, _) in zip(ends, ends[1:]):
+            out.append((row, x1 - x2, right_end, left_end))
+    return out

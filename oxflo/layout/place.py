@@ -1,5 +1,9 @@
 """CP-SAT placement."""
+import dataclasses
+import json
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from ortools.sat.python import cp_model
 
@@ -32,6 +36,11 @@ if EDGE_OFFSET < G2C:
 
 ROWS = ("N", "P")
 PLACE_LIMIT = 20.0     # deterministic work units per solve
+BREAK_SITES = 1        # empty sites a break adds under the end-contact constraint
+ORDERS = ("placer", "gaps", "edges")
+RAILS = (T.GROUND_RAIL, T.POWER_RAIL)
+COMMITTED_KEYS = ("order", "sites", "columns")
+COMMITTED_COLUMN_KEYS = ("column", "flip_n", "flip_p", "space")
 
 
 @dataclass(frozen=True)
@@ -120,6 +129,10 @@ class Placement:
     break_offset: int          # Magic units, gate to end contact at an inner break
     edge_offset: int           # Magic units, gate to end contact at a cell edge
     solves: list[Solve]
+    added: tuple = ()          # empty sites added before each slot by widen; empty when none
+
+    def space(self, k: int) -> int:
+        return self.added[k] if self.added else 0
 
     def finger(self, row: str, k: int) -> Finger | None:
         return self.slots[k].column.finger(row)
@@ -374,7 +387,7 @@ def add_end_contact_constraint(pm: PlaceModel) -> None:
     if gap < C2C_LI:
         raise ValueError(f"{pm.cell}: end contacts of a break stand {gap} Magic units apart, "
                          f"under the {C2C_LI} of two li1 lanes")
-    pm.break_sites = 1
+    pm.break_sites = BREAK_SITES
 
 
 def add_diffusion_break_constraint(pm: PlaceModel) -> None:
@@ -472,3 +485,252 @@ def place(circuit: Circuit, limit: float = PLACE_LIMIT, cuts=(), split: bool = T
     for key in cuts:
         _add_cut(pm, key)
     return solve_placement(pm, limit)
+
+
+def column_id(column: Column) -> str:
+    """The N and P finger names of a column, "-" for a missing finger."""
+    return f"{column.n.name if column.n else '-'} {column.p.name if column.p else '-'}"
+
+
+def columns_of_nets(columns: list[Column]) -> dict:
+    """Signal net -> indices of the columns that carry it."""
+    out = {}
+    for k, column in enumerate(columns):
+        for f in (column.n, column.p):
+            if f is not None:
+                for net in (f.gate, f.src, f.drn):
+                    if net not in T.POWER_PORTS:
+                        out.setdefault(net, set()).add(k)
+    return out
+
+
+def gap_nets(p: Placement) -> list[int]:
+    """Signal nets that cross each gap between neighbouring slots, counted from the slots."""
+    nets = columns_of_nets([s.column for s in p.slots])
+    return [sum(1 for ks in nets.values() if min(ks) <= k < max(ks)) for k in range(len(p.slots) - 1)]
+
+
+def add_rails_at_edges_constraint(pm: PlaceModel) -> None:
+    """The outer contacts of the first and the last column carry VPWR or VGND."""
+    for ends, outer in ((pm.start, Finger.left), (pm.end, Finger.right)):
+        for (c, o), lit in ends.items():
+            column = pm.columns[c]
+            if any(f is not None and outer(f, flip) not in RAILS
+                   for f, flip in ((column.n, o[0]), (column.p, o[1]))):
+                pm.m.Add(lit == 0)
+
+
+def solve_least_gap(pm: PlaceModel, limit: float = PLACE_LIMIT) -> Placement:
+    """The placer's width and breaks, then the fewest signal nets over the worst gap between
+    neighbouring columns at that width."""
+    p = solve_placement(pm, limit)
+    m, count = pm.m, len(pm.columns)
+    nets = [sorted(ks) for ks in columns_of_nets(pm.columns).values() if len(ks) > 1]
+
+    # Mark the gaps each net spans. The span is taken by min and max of the net's positions,
+    # which proves the flip-flops' optimum in about half the work of a literal per column and gap.
+    worst = m.NewIntVar(0, len(nets), "worst")
+    crossing = {k: [] for k in range(count - 1)}
+    for i, ks in enumerate(nets):
+        first, last = m.NewIntVar(0, count - 1, f"first{i}"), m.NewIntVar(0, count - 1, f"last{i}")
+        m.AddMinEquality(first, [pm.pos[c] for c in ks])
+        m.AddMaxEquality(last, [pm.pos[c] for c in ks])
+        for k in range(count - 1):
+            begun, unfinished = m.NewBoolVar(f"begun{i},{k}"), m.NewBoolVar(f"unfinished{i},{k}")
+            m.Add(first <= k).OnlyEnforceIf(begun)
+            m.Add(first > k).OnlyEnforceIf(begun.Not())
+            m.Add(last > k).OnlyEnforceIf(unfinished)
+            m.Add(last <= k).OnlyEnforceIf(unfinished.Not())
+            lit = m.NewBoolVar(f"crossing{i},{k}")
+            m.AddBoolOr([begun.Not(), unfinished.Not(), lit])
+            crossing[k].append(lit)
+
+    # Bound every gap by the worst
+    for lits in crossing.values():
+        m.Add(sum(lits) <= worst)
+    m.Minimize(worst)
+    record, sv = _solve(pm, limit, "place:gaps")
+
+    # Count the nets again from the slots
+    q = dataclasses.replace(p, slots=read_slots(pm, sv), breaks=int(sv.Value(pm.breaks)),
+                            row_breaks=int(sv.Value(pm.row_breaks)), solves=p.solves + [record])
+    counted, solved = max(gap_nets(q), default=0), int(sv.Value(worst))
+    if counted != solved or q.slots[-1].site + 1 != q.sites:
+        raise SolveError(pm.cell, record.name, record.status, record.work,
+                         f"{pm.cell}: the gap solve reads {solved} signal nets over its worst gap "
+                         f"and {q.sites} sites, its slots {counted} nets and {q.slots[-1].site + 1} sites")
+    return q
+
+
+def place_order(circuit: Circuit, order: str, limit: float = PLACE_LIMIT) -> Placement:
+    """The placer's own order, or that of the fewest nets over the worst gap at the placer's
+    width, or the same with VPWR or VGND at both cell edges."""
+    if order not in ORDERS:
+        raise ValueError(f"{circuit.name}: no placement order {order!r} (orders: {', '.join(ORDERS)})")
+    if order == "placer":
+        return place(circuit, limit)
+    fingers = fingers_of(circuit)
+    pm = PlaceModel(circuit.name, fingers, build_columns(fingers))
+    add_end_contact_constraint(pm)
+    add_diffusion_break_constraint(pm)
+    if order == "edges":
+        add_rails_at_edges_constraint(pm)
+    return solve_least_gap(pm, limit)
+
+
+def widen(p: Placement, gap: int) -> Placement:
+    """A copy with one empty site in gap `gap`, between slots gap and gap + 1."""
+    count = len(p.slots)
+    if isinstance(gap, bool) or not isinstance(gap, int) or not 0 <= gap < count - 1:
+        gaps = f"gaps 0 to {count - 2}" if count > 1 else "no gap"
+        raise ValueError(f"{p.cell}: cannot widen gap {gap!r} of {count} slots ({gaps})")
+    added = list(p.added or [0] * count)
+    added[gap + 1] += 1
+    slots = [dataclasses.replace(s, site=s.site + (k > gap)) for k, s in enumerate(p.slots)]
+    return dataclasses.replace(p, slots=slots, sites=p.sites + 1, added=tuple(added), solves=list(p.solves))
+
+
+def committed_text(p: Placement, order: str, header: str) -> str:
+    """A committed placement file: the header comment line, the order it was found with, its
+    sites and its columns left to right. An empty header leaves the comment out, which only a
+    comparison of two placements should ask for."""
+    if order not in ORDERS:
+        raise ValueError(f"{p.cell}: no placement order {order!r} (orders: {', '.join(ORDERS)})")
+    if "\n" in header or "\r" in header:
+        raise ValueError(f"{p.cell}: the header of a committed placement must be one line")
+    lines = [header if header.startswith("#") else f"# {header}"] if header.strip() else []
+    lines += [f'order = "{order}"', f"sites = {p.sites}", "columns = ["]
+    for k, s in enumerate(p.slots):
+        lines.append(f"  {{ column = {json.dumps(column_id(s.column))}, flip_n = {str(s.flip_n).lower()}, "
+                     f"flip_p = {str(s.flip_p).lower()}, space = {p.space(k)} }},")
+    lines.append("]")
+    return "\n".join(lines) + "\n"
+
+
+def _whole(value) -> bool:
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def load_committed(path, circuit: Circuit) -> dict:
+    """Read and check a committed placement of a circuit, as {"path", "order", "sites",
+    "columns"} with the columns left to right as (column id, flip_n, flip_p, space)."""
+    path = Path(path)
+
+    def fail(why: str) -> ValueError:
+        return ValueError(f"{circuit.name}: committed placement {path}: {why}")
+
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except OSError as e:
+        raise fail(f"cannot read: {e.strerror or e}") from e
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise fail(f"not valid TOML: {e}") from e
+
+    # Check the keys
+    missing = [k for k in COMMITTED_KEYS if k not in data]
+    if missing:
+        raise fail(f"missing key(s) {', '.join(missing)}")
+    extra = sorted(set(data) - set(COMMITTED_KEYS))
+    if extra:
+        raise fail(f"unknown key(s) {', '.join(extra)} (keys: {', '.join(COMMITTED_KEYS)})")
+    order, sites, entries = data["order"], data["sites"], data["columns"]
+    if not isinstance(order, str) or order not in ORDERS:
+        raise fail(f"order {order!r} is not one of {', '.join(ORDERS)}")
+    if not _whole(sites):
+        raise fail(f"sites {sites!r} is not a whole number")
+    if not isinstance(entries, list):
+        raise fail("columns is not a list")
+
+    # Check each column against the cell's own
+    columns = {column_id(c): c for c in build_columns(fingers_of(circuit))}
+    out, named = [], set()
+    for k, entry in enumerate(entries):
+        at = f"column {k + 1}"
+        if not isinstance(entry, dict):
+            raise fail(f"{at} is not a table")
+        missing = [key for key in COMMITTED_COLUMN_KEYS if key not in entry]
+        if missing:
+            raise fail(f"{at}: missing key(s) {', '.join(missing)}")
+        extra = sorted(set(entry) - set(COMMITTED_COLUMN_KEYS))
+        if extra:
+            raise fail(f"{at}: unknown key(s) {', '.join(extra)} (keys: {', '.join(COMMITTED_COLUMN_KEYS)})")
+        name = entry["column"]
+        if not isinstance(name, str) or name not in columns:
+            raise fail(f"{at}: {name!r} is not a column of the cell (columns: {', '.join(columns)})")
+        if name in named:
+            raise fail(f"{at}: {name!r} is named twice")
+        at = f"{at} ({name})"
+        for row, key in (("N", "flip_n"), ("P", "flip_p")):
+            flip, f = entry[key], columns[name].finger(row)
+            if not isinstance(flip, bool):
+                raise fail(f"{at}: {key} {flip!r} is not true or false")
+            if flip and f is None:
+                raise fail(f"{at}: {key} flips a missing {row} finger")
+            if flip and f.src == f.drn:
+                raise fail(f"{at}: {key} flips {f.name}, whose source and drain are one net ({f.src})")
+        space = entry["space"]
+        if not _whole(space) or space < 0:
+            raise fail(f"{at}: space {space!r} is not a whole number of sites, 0 or more")
+        if space and not out:
+            raise fail(f"{at}: space {space} stands at the cell edge; only a gap between columns takes space")
+        out.append((name, entry["flip_n"], entry["flip_p"], space))
+        named.add(name)
+    absent = [name for name in columns if name not in named]
+    if absent:
+        raise fail(f"column(s) {', '.join(absent)} missing")
+
+    # Count the sites that the order, its breaks and its space give
+    given = len(out) + 1 + sum(space for *_, space in out)
+    for a, b in zip(out, out[1:]):
+        given += BREAK_SITES * (_row_breaks(columns[a[0]], a[1:3], columns[b[0]], b[1:3]) > 0)
+    if sites != given:
+        raise fail(f"sites {sites} differs from the {given} that its columns, breaks and space take")
+    return {"path": str(path), "order": order, "sites": sites, "columns": out}
+
+
+def place_committed(circuit: Circuit, committed: dict, limit: float = PLACE_LIMIT,
+                    break_constraint: bool = True) -> Placement:
+    """A committed order and flips solved by the usual placement model, so that it keeps every
+    constraint of a placement found by the placer, then its empty sites added.
+
+    With break_constraint False the islands at a break keep less than diff/tap.3, which only a
+    test of that constraint should ask for.
+    """
+    fingers = fingers_of(circuit)
+    pm = PlaceModel(circuit.name, fingers, build_columns(fingers))
+    add_end_contact_constraint(pm)
+    if break_constraint:
+        add_diffusion_break_constraint(pm)
+    where = f"committed placement {committed['path']}"
+
+    # Map the committed columns onto the model's nodes
+    index = {column_id(c): i for i, c in enumerate(pm.columns)}
+    nodes = [(index.get(name), (flip_n, flip_p)) for name, flip_n, flip_p, _ in committed["columns"]]
+    if sorted(c for c, _ in nodes if c is not None) != list(range(len(index))) or \
+            any(node not in pm.start for node in nodes):
+        raise ValueError(f"{circuit.name}: {where} does not hold each column of the cell once "
+                         f"in one of its orientations")
+
+    # Fix the order and flips
+    pm.m.Add(pm.start[nodes[0]] == 1)
+    pm.m.Add(pm.end[nodes[-1]] == 1)
+    for a, b in zip(nodes, nodes[1:]):
+        pm.m.Add(pm.arc[a, b] == 1)
+    try:
+        p = solve_placement(pm, limit)
+    except SolveError as e:
+        raise SolveError(e.cell, e.model, e.status, e.work,
+                         f"{circuit.name}: the placement model ends {e.status} on the {where} "
+                         f"(model '{e.model}', {e.work:.3f} work units)") from e
+    solved = [(index[column_id(s.column)], (s.flip_n, s.flip_p)) for s in p.slots]
+    if solved != nodes:
+        raise ValueError(f"{circuit.name}: the solved order differs from the {where}")
+
+    # Add the committed empty sites
+    for k, (*_, space) in enumerate(committed["columns"]):
+        for _ in range(space):
+            p = widen(p, k - 1)
+    if p.sites != committed["sites"]:
+        raise ValueError(f"{circuit.name}: the {where} states {committed['sites']} sites, "
+                         f"its placement takes {p.sites}")
+    return p

@@ -37,6 +37,7 @@ class Routing:
     rounds: int = 0       # solves, the last one accepted
     used: dict = field(default_factory=dict)    # net -> elements of its route
     pin_nodes: dict = field(default_factory=dict)
+    m1_length: int = 0    # met1 wire length along the tracks, Magic units
 
 
 class RouteInfeasible(Exception):
@@ -261,8 +262,7 @@ def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT, m1_cap: int = M
             raise SolveError(fr.cell, "route", f"a solution that breaks its own rows ({broken[0]})", work)
         if not found:
             total = int(round(sv.ObjectiveValue()))
-            tracks = len({k[2] for keys in used.values() for k in keys if k[0] == "m1" and k in pb.grid.nodes})
-            return _routing(pb, used, pin_nodes, status, work, total, tracks, size, rnd)
+            return _routing(pb, used, pin_nodes, status, work, total, size, rnd)
         # Rows only remove solutions, so the least cost found is a bound for the next solve.
         rm.model.Add(sum(rm.length) >= int(round(sv.ObjectiveValue())))
         for cut in found:
@@ -280,12 +280,22 @@ def _read(rm: RouteModel, sv) -> tuple[dict, dict]:
     return used, pin_nodes
 
 
-def _routing(pb: Problem, used, pin_nodes, status, work, length, tracks, size, rounds) -> Routing:
+def _routing(pb: Problem, used, pin_nodes, status, work, length, size, rounds) -> Routing:
+    rt = routing_of(pb, used, pin_nodes, status, rounds)
+    rt.work, rt.length, rt.variables, rt.constraints = work, length, size[0], size[1]
+    return rt
+
+
+def routing_of(pb: Problem, used: dict, pin_nodes: dict, status: str, rounds: int) -> Routing:
+    """The shapes, cuts and pins that a route's elements draw."""
     g = pb.grid
-    shapes, cuts, pins, stubs = {}, [], {}, 0
+    shapes, cuts, pins, stubs, m1_length = {}, [], {}, 0, 0
     for n in sorted(used):
         lst = []
         for key in sorted(used[n], key=repr):
+            if key[0] == "m1" and key in g.wires:
+                a, b = g.ends(key)
+                m1_length += abs(b[1] - a[1])
             for lay, rc in g.rects(key).items():
                 if lay == "licon":
                     cuts.append(("polycont", n, rc))
@@ -298,5 +308,6 @@ def _routing(pb: Problem, used, pin_nodes, status, work, length, tracks, size, r
         shapes[n] = lst
     for n, key in pin_nodes.items():
         pins[n] = g.nodes[key]["li"]
-    return Routing(pb.frame.cell, shapes, cuts, pins, status, work, length, tracks, size[0],
-                   size[1], stubs, rounds, used, pin_nodes)
+    tracks = len({k[2] for keys in used.values() for k in keys if k[0] == "m1" and k in g.nodes})
+    return Routing(pb.frame.cell, shapes, cuts, pins, status, 0.0, 0, tracks, 0, 0, stubs, rounds,
+                   used, pin_nodes, m1_length)

@@ -6,6 +6,7 @@ topology = "dffsr"
 cap_n = 0.42
 cap_p = 0.61
 channel_rows = 4
+placement = "ff_dffsr.place.toml"   # committed by `oxflo climb`
 
 [widths]
 "ck1.n" = 0.42

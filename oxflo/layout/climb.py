@@ -1,0 +1,98 @@
+"""Width climb of the routing search."""
+import multiprocessing
+import time
+from dataclasses import dataclass
+
+from oxflo import template as T
+from oxflo.layout import place as P
+from oxflo.layout.geometry import build_frame
+from oxflo.layout.grid import build_problem
+from oxflo.layout.search import ROUNDS, search
+
+CLIMB_SITES = 8         # empty sites the climb may add to one order
+
+
+@dataclass
+class Try:
+    order: str
+    sites: int
+    added: tuple            # gap of each empty site added, in the order they were added
+    routed: bool
+    rounds: int
+    conflicts: int
+    nets: list
+    tracks: list
+    worst: int | None       # gap that gets the next empty site
+    seconds: float
+
+
+def element_x(grid, key) -> float:
+    """Centre x of an element's shapes, in Magic units."""
+    rects = list(grid.rects(key).values())
+    return (min(r.x1 for r in rects) + max(r.x2 for r in rects)) / 2
+
+
+def worst_gap(p: P.Placement, grid, conflicts) -> int:
+    """The gap between neighbouring columns with the most conflict elements strictly between
+    their gates; ties go to the left."""
+    if len(p.slots) < 2:
+        raise ValueError(f"{p.cell}: a placement of one column has no gap")
+    site = T.to_dbu(T.SITE_WIDTH)
+    xs = [s.site * site for s in p.slots]
+    counts = [0] * (len(xs) - 1)
+    for key in conflicts:
+        x = element_x(grid, key)
+        for k in range(len(counts)):
+            if xs[k] < x < xs[k + 1]:
+                counts[k] += 1
+                break
+    return max(range(len(counts)), key=lambda k: (counts[k], -k))
+
+
+def _place(job):
+    circuit, order = job
+    return P.place_order(circuit, order)
+
+
+def _search(job):
+    circuit, rules, order, p, gaps, rounds = job
+    start = time.perf_counter()
+    pb = build_problem(build_frame(p, circuit), circuit, rules)
+    s = search(pb, rounds)
+    worst = None if s.routed else worst_gap(p, pb.grid, s.conflicts)
+    return Try(order, p.sites, tuple(gaps), s.routed, s.rounds, len(s.conflicts), s.nets,
+               s.tracks, worst, time.perf_counter() - start)
+
+
+def climb(circuit, rules, orders=P.ORDERS, max_added: int = CLIMB_SITES, rounds: int = ROUNDS,
+          workers: int = 1):
+    """Search each order from its own placement up, one width at a time: at each width every
+    order placed there is searched, and where none routes, each gets one empty site at the gap
+    where its search left the most conflicts. Returns (tries, (order, placement) or None)."""
+    pool = multiprocessing.Pool(workers) if workers > 1 else None
+    try:
+        jobs = [(circuit, o) for o in orders]
+        placed = pool.map(_place, jobs) if pool else [_place(j) for j in jobs]
+        current = dict(zip(orders, placed))
+        added = {o: [] for o in orders}
+        tries = []
+        while current:
+            width = min(p.sites for p in current.values())
+            here = [o for o in orders if o in current and current[o].sites == width]
+            jobs = [(circuit, rules, o, current[o], added[o], rounds) for o in here]
+            done = pool.map(_search, jobs) if pool else [_search(j) for j in jobs]
+            tries += done
+            for t in done:
+                if t.routed:
+                    return tries, (t.order, current[t.order])
+            for t in done:
+                if len(added[t.order]) >= max_added:
+                    del current[t.order]
+                else:
+                    current[t.order] = P.widen(current[t.order], t.worst)
+                    added[t.order].append(t.worst)
+        return tries, None
+    finally:
+        if pool:
+            pool.close()
+            pool.join()
