@@ -6,7 +6,7 @@ from oxflo.layout import accept as A
 from oxflo.layout.grid import Problem
 from oxflo.layout.solver import SolveError
 
-ROUNDS = 120            # rip-up rounds, a count
+ROUNDS = 200            # rip-up rounds, a count
 GROWTH = 1.3            # present-congestion factor per round
 PRESENT_MAX = 1e4       # cap of that factor, so every path cost stays finite
 CONGESTION = 30         # cost of a node or via, times its congestion

@@ -44,16 +44,57 @@ channel, with room for an mcon and its met1 pad. A poly pad stands on its gate, 
 stub whose poly reaches the gate. Every element keeps its spacing to the fixed shapes along its
 whole length, wires included.
 
-The router is a CP-SAT model of that grid that finds the least-cost route (wire length by layer,
-vias, and li1 beside a net's own strip) and must prove it OPTIMAL, with at most 2 met1 tracks.
-Each net is a tree from its first terminal, as directed arcs that carry one flow a sink. The
-route is then accepted by evaluating every row of the model on it directly: ownership, spacing
-and cut pairs, pins, connection, and the width, notch and area rules on each net's own shapes.
-A route that breaks a notch or area rule adds that rule as a clause and is solved again, at most
-16 times; nothing is drawn that acceptance has not passed. A model over 40,000 variables or
-200,000 constraints is refused by name before it is built: the flip-flops are far above it.
-When the router proves a placement unroutable, that placement is excluded and the cell is placed
-again, at most 4 times. `docs/layout.md` lists every solve.
+A small cell is routed by a CP-SAT model of that grid that finds the least-cost route (wire
+length by layer, vias, and li1 beside a net's own strip) and must prove it OPTIMAL, with at most
+2 met1 tracks. Each net is a tree from its first terminal, as directed arcs that carry one flow a
+sink. A model over 40,000 variables or 200,000 constraints is refused by name before it is built.
+When the model proves a placement unroutable, that placement is excluded and the cell is placed
+again, at most 4 times.
+
+A flip-flop's model is far over that size, so a flip-flop is routed by a negotiated search on
+the same grid (`oxflo.layout.search`). Every net is ripped up and routed again each round, in
+the problem's net order, with a cost on each element that grows with its present use by other
+nets, with its history of conflicts, and with the use of its conflict set: the elements within
+its layer's spacing, the cuts within the cut spacing and the keep-out of each pin. met1 may take
+all seven tracks, at ten times the grid cost. The search stops at the first round without a
+conflict, or after 200 rounds, and a search that ends with conflicts is reported as
+"no route found", which proves nothing about the placement. Ties go by element name, so the
+search draws no random number.
+
+Every route, searched or solved, is accepted by evaluating every row of the grid model on it
+directly: ownership, spacing and cut pairs, pins, connection, and the width, notch and area rules
+on each net's own shapes. Nothing is drawn that acceptance has not passed. The CP-SAT router adds
+a broken notch or area rule as a clause and solves again, at most 16 times. The search closes
+such a notch with a free wire of the same net where one fits, and otherwise makes the elements
+that formed it dearer for that net and goes on with its rounds. `docs/layout.md` lists every
+solve and search.
+
+### Committed placements
+
+A flip-flop's placement is an input of its build. The cell source names it:
+
+    [layout]
+    placement = "ff_dffr.place.toml"
+
+The file gives the columns left to right by their fingers ("N finger, P finger"), each with its
+flips and the empty sites added before it. A build solves the placement model with that order and
+those flips fixed, so that the model's diffusion-break constraint acts on every build, adds the
+empty sites, and then searches and accepts the route. Tied optima and solver versions therefore
+cannot change a built layout, and OR-Tools is pinned in `pyproject.toml` to the version that the
+placements were found with.
+
+The file is written by the width climb:
+
+    python -m oxflo.cli climb tests/cases/circuits/ff_dffr.toml --workers 3 \
+        --report build/cases/climb/ff_dffr.txt --write tests/cases/circuits/ff_dffr.place.toml
+
+The climb places the cell in three orders: the placer's own, the one with the fewest signal
+nets over its worst gap between neighbouring columns, and the same with VPWR or VGND at both cell
+edges. It then searches, from the narrowest width up, every order placed at that width. Where none
+routes, each of those orders gets one empty site at the gap where its search left the most
+conflicts (ties to the left), at most 8 sites an order. The first order that routes, in the order
+above, is written. `make report` repeats the climb and says whether it still ends at the
+committed placement.
 
 ## Set-up on a fresh machine
 
@@ -102,14 +143,17 @@ The specification's limits are `signoff/oxflo.limits.toml`, a locked copy that i
 | `update-views` | `lef/*.lef` (committed) | `build/lef/*.lef` |
 | `test` | | the unit tests |
 | `check` | | `test`, `views`, then `signoff run signoff/oxflo.toml` |
+| `report` | `docs/layout.md` (committed) | every solve of the cells and the flip-flop cases, and the width climb of each flip-flop case |
+| `bench-route` | `docs/bench-route.md` (committed) | search and acceptance of each flip-flop case at its committed placement, on one core |
 | `clean` | | removes `build/` |
 
 ## Reports
 
 | file | what it holds | made by |
 |---|---|---|
-| `docs/layout.md` | status and deterministic work of every CP-SAT solve, and each cell's size | `make report` |
+| `docs/layout.md` | status and deterministic work of every CP-SAT solve, the searches and the width climbs, and each cell's size | `make report` |
+| `docs/bench-route.md` | seconds of search and acceptance of each flip-flop case on one core | `make bench-route` |
 | `docs/ci-budget.md` | seconds per step of a timed 2-core CI run | a timed `bash .ci/run` |
 | `doc/design_review.rst` | every design-review finding: its case, severity, fix and the test or run that covers it | updated with each issue |
 | `docs/studies/clock_slew.md` | oxf_inv_x1's delay against input slew (design-review case C1) | `python benches/studies/run_clock_slew.py` |
-| `docs/studies/routing_probe.md` | whether the flip-flop cases route on the router's grid within a met1 budget, by a negotiated-congestion search whose routes go to the router's acceptance (design-review cases C4 and C5); about 30 minutes on 8 cores | `python benches/studies/run_routing_probe.py` |
+| `docs/studies/routing_probe.md` | whether the flip-flop cases route on the router's grid within a met1 budget, by the layout package's search, whose routes go to acceptance (design-review cases C4 and C5) | `python benches/studies/run_routing_probe.py` |
