@@ -247,27 +247,35 @@ cell that misses the specification be signed off, and medium otherwise.
      - One empty site at each of the five breaks of the 25-site ``ff_dffr`` puts the islands
        0.75 um apart with the constraint and 0.71 um without it, both over diff/tap.3.
      - high
-     - The climb adds sites where conflicts remain, never at every break by rule; a cell whose
-       breaks are all widened is reported as unable to show the fault.
-     - open: the flip-flop routing issue (``brief:cell:oxf_dffr_x1``,
-       ``brief:fault:no_diffusion_break``)
+     - The climb adds one site at a time where conflicts remain, never at every break by rule. At the
+       committed placements both cases keep breaks at their least width: without the break
+       constraint their closest islands stand 0.23 um apart, with it 0.27 um (diff/tap.3).
+     - ``tests/test_flipflop_layout.py::test_dropping_the_break_constraint_moves_islands_under_the_rule``
+       (both cases). The fault patch itself comes with the first listed flip-flop
+       (``brief:fault:no_diffusion_break``)
    * - DR24
      - The climb's gap rule cannot choose
      - An empty site changes no gap's net count for a fixed order, and the least-gap order did not
        route at 25 sites where the placer's order did.
      - high
-     - One site at a time at the gap where the search's last round left the most conflicts, ties
-       to the left.
-     - open: the flip-flop routing issue (``brief:cell:oxf_dffr_x1``)
+     - One site at a time at the gap where the search's last round left the most conflict elements
+       strictly between the two gates, ties to the left (``oxflo.layout.climb.worst_gap``).
+     - ``tests/test_search.py`` (``test_worst_gap_takes_the_most_conflicts_in_either_order``,
+       ``test_worst_gap_ties_go_left_and_gate_lanes_count_nowhere``,
+       ``test_worst_gap_of_one_column_fails``); the climbs of ``make report``
+       (``docs/layout.md``), where ff_dffsr routes at 26 sites after sites at gaps 2 and 11
    * - DR25
      - A stated width does not fix the layout
      - Four ``ff_dffr`` placements are OPTIMAL at 20 sites, and an unpinned OR-Tools may return
        another tied optimum.
      - high
-     - The placement that routes is committed as a source input, builds solve with it fixed, and
-       OR-Tools is pinned.
-     - open: the flip-flop routing issue (``brief:cell:oxf_dffr_x1``). The first cells are held
-       by signoff ``rebuilt`` and ``make reproducible``
+     - The placement that routes is committed as a source input (``tests/cases/circuits/*.place.toml``,
+       named by ``[layout] placement``); a build solves the placement model with its order and flips
+       fixed and adds its empty sites, and OR-Tools is pinned to 9.15.6755 in ``pyproject.toml``.
+       ``make report`` repeats the climb and says whether it ends at the committed placement.
+     - ``tests/test_committed.py`` (round trip, each garbled file refused by name, a committed order
+       the model rejects), ``tests/test_flipflop_layout.py::test_flipflop_places_optimal_and_routes``;
+       the climbs of ``make report`` (``docs/layout.md``)
    * - DR26
      - CP-SAT chooses nothing when handed the route
      - The 25-site ``ff_dffr`` route as a complete hint came back with 0 of 19,813 literals
@@ -325,11 +333,12 @@ cell that misses the specification be signed off, and medium otherwise.
      - Accepting a route in the CP-SAT grid model costs more than the budget
      - Building the ``ff_dffr`` model took 49 s and 1.0 GB and accepting a fixed route 30 s.
      - high
-     - Acceptance evaluates the model's rows on the route directly (``oxflo.layout.accept``);
-       the routing study's routes go through it too.
-     - ``tests/test_accept.py`` (a planted spacing conflict, an element of two nets, a crowded
-       pin, a terminal left out, each refused). Open: ``make bench-route`` with the flip-flop
-       routing issue
+     - Acceptance evaluates the model's rows on the route directly (``oxflo.layout.accept``); the
+       search's routes and the routing study's go through it.
+     - ``tests/test_accept.py`` (an element of two nets, a crowded pin, a terminal left out, each
+       refused), ``tests/test_search.py::test_acceptance_refuses_a_planted_spacing_conflict``;
+       ``make bench-route`` (``docs/bench-route.md``: acceptance of either flip-flop case takes
+       under a second)
    * - DR32
      - An nfet of 0.36 or 0.37 um cannot carry a signal contact
      - The strip's li1 had to stay on a diffusion that ends at 0.72 um, and start 0.41 um above
@@ -378,11 +387,11 @@ cell that misses the specification be signed off, and medium otherwise.
        shuts it in. The gate's net then leaves only on met1, or by poly under the branch, which the
        next gate's poly blocks unless that column joins its gates on li1.
      - medium
-     - None yet: the placer does not see it. A rule that the end columns keep VPWR and VGND at the
-       cell edges cost one site (21) and did not make the flip-flop routable in the probe of C5.
-     - open: step 2 (``tests/misses.txt``, the two ``test_flipflop_places_optimal_and_routes``
-       rows). Found by reading the placements; the rule is the placement "edges" of
-       ``python benches/studies/run_routing_probe.py`` (``docs/studies/routing_probe.md``)
+     - None in the placer, which does not see it. The climb's orders route around it: both cases
+       route at their committed placements (``ff_dffr`` in the order with the fewest nets over its
+       worst gap at the placer's 20 sites).
+     - ``tests/test_flipflop_layout.py::test_flipflop_places_optimal_and_routes``. Found by reading
+       the placements; the placer does not model it (no row: it no longer stops a build)
    * - C5
      - The column template's channel cannot carry a flip-flop within the kit's met1 budget
      - A negotiated-congestion probe on the CP-SAT router's grid (the same elements, spacing
@@ -404,17 +413,14 @@ cell that misses the specification be signed off, and medium otherwise.
        shapes, which the search does not see); with 2 to 5 tracks neither routed, ``ff_dffr``
        keeping 4 conflicts at 51 sites and ``ff_dffsr`` 3 at 39.
      - high
-     - None in this landing, and the remedy is not known yet. Ordering the N and P rows apart
-       (16 sites, most columns split, gates joined through the channel) did worse in the probe
-       (321 conflicts with all 7 tracks), so what limits it is the grid as much as the columns:
-       li1 on lanes 0.24 um apart, poly only on the channel rows, pads only on a gate lane or one
-       lane off. Changing it touches the "gate columns" row of Sect. 1 and Sects. 5.3 and 5.4 of
-       "Oxflo architecture", and needs a review first.
-     - open: step 2 (``tests/misses.txt``, ``brief:cell:oxf_dffr_x1``,
-       ``brief:cell:oxf_dffsr_x1``). ``python benches/studies/run_routing_probe.py``
-       (``docs/studies/routing_probe.md``, run at 60638ff on the new grid; the figures of the
-       0.24 um grid are from its run at fdf5e46); the CP-SAT runs on the 27-site placement ran
-       outside CI with scratch scripts
+     - The search on the grid at 0.12 um routes both cases with every met1 track: ``ff_dffr`` at
+       20 sites and ``ff_dffsr`` at 26, under the kit's hs dfrtp_1 (23) and dfbbp_1 (27). A
+       conflict-free round whose route breaks a notch or area row of acceptance gets a free wire
+       of the net that closes it, or a cost on the elements that formed it, and the rounds go on.
+       The met1 budget of the kit's hd cells (3 and 4 straps) is not met.
+     - ``tests/test_flipflop_layout.py::test_flipflop_places_optimal_and_routes``, the climbs of
+       ``make report`` (``docs/layout.md``). Open: the met1 budget (``brief:route:met1_budget``)
+       and the track assignment (``brief:route:track_assignment``)
    * - C6
      - The CP-SAT grid model at a 0.06 um step costs sixteen times the work of 0.12 um
      - With li1 lanes and rows every 0.06 um the least-cost model of the 4-site oxf_buf_x2

@@ -16,9 +16,9 @@ CASES = Path(__file__).resolve().parent / "cases" / "circuits"
 RULES = load_rules()
 
 
-@pytest.mark.parametrize("case", ["ff_dffr", "ff_dffsr"])
-def test_flipflop_places_optimal_and_routes(case):
-    # DR7, DR25, DR31: placed OPTIMAL at its committed placement, searched and accepted
+@pytest.fixture(scope="module", params=["ff_dffr", "ff_dffsr"])
+def built(request):
+    case = request.param
     c = load_cell(CASES / f"{case}.toml")
     log = []
     try:
@@ -26,6 +26,12 @@ def test_flipflop_places_optimal_and_routes(case):
     finally:
         for row in log:
             print(case, *row)
+    return c, log, fr, rt
+
+
+def test_flipflop_places_optimal_and_routes(built):
+    # DR7, DR25, DR31: placed OPTIMAL at its committed placement, searched and accepted
+    c, log, fr, rt = built
     steps = [row[0] for row in log]
     assert steps == ["place:width", "place:breaks", "search", "accept"]
     for step, status, work, *_ in log[:2]:
@@ -36,7 +42,17 @@ def test_flipflop_places_optimal_and_routes(case):
     assert set(rt.pins) == set(c.signal_ports) and not pins_on_tracks(fr, rt.pins)
 
 
-def test_search_with_too_few_rounds_reports_no_route_found():
+def test_round_count_just_too_small_finds_no_route(built):
+    # One round less than the committed placement's search took ends with conflicts
+    c, log, fr, rt = built
+    assert 1 < rt.rounds <= S.ROUNDS
+    with pytest.raises(S.NoRouteFound) as e:
+        cli.layout_committed(c, RULES, [], rounds=rt.rounds - 1)
+    print(e.value)
+    assert e.value.rounds == rt.rounds - 1 and e.value.conflicts > 0
+
+
+def test_search_with_one_round_reports_no_route_found():
     c = load_cell(CASES / "ff_dffr.toml")
     log = []
     with pytest.raises(S.NoRouteFound) as e:
