@@ -1,6 +1,7 @@
 """Layout command line."""
 import argparse
 import datetime
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -168,6 +169,40 @@ def clean_commit(cwd=None) -> str:
     return commit
 
 
+# The kit's flip-flops beside each case: the sky130_fd_sc_hs cell's width in sites on this row
+# height (its LEF), the sites in which the sky130_fd_sc_hd cell's area (its Liberty) fits, and
+# the met1 straps of the hd cell (read from its GDS).
+KIT_FLIPFLOPS = {"ff_dffr": ("dfrtp_1", 23, 15, 3), "ff_dffsr": ("dfbbp_1", 27, 20, 4)}
+
+
+def _find(pattern, lines, what):
+    for line in lines:
+        hit = re.search(pattern, line)
+        if hit:
+            return hit.groups()
+    raise ReportError(f"{what}: no line matches {pattern!r}")
+
+
+def case_row(case, layout_lines, climb_lines) -> str:
+    """One summary row of a flip-flop case from its layout and climb reports."""
+    if case not in KIT_FLIPFLOPS:
+        raise ReportError(f"{case}: no kit flip-flop to compare with")
+    kit, hs, hd, straps = KIT_FLIPFLOPS[case]
+    sites, order, added, structural, islands = _find(
+        r"\| (\d+) sites, committed order (\w+) with (\d+) empty sites added; bounds: structural "
+        r"(\d+), islands (\d+) \|", layout_lines, f"{case} layout report")
+    (rounds,) = _find(r"^\| search \| ROUTED \|.*\| (\d+) rounds,", layout_lines, f"{case} layout report")
+    length, tracks = _find(r"^\| accept \| ACCEPTED \|.*met1 ([\d.]+) um on (\d+) tracks", layout_lines,
+                           f"{case} layout report")
+    (placer,) = _find(r"^\| placer \| (\d+) \| none \|", climb_lines, f"{case} climb report")
+    (seconds,) = _find(r"^\| \w+ \| \d+ \| [^|]* \| routed \| \d+ \| 0 \| .* \| (\d+) \|$", climb_lines,
+                       f"{case} climb report")
+    (same,) = _find(r"^committed: (.*)$", climb_lines, f"{case} climb report")
+    return (f"| {case} | {placer} ({structural} structural, {islands} islands) | {sites} ({order}, "
+            f"{added} empty) | {kit}: hs {hs}, hd area {hd} | {tracks} ({length} um) | {straps} | "
+            f"{rounds} | {seconds} | {same} |")
+
+
 def collect_reports(paths, commit) -> str:
     """build/place/<cell>.txt and build/cases/climb/<case>.txt files -> one Markdown report
     naming the command, commit and date."""
@@ -183,15 +218,25 @@ def collect_reports(paths, commit) -> str:
             f"whose route acceptance then evaluates against every row of the grid model.", "",
             "| cell | step | status | deterministic work | variables | constraints | result |",
             "|---|---|---|---|---|---|---|"]
-    rows, climbs = [], []
+    rows, climbs, layouts = [], [], {}
+    summary = ["", "## Flip-flop cases", "",
+               "Each case at its committed placement beside the kit's flip-flop of the same function. "
+               "Seconds are the wall-clock time of the climb's search that routed.", "",
+               "| case | placer's width, sites (bounds) | committed width, sites (order, empty sites) | "
+               "kit cell: sites | met1 tracks used (length) | kit hd met1 straps | search rounds | "
+               "seconds | climb |", "|---|---|---|---|---|---|---|---|---|"]
     for p in paths:
         text = Path(p).read_text().splitlines()
         cell = Path(p).stem
         if text and text[0].startswith("# oxflo climb"):
+            if cell not in layouts:
+                raise ReportError(f"{p}: the climb of {cell} comes before its layout report")
+            summary.append(case_row(cell, layouts[cell], text))
             climbs += ["", f"## Width climb of {cell}", "", text[0][2:] + ".", ""]
             climbs += [line for line in text[1:] if line.startswith("|")]
             climbs += [""] + [line for line in text[1:] if not line.startswith("|")]
             continue
+        layouts[cell] = text
         if not text or not text[0].startswith("# oxflo layout"):
             raise ReportError(f"{p}: not a layout report")
         for line in text:
@@ -201,7 +246,9 @@ def collect_reports(paths, commit) -> str:
                 rows.append(f"| {cell} | size | | | | | {line[6:]} |")
             elif line.startswith("no layout"):
                 rows.append(f"| {cell} | no layout | | | | | {line[11:]} |")
-    return "\n".join(head + rows + climbs) + "\n"
+    if len(summary) == 6:
+        summary = []
+    return "\n".join(head + rows + summary + climbs) + "\n"
 
 
 def main(argv=None):

@@ -111,3 +111,41 @@ def test_report_of_a_dirty_tree_fails(tmp_path):
 def test_report_outside_a_repository_fails(tmp_path):
     with pytest.raises(cli.ReportError, match="cannot read the commit"):
         cli.clean_commit(tmp_path)
+
+
+LAYOUT_REPORT = """# oxflo layout ff_dffr.toml: CP-SAT solves, one worker, seed 1
+| step | status | deterministic work | variables | constraints | result |
+|---|---|---|---|---|---|
+| place:width | OPTIMAL | 0.0000 | 3279 | 513 | 20 sites, committed order gaps with 0 empty sites added; bounds: structural 15, islands 16 |
+| place:breaks | OPTIMAL | 0.0000 | 3279 | 514 | 5 site breaks, 9 row breaks |
+| search | ROUTED |  |  |  | 82 rounds, 8 elements added at notches; met1 tracks 1, 2, 3, 4, 5, 6, 7 |
+| accept | ACCEPTED |  |  |  | every row of the grid model kept; met1 32.40 um on 7 tracks; 7 poly stubs |
+width 9.60 um x 3.33 um""".splitlines()
+
+CLIMB_REPORT = """# oxflo climb ff_dffr.toml: search of each order from its placement up
+| order | sites | empty sites at gaps | outcome | rounds | conflicts left | nets in them | met1 tracks | next site at gap | seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| placer | 20 | none | no route found | 200 | 20 | D, m2 | 1, 2, 3 | 7 | 36 |
+| gaps | 20 | none | routed | 82 | 0 | none | 1, 2, 3, 4, 5, 6, 7 |  | 16 |
+climb: routed at 20 sites, order gaps
+committed: the climb ends at the committed placement""".splitlines()
+
+
+def test_case_row_reads_both_reports():
+    row = cli.case_row("ff_dffr", LAYOUT_REPORT, CLIMB_REPORT)
+    assert row == ("| ff_dffr | 20 (15 structural, 16 islands) | 20 (gaps, 0 empty) | dfrtp_1: hs 23, "
+                   "hd area 15 | 7 (32.40 um) | 3 | 82 | 16 | the climb ends at the committed placement |")
+
+
+@pytest.mark.parametrize("drop, which", [("| search |", "layout"), ("| accept |", "layout"),
+                                         ("| gaps |", "climb"), ("committed:", "climb")])
+def test_case_row_of_a_report_without_its_line_fails(drop, which):
+    layout = [line for line in LAYOUT_REPORT if not line.startswith(drop)]
+    climb = [line for line in CLIMB_REPORT if not line.startswith(drop)]
+    with pytest.raises(cli.ReportError, match=f"ff_dffr {which} report"):
+        cli.case_row("ff_dffr", layout, climb)
+
+
+def test_case_row_of_a_case_without_a_kit_cell_fails():
+    with pytest.raises(cli.ReportError, match="ff_nocase"):
+        cli.case_row("ff_nocase", LAYOUT_REPORT, CLIMB_REPORT)

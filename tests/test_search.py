@@ -120,3 +120,36 @@ def test_worst_gap_ties_go_left_and_gate_lanes_count_nowhere():
 def test_worst_gap_of_one_column_fails():
     with pytest.raises(ValueError, match="nokit_case"):
         C.worst_gap(_placement([1]), _Grid(), [])
+
+
+def _fake_climb(monkeypatch, routes_at):
+    # Every order starts from the buffer's 4-site placement; an order routes at the width given
+    c = load_cell("cells/oxf_buf_x2.toml")
+    base = P.place(c)
+    monkeypatch.setattr(C, "_place", lambda job: base)
+
+    def fake(job):
+        circuit, rules, order, p, gaps, rounds = job
+        routed = p.sites >= routes_at.get(order, 99)
+        return C.Try(order, p.sites, tuple(gaps), routed, 1, 0 if routed else 3, [], [],
+                     None if routed else {"placer": 0, "gaps": 1, "edges": 0}[order], 0.0)
+    monkeypatch.setattr(C, "_search", fake)
+    return c
+
+
+def test_climb_widens_every_order_at_its_own_worst_gap(monkeypatch):
+    c = _fake_climb(monkeypatch, {"gaps": 6, "edges": 6})
+    tries, found = C.climb(c, RULES, max_added=4)
+    assert [(t.order, t.sites, t.added) for t in tries] == [
+        ("placer", 4, ()), ("gaps", 4, ()), ("edges", 4, ()),
+        ("placer", 5, (0,)), ("gaps", 5, (1,)), ("edges", 5, (0,)),
+        ("placer", 6, (0, 0)), ("gaps", 6, (1, 1)), ("edges", 6, (0, 0))]
+    # the first order that routes, in the stated order, is taken
+    order, p = found
+    assert order == "gaps" and p.sites == 6 and p.added == (0, 0, 2)
+
+
+def test_climb_that_reaches_its_count_of_sites_finds_nothing(monkeypatch):
+    c = _fake_climb(monkeypatch, {"placer": 7})
+    tries, found = C.climb(c, RULES, max_added=2)
+    assert found is None and len(tries) == 9 and max(t.sites for t in tries) == 6
