@@ -419,8 +419,10 @@ cell that misses the specification be signed off, and medium otherwise.
        of the net that closes it, or a cost on the elements that formed it, and the rounds go on.
        The met1 budget of the kit's hd cells (3 and 4 straps) is not met.
      - ``tests/test_flipflop_layout.py::test_flipflop_places_optimal_and_routes``, the climbs of
-       ``make report`` (``docs/layout.md``). Open: the met1 budget (``brief:route:met1_budget``)
-       and the track assignment (``brief:route:track_assignment``)
+       ``make report`` (``docs/layout.md``), and ``python benches/studies/run_routing_probe.py``
+       (``docs/studies/routing_probe.md``, run at 9f3655b: no route of either case with 2 to 5
+       met1 tracks). Open: the met1 budget (``brief:route:met1_budget``) and the track assignment
+       (``brief:route:track_assignment``)
    * - C6
      - The CP-SAT grid model at a 0.06 um step costs sixteen times the work of 0.12 um
      - With li1 lanes and rows every 0.06 um the least-cost model of the 4-site oxf_buf_x2
