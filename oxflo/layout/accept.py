@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from oxflo.layout.geometry import Rect
+from oxflo.layout.geometry import Rect, groups
 from oxflo.layout.grid import AREA_RULE, DRAWN, POWER, Problem, close_pairs
 
 
@@ -263,21 +263,10 @@ def _areas(pb: Problem, n, lay, shapes, index) -> list:
     """Cuts for the pieces of a net's layer, joined by touch, under the layer's least area that
     hold no fixed shape."""
     least = pb.area[lay]
-    parent = list(range(len(shapes)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-    for i, j in close_pairs(shapes, 1):
-        if shapes[i][1].gap(shapes[j][1]) <= 0:
-            parent[find(i)] = find(j)
-    groups = {}
-    for i in range(len(shapes)):
-        groups.setdefault(find(i), []).append(shapes[i])
+    touching = [(i, j) for i, j in close_pairs(shapes, 1) if shapes[i][1].gap(shapes[j][1]) <= 0]
     out = []
-    for members in groups.values():
+    for group in groups(len(shapes), touching):
+        members = [shapes[i] for i in group]
         if any(k is None for k, _ in members):
             continue
         rects = [rc for _, rc in members]

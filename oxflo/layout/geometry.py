@@ -280,6 +280,24 @@ def logic_implants(W: int, H: int) -> dict:
     return {"NSDM": [Rect(0, -over, W, mid)], "PSDM": [Rect(0, mid, W, H + over)]}
 
 
+def groups(count: int, pairs) -> list[list[int]]:
+    """The indices 0 to count - 1 joined by `pairs` into groups, each in index order, the
+    groups in the order of their first index."""
+    parent = list(range(count))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i, j in pairs:
+        parent[find(i)] = find(j)
+    out = {}
+    for i in range(count):
+        out.setdefault(find(i), []).append(i)
+    return sorted(out.values())
+
+
 def island_gaps(frame) -> list:
     """(row, gap, left finger name, right finger name) for each pair of neighbouring diffusion
     islands of a row, the gap in Magic units; rectangles that touch or overlap are one island."""
@@ -296,25 +314,14 @@ def island_gaps(frame) -> list:
                         key=lambda piece: (piece[0].x1, piece[0].x2, piece[0].y1, piece[1].name))
 
         # Merge touching pieces into islands
-        owner = list(range(len(pieces)))
-
-        def find(i):
-            while owner[i] != i:
-                owner[i] = owner[owner[i]]
-                i = owner[i]
-            return i
-        for i, (a, _) in enumerate(pieces):
-            for j in range(i + 1, len(pieces)):
-                if a.gap(pieces[j][0]) <= 0:
-                    owner[find(j)] = find(i)
-        islands = {}
-        for i, piece in enumerate(pieces):
-            islands.setdefault(find(i), []).append(piece)
+        touching = [(i, j) for i in range(len(pieces)) for j in range(i + 1, len(pieces))
+                    if pieces[i][0].gap(pieces[j][0]) <= 0]
+        islands = [[pieces[i] for i in group] for group in groups(len(pieces), touching)]
 
         # Measure each gap from an island's right end to the next one's left end
         ends = sorted((min(r.x1 for r, _ in group), max(r.x2 for r, _ in group),
                        min(group, key=lambda piece: piece[0].x1)[1].name,
-                       max(group, key=lambda piece: piece[0].x2)[1].name) for group in islands.values())
+                       max(group, key=lambda piece: piece[0].x2)[1].name) for group in islands)
         for (_, x2, _, right_end), (x1, _, left_end, _) in zip(ends, ends[1:]):
             out.append((row, x1 - x2, right_end, left_end))
     return out

@@ -627,12 +627,14 @@ def load_committed(path, circuit: Circuit) -> dict:
         raise fail(f"not valid TOML: {e}") from e
 
     # Check the keys
-    missing = [k for k in COMMITTED_KEYS if k not in data]
-    if missing:
-        raise fail(f"missing key(s) {', '.join(missing)}")
-    extra = sorted(set(data) - set(COMMITTED_KEYS))
-    if extra:
-        raise fail(f"unknown key(s) {', '.join(extra)} (keys: {', '.join(COMMITTED_KEYS)})")
+    def keys(table, expected, at=""):
+        missing = [k for k in expected if k not in table]
+        if missing:
+            raise fail(f"{at}missing key(s) {', '.join(missing)}")
+        extra = sorted(set(table) - set(expected))
+        if extra:
+            raise fail(f"{at}unknown key(s) {', '.join(extra)} (keys: {', '.join(expected)})")
+    keys(data, COMMITTED_KEYS)
     order, sites, entries = data["order"], data["sites"], data["columns"]
     if not isinstance(order, str) or order not in ORDERS:
         raise fail(f"order {order!r} is not one of {', '.join(ORDERS)}")
@@ -648,12 +650,7 @@ def load_committed(path, circuit: Circuit) -> dict:
         at = f"column {k + 1}"
         if not isinstance(entry, dict):
             raise fail(f"{at} is not a table")
-        missing = [key for key in COMMITTED_COLUMN_KEYS if key not in entry]
-        if missing:
-            raise fail(f"{at}: missing key(s) {', '.join(missing)}")
-        extra = sorted(set(entry) - set(COMMITTED_COLUMN_KEYS))
-        if extra:
-            raise fail(f"{at}: unknown key(s) {', '.join(extra)} (keys: {', '.join(COMMITTED_COLUMN_KEYS)})")
+        keys(entry, COMMITTED_COLUMN_KEYS, f"{at}: ")
         name = entry["column"]
         if not isinstance(name, str) or name not in columns:
             raise fail(f"{at}: {name!r} is not a column of the cell (columns: {', '.join(columns)})")
