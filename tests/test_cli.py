@@ -1,4 +1,5 @@
 """Layout command tests."""
+import dataclasses
 import subprocess
 
 import pytest
@@ -149,3 +150,16 @@ def test_case_row_of_a_report_without_its_line_fails(drop, which):
 def test_case_row_of_a_case_without_a_kit_cell_fails():
     with pytest.raises(cli.ReportError, match="ff_nocase"):
         cli.case_row("ff_nocase", LAYOUT_REPORT, CLIMB_REPORT)
+
+
+def test_climb_text_says_where_the_climb_ends():
+    from oxflo.layout import climb as C
+    from oxflo.layout import place as P
+    c = load_cell("cells/oxf_buf_x2.toml")
+    p = P.place(c)
+    wider = P.widen(p, 0)
+    tries = [C.Try("placer", 4, (), True, 3, 0, [], [], None, 1.0)]
+    assert "the climb ends at the committed placement" in cli.climb_text("b.toml", tries, ("placer", p), (p, "gaps"))
+    assert "ends elsewhere" in cli.climb_text("b.toml", tries, ("placer", p), (wider, "placer"))
+    text = cli.climb_text("b.toml", [dataclasses.replace(tries[0], routed=False, worst=1)], None, None)
+    assert "| placer | 4 | none | no route found |" in text and "climb: no order routed" in text
