@@ -197,7 +197,7 @@ def search(pb: Problem, rounds: int = ROUNDS, tracks=None) -> Search:
                 bad.add(e)
         return bad
 
-    present, per_round, fills = 0.5, [], 0
+    present, per_round = 0.5, []
     for rnd in range(1, rounds + 1):
         for n in nets:
             for e in routes[n]:
@@ -216,14 +216,11 @@ def search(pb: Problem, rounds: int = ROUNDS, tracks=None) -> Search:
         bad = conflicts()
         if not bad:
             used, pin_nodes = used_of(pb, routes)
-            found, added = _close(pb, used, pin_nodes)
+            found, added = _close(pb, used, pin_nodes, conf, cutc)
             if not found:
-                fills = added
                 per_round.append(0)
-                tracks_used = sorted({e[2] for ns in used.values() for e in ns
-                                      if e in g.nodes and e[0] == "m1"})
-                return Search(pb.frame.cell, used, pin_nodes, set(), [], rnd, per_round, fills,
-                              tracks_used)
+                return Search(pb.frame.cell, used, pin_nodes, set(), [], rnd, per_round, added,
+                              _tracks(pb, used))
             broken = [f for f in found if not isinstance(f, A.Cut)]
             if broken:
                 raise SearchBroken(pb.frame.cell, broken)
@@ -241,17 +238,21 @@ def search(pb: Problem, rounds: int = ROUNDS, tracks=None) -> Search:
     used, pin_nodes = used_of(pb, routes)
     nets_bad = sorted({n for e in bad for n in use.get(e, ())} |
                       {n for n, es in used.items() if es & bad})
-    tracks_used = sorted({e[2] for ns in used.values() for e in ns if e in g.nodes and e[0] == "m1"})
-    return Search(pb.frame.cell, used, pin_nodes, bad, nets_bad, rounds, per_round, 0, tracks_used)
+    return Search(pb.frame.cell, used, pin_nodes, bad, nets_bad, rounds, per_round, 0, _tracks(pb, used))
 
 
-def _close(pb: Problem, used: dict, pin_nodes: dict) -> tuple[list, int]:
+def _tracks(pb: Problem, used: dict) -> list:
+    """met1 tracks that a route's nodes stand on."""
+    return sorted({e[2] for es in used.values() for e in es if e in pb.grid.nodes and e[0] == "m1"})
+
+
+def _close(pb: Problem, used: dict, pin_nodes: dict, conf: dict, cutc: dict) -> tuple[list, int]:
     """Acceptance of a conflict-free route, after closing each broken notch or area with a free
     wire of the net whose ends the net holds or may take. Returns the rows still broken and the
-    elements added; a closing element is kept only where acceptance then finds fewer rows."""
+    elements added; a closing element is kept only where acceptance then finds fewer rows.
+    `conf` and `cutc` are the search's spacing and cut neighbours of each element."""
     g = pb.grid
     owner = {k: n for n, ks in used.items() for k in ks}
-    conf, cutc = _neighbours(pb.pairs), _neighbours(pb.cut_pairs)
     kept = {k for key in pin_nodes.values() for k in pb.pin_keep[key]}
     found = A.check(pb, used, pin_nodes)
     added = 0
