@@ -1,6 +1,6 @@
 # Oxflo views
 
-CELLS  = oxf_inv_x1 oxf_buf_x2 oxf_tap
+CELLS  = oxf_inv_x1 oxf_buf_x2 oxf_tap oxf_dffr_x1
 PYTHON ?= python3
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF_CONFIG = signoff/oxflo.toml
@@ -31,7 +31,7 @@ SITE_LEF   := build/lef/oxf_site.lef
 .DEFAULT_GOAL := views
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: views schematics mag gds lef ext site update-views test check clean reproducible report bench-route
+.PHONY: views schematics mag gds lef ext site update-views test check clean reproducible report bench-route clock-wiring
 
 views: schematics mag gds lef ext site
 
@@ -46,8 +46,10 @@ site: $(SITE_LEF)
 cells/%.spice: cells/%.toml $(OXFLO_PY)
 	$(PYTHON) -m oxflo.circuits $< -o $@
 
-# Layout: placer and router from the schematic -> build/mag/<cell>.mag
-build/mag/%.mag: cells/%.toml cells/%.spice $(OXFLO_PY) $(RULES)
+# Layout: placer and router from the schematic, at the committed placement where a cell has
+# one (cells/<cell>.place.toml) -> build/mag/<cell>.mag
+.SECONDEXPANSION:
+build/mag/%.mag: cells/%.toml cells/%.spice $$(wildcard cells/$$*.place.toml) $(OXFLO_PY) $(RULES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m oxflo.cli layout $< -o $@
 
@@ -114,8 +116,13 @@ build/cases/place/%.txt: $(CASE_DIR)/%.toml $(OXFLO_PY) $(RULES)
 	@mkdir -p $(@D)
 	-$(PYTHON) -m oxflo.cli layout $< -o build/cases/mag/$*.mag --report $@
 
-# The width climb of each flip-flop case from the placer's width, one worker an order.
-CLIMB_REPORTS := $(LAYOUT_CASES:%=build/cases/climb/%.txt)
+# The width climb of each flip-flop cell and case from the placer's width, one worker an order.
+CLIMB_CELLS   = oxf_dffr_x1
+CLIMB_REPORTS := $(CLIMB_CELLS:%=build/climb/%.txt) $(LAYOUT_CASES:%=build/cases/climb/%.txt)
+
+build/climb/%.txt: cells/%.toml $(OXFLO_PY) $(RULES)
+	@mkdir -p $(@D)
+	-$(PYTHON) -m oxflo.cli climb $< --workers 3 --report $@
 
 build/cases/climb/%.txt: $(CASE_DIR)/%.toml $(OXFLO_PY) $(RULES)
 	@mkdir -p $(@D)
@@ -128,6 +135,13 @@ report: $(MAGS) $(CASE_REPORTS) $(CLIMB_REPORTS)
 # Search and acceptance of each flip-flop case at its committed placement, on one core.
 bench-route:
 	taskset -c 0 $(PYTHON) benches/bench_route.py
+
+# CLK wiring capacitance of the flip-flop beside the kit's (committed), from fresh extractions
+clock-wiring: build/gds/oxf_dffr_x1.gds
+	signoff extract $(SIGNOFF_CONFIG) oxf_dffr_x1 sky130_fd_sc_hd__dfrtp_1
+	$(PYTHON) -m oxflo.cli wirecap --net CLK --report docs/clock-wiring.md --runs build/wirecap \
+	  oxf_dffr_x1=build/extracted/oxf_dffr_x1.spice \
+	  sky130_fd_sc_hd__dfrtp_1=build/extracted/sky130_fd_sc_hd__dfrtp_1.spice
 
 clean:
 	rm -rf build

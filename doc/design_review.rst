@@ -7,7 +7,8 @@ covers it. DR ids are those of "Design review of the Oxflo architecture" (DR1-DR
 round, DR13-DR16 from "Review of the flip-flop step", DR17-DR21 from "Review of the routing
 change", DR22-DR32 from "Review of the routing search"), C ids C1-C3 are the cases of the second
 reading of the plan and the specification, C4-C5 are what the routing probes of the flip-flop
-cases found, C6-C8 what the router on the grid at the rules' pitch found, and R1-R3 the
+cases found, C6-C8 what the router on the grid at the rules' pitch found, C9-C10 what the
+first listed flip-flop, oxf_dffr_x1, found, and R1-R3 the
 findings of one reviewer's reading of that router (the change, the issue and the plan, with
 scratch layouts through Magic, KLayout and signoff). An
 entry marked open names the build-order step of "Oxflo architecture", Sect. 10, and the row of
@@ -33,8 +34,9 @@ cell that misses the specification be signed off, and medium otherwise.
        so LVS fails too.
      - high
      - The schematic names every nfet under 0.42 um ``sky130_fd_pr__special_nfet_01v8``.
-     - ``tests/test_circuits.py::test_model_name_dr1`` (0.36 and 0.42 um) and
-       ``tests/test_sim.py::test_dr1_nfet_runs`` (a DC run of each at tt and ss)
+     - ``tests/test_circuits.py::test_model_name_dr1`` (0.36 and 0.42 um),
+       ``tests/test_sim.py::test_dr1_nfet_runs`` (a DC run of each at tt and ss), and signoff
+       lvs and logic on oxf_dffr_x1, whose 14 nfets are 0.36 um special nfets
    * - DR2
      - The loop and the re-measure bench measure different things
      - AC and charge-based Cpin differ by 8 to 30 %, and so do the energy windows and the
@@ -68,8 +70,10 @@ cell that misses the specification be signed off, and medium otherwise.
        contact (LVS only) or makes the route infeasible.
      - high
      - Separate islands end in their own contact columns, and the break only adds spacing.
-     - ``tests/test_place.py::test_dropped_break_islands_apart_but_too_close``. The [[fault]]
-       no_diffusion_break (fails = drc) is open: step 2 (``brief:fault:no_diffusion_break``)
+     - ``tests/test_place.py::test_dropped_break_islands_apart_but_too_close``, and the [[fault]]
+       no_diffusion_break of ``signoff/oxflo.toml`` (``tests/faults/no_diffusion_break.patch``):
+       ``signoff run`` reports it caught by drc on oxf_dffr_x1, KLayout difftap.3 (10) and Magic
+       diff/tap.3 (32), while a scratch ``--only drc,lvs`` run of the patched copy passed lvs
    * - DR6
      - Setup searches stop on the first probe that does not capture
      - A late D edge gives no Q crossing, and the missing clk-to-Q measure ends every search.
@@ -251,8 +255,7 @@ cell that misses the specification be signed off, and medium otherwise.
        committed placements both cases keep breaks at their least width: without the break
        constraint their closest islands stand 0.23 um apart, with it 0.27 um (diff/tap.3).
      - ``tests/test_flipflop_layout.py::test_dropping_the_break_constraint_moves_islands_under_the_rule``
-       (both cases). The fault patch itself comes with the first listed flip-flop
-       (``brief:fault:no_diffusion_break``)
+       (both cases), and the fault no_diffusion_break caught by drc on oxf_dffr_x1 (DR5)
    * - DR24
      - The climb's gap rule cannot choose
      - An empty site changes no gap's net count for a fixed order, and the least-gap order did not
@@ -458,6 +461,27 @@ cell that misses the specification be signed off, and medium otherwise.
      - ``tests/test_accept.py`` (a staircase at 0.06 and 0.12 um fails width as the kit's deck
        reports li.1 on both; an L turn passes; a notch and a corner gap at the rule pass and one
        unit under fail)
+   * - C9
+     - The committed placement does not route once the break constraint is dropped
+     - With the patch of the fault no_diffusion_break, the end contacts of each break stand at
+       their usual offset, and the search at oxf_dffr_x1's committed placement ends with 16
+       elements in conflict after 200 rounds and 7 after 1,000, so the fault's build stopped
+       before DRC could see it.
+     - medium
+     - The fault's build climbs again, as a developer does after any placer change, and rebuilds
+       oxf_dffr_x1 alone at the placement that routes (22 sites, order gaps, empty sites at gaps
+       10 and 0), where the least-width breaks keep the islands under diff/tap.3. The design and
+       its round count are unchanged.
+     - The [[fault]] no_diffusion_break in ``signoff run`` (caught by drc)
+   * - C10
+     - The climb stopped on an order that the cell cannot take
+     - The first climb of a one-column inverter raised the placement model's INFEASIBLE for
+       the order with rails at both edges, and no placement was written.
+     - medium
+     - An order whose placement model is proven INFEASIBLE is reported as such and left out of
+       the climb. Every other status of that solve still stops it.
+     - ``tests/test_cli.py::test_first_climb_writes_the_placement_its_source_names`` and
+       ``test_climb_stops_on_a_placement_that_is_not_proven``
    * - R1
      - A poly contact on the flip-flops' top channel row breaks Magic's rule to P diffusion
      - Magic's full rules keep a poly contact 0.235 um from P diffusion (licon.9 + psdm.5a, the

@@ -260,13 +260,14 @@ def test_mirror_image_is_rejected_by_the_model(ff, placer, tmp_path):
         P.place_committed(ff, committed)
 
 
-def test_break_constraint_keeps_islands_apart(ff, widened, committed):
+def test_break_constraint_keeps_islands_apart(ff, widened, committed, monkeypatch):
     # DR23: at a break of its least width the islands keep diff/tap.3 only with the constraint
     slots = widened.slots
     assert any(slots[k + 1].site - slots[k].site == 1 + P.BREAK_SITES and widened.space(k + 1) == 0
                for k in range(len(slots) - 1))
-    loose = P.place_committed(ff, committed, break_constraint=False)
     kept = P.place_committed(ff, committed)
+    monkeypatch.setattr(P, "add_diffusion_break_constraint", lambda pm: None)
+    loose = P.place_committed(ff, committed)
     assert loose.slots == kept.slots == widened.slots
     close = [g for g in island_gaps(build_frame(loose, ff)) if g[1] < DIFF_SPACE]
     print(f"islands under diff/tap.3 without the constraint: {len(close)}")

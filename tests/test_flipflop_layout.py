@@ -64,14 +64,15 @@ def test_search_with_one_round_reports_no_route_found():
 
 
 @pytest.mark.parametrize("case", ["ff_dffr", "ff_dffsr"])
-def test_dropping_the_break_constraint_moves_islands_under_the_rule(case):
+def test_dropping_the_break_constraint_moves_islands_under_the_rule(case, monkeypatch):
     # DR23: at the committed placement, a break that keeps its least width puts two islands
     # under diff/tap.3 once the break constraint is dropped, so the fault can fail DRC
     c = load_cell(CASES / f"{case}.toml")
     committed = P.load_committed(c.placement, c)
     limit = u(RULES["difftap.3"])
     kept = island_gaps(build_frame(P.place_committed(c, committed), c))
-    dropped = island_gaps(build_frame(P.place_committed(c, committed, break_constraint=False), c))
+    monkeypatch.setattr(P, "add_diffusion_break_constraint", lambda pm: None)
+    dropped = island_gaps(build_frame(P.place_committed(c, committed), c))
     print(case, "least island gap with the constraint", min(g for _, g, *_ in kept),
           "without", min(g for _, g, *_ in dropped), "rule", limit)
     assert all(g >= limit for _, g, *_ in kept)

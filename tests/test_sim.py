@@ -5,6 +5,7 @@ from oxflo import template as T
 from oxflo.circuits.model import Circuit, Device
 from oxflo.circuits.schematic import write_schematic
 from oxflo.sim import SimError, run_deck
+from oxflo.sim.ngspice import spice_number
 
 
 def nfet_deck(title, subckt_text, cell):
@@ -88,3 +89,16 @@ def test_refused_before_the_run(tmp_path):
         run_deck(deck.replace(".end\n", ""), tmp_path / "c", "tt")
     with pytest.raises(SimError, match="its own .lib"):
         run_deck(deck.replace(".end\n", '.lib "x.lib" tt\n.end\n'), tmp_path / "d", "tt")
+
+
+@pytest.mark.parametrize("text, value", [("1.6209e-16", 1.6209e-16), ("500a", 5e-16),
+                                         ("10pF", 1e-11), ("2meg", 2e6), ("3m", 3e-3),
+                                         ("0.5f", 5e-16), ("7", 7.0)])
+def test_spice_number_reads_each_scale(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "f10", "1.2.3", "e-16"])
+def test_spice_number_refuses_a_garbled_number(text):
+    with pytest.raises(ValueError, match="is not a SPICE number"):
+        spice_number(text)

@@ -8,6 +8,7 @@ from oxflo.layout import place as P
 from oxflo.layout.geometry import build_frame
 from oxflo.layout.grid import build_problem
 from oxflo.layout.search import ROUNDS, search
+from oxflo.layout.solver import SolveError
 
 CLIMB_SITES = 8         # empty sites the climb may add to one order
 
@@ -24,6 +25,7 @@ class Try:
     tracks: list
     worst: int | None       # gap that gets the next empty site
     seconds: float
+    placed: bool = True     # False: the order's placement model is proven INFEASIBLE
 
 
 def element_x(grid, key) -> float:
@@ -51,7 +53,14 @@ def worst_gap(p: P.Placement, grid, conflicts) -> int:
 
 def _place(job):
     circuit, order = job
-    return P.place_order(circuit, order)
+    # Keep an order that the cell cannot take, such as rails at both edges of one column, out
+    # of the climb; any other status of the solve stays a failure.
+    try:
+        return P.place_order(circuit, order)
+    except SolveError as e:
+        if e.status != "INFEASIBLE":
+            raise
+        return None
 
 
 def _search(job):
@@ -73,9 +82,10 @@ def climb(circuit, rules, orders=P.ORDERS, max_added: int = CLIMB_SITES, rounds:
     try:
         jobs = [(circuit, o) for o in orders]
         placed = pool.map(_place, jobs) if pool else [_place(j) for j in jobs]
-        current = dict(zip(orders, placed))
+        current = {o: p for o, p in zip(orders, placed) if p is not None}
         added = {o: [] for o in orders}
-        tries = []
+        tries = [Try(o, 0, (), False, 0, 0, [], [], None, 0.0, placed=False)
+                 for o, p in zip(orders, placed) if p is None]
         while current:
             width = min(p.sites for p in current.values())
             here = [o for o in orders if o in current and current[o].sites == width]

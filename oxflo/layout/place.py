@@ -685,19 +685,13 @@ def load_committed(path, circuit: Circuit) -> dict:
     return {"path": str(path), "order": order, "sites": sites, "columns": out}
 
 
-def place_committed(circuit: Circuit, committed: dict, limit: float = PLACE_LIMIT,
-                    break_constraint: bool = True) -> Placement:
+def place_committed(circuit: Circuit, committed: dict, limit: float = PLACE_LIMIT) -> Placement:
     """A committed order and flips solved by the usual placement model, so that it keeps every
-    constraint of a placement found by the placer, then its empty sites added.
-
-    With break_constraint False the islands at a break keep less than diff/tap.3, which only a
-    test of that constraint should ask for.
-    """
+    constraint of a placement found by the placer, then its empty sites added."""
     fingers = fingers_of(circuit)
     pm = PlaceModel(circuit.name, fingers, build_columns(fingers))
     add_end_contact_constraint(pm)
-    if break_constraint:
-        add_diffusion_break_constraint(pm)
+    add_diffusion_break_constraint(pm)
     where = f"committed placement {committed['path']}"
 
     # Map the committed columns onto the model's nodes

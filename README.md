@@ -3,9 +3,21 @@
 Oxflo is a Python package and a Makefile flow that generates SKY130 standard cells, and later
 low-clock-load master-slave flip-flops with asynchronous set and reset, on its own 3.33 um template.
 Each cell's schematic is written from a width vector, placed and routed by CP-SAT and turned by
-Magic into GDS, a LEF abstract and an extracted netlist. The first cells are oxf_inv_x1, oxf_buf_x2 and oxf_tap.
-oxf_inv_x1 and oxf_buf_x2 have Verilog functional models, `verilog/<cell>.v`, written as the kit's
-behavioural models are, without delays until the Liberty exists.
+Magic into GDS, a LEF abstract and an extracted netlist. Each cell with logic has a Verilog
+functional model, `verilog/<cell>.v`, written as the kit's behavioural models are, without delays
+until the Liberty exists.
+
+| cell | function | sites (0.48 um) | area, um2 | kit hd cell, area um2 |
+|---|---|---|---|---|
+| oxf_inv_x1 | Y = !A | 2 | 3.1968 | inv_1, 3.7536 |
+| oxf_buf_x2 | X = A | 4 | 6.3936 | buf_2, 5.0048 |
+| oxf_tap | well and substrate ties | 1 | 1.5984 | tapvpwrvgnd_1, 1.2512 |
+| oxf_dffr_x1 | rising-edge D flip-flop, active-low RESET_B, Q | 20 | 31.968 | dfrtp_1, 25.024 |
+
+The areas are the LEF outlines as `signoff run` records them. oxf_dffr_x1 is the minimum-width
+seed of the sizing loop (nfets 0.36 um, pfets 0.42 um): CLK loads one inverter alone, each latch
+closes its loop through a clocked transmission gate, RESET_B enters the master's feedback NAND and
+the slave's forward NAND, and Q has its own inverter.
 
 Every cell carries nsdm along its VGND edge and psdm along its VPWR edge, 0.19 um past the edge as
 the nwell is, so that the implants of two rows that share a rail overlap. The tap's own implants
@@ -74,7 +86,7 @@ solve and search.
 A flip-flop's placement is an input of its build. The cell source names it:
 
     [layout]
-    placement = "ff_dffr.place.toml"
+    placement = "oxf_dffr_x1.place.toml"
 
 The file gives the columns left to right by their fingers ("N finger, P finger"), each with its
 flips and the empty sites added before it. A build solves the placement model with that order and
@@ -85,16 +97,19 @@ placements were found with.
 
 The file is written by the width climb:
 
-    python -m oxflo.cli climb tests/cases/circuits/ff_dffr.toml --workers 3 \
-        --report build/cases/climb/ff_dffr.txt --write tests/cases/circuits/ff_dffr.place.toml
+    python -m oxflo.cli climb cells/oxf_dffr_x1.toml --workers 3 \
+        --report build/climb/oxf_dffr_x1.txt --write cells/oxf_dffr_x1.place.toml
+
+The climb also writes the first placement of a new cell, whose source already names the file.
 
 The climb places the cell in three orders: the placer's own, the one with the fewest signal
 nets over its worst gap between neighbouring columns, and the same with VPWR or VGND at both cell
 edges. It then searches, from the narrowest width up, every order placed at that width. Where none
 routes, each of those orders gets one empty site at the gap where its search left the most
 conflicts (ties to the left), at most 8 sites an order. The first order that routes, in the order
-above, is written. `make report` repeats the climb and says whether it still ends at the
-committed placement.
+above, is written. An order that the cell cannot take, such as rails at both edges of a
+one-column cell, is proven INFEASIBLE by the placement model and reported as such. `make report`
+repeats the climb and says whether it still ends at the committed placement.
 
 ## Set-up on a fresh machine
 
@@ -130,6 +145,20 @@ means that every failure is on `signoff/pending`, the list of what is not built 
 each with its reason; `.ci/run` prints it, and `tests/misses.txt`, at the end of every run.
 The specification's limits are `signoff/oxflo.limits.toml`, a locked copy that is never edited.
 
+## Planted faults
+
+`signoff run` plants each `[[fault]]` of `signoff/oxflo.toml` in a copy of the project, rebuilds
+what it touches and requires a check that passes here to fail there.
+
+| fault | patch | rebuilds | must fail |
+|---|---|---|---|
+| no_diffusion_break | `tests/faults/no_diffusion_break.patch` drops the placer's diffusion-break constraint | oxf_dffr_x1, after a new climb | drc |
+
+Without the constraint the two islands of a least-width break stand 0.23 um apart, under
+diff/tap.3 (0.27 um). The committed placement no longer routes on that frame, so the fault's build
+climbs again, as you would after any change to the placer, and builds oxf_dffr_x1 at the
+placement that routes.
+
 ## Views and targets
 
 | target | view | made from |
@@ -143,8 +172,9 @@ The specification's limits are `signoff/oxflo.limits.toml`, a locked copy that i
 | `update-views` | `lef/*.lef` (committed) | `build/lef/*.lef` |
 | `test` | | the unit tests |
 | `check` | | `test`, `views`, then `signoff run signoff/oxflo.toml` |
-| `report` | `docs/layout.md` (committed) | every solve of the cells and the flip-flop cases, and the width climb of each flip-flop case |
+| `report` | `docs/layout.md` (committed) | every solve of the cells and the flip-flop cases, and the width climb of each flip-flop cell and case |
 | `bench-route` | `docs/bench-route.md` (committed) | search and acceptance of each flip-flop case at its committed placement, on one core |
+| `clock-wiring` | `docs/clock-wiring.md` (committed) | `signoff extract` of oxf_dffr_x1 and the kit's dfrtp_1, and `oxflo wirecap` on their CLK nets |
 | `clean` | | removes `build/` |
 
 ## Reports
@@ -153,6 +183,7 @@ The specification's limits are `signoff/oxflo.limits.toml`, a locked copy that i
 |---|---|---|
 | `docs/layout.md` | status and deterministic work of every CP-SAT solve, the searches and the width climbs, and each cell's size | `make report` |
 | `docs/bench-route.md` | seconds of search and acceptance of each flip-flop case on one core | `make bench-route` |
+| `docs/clock-wiring.md` | the CLK net's extracted wiring capacitance of oxf_dffr_x1 beside dfrtp_1's, summed from the C lines and measured by charge in ngspice | `make clock-wiring` |
 | `docs/ci-budget.md` | seconds per step of a timed 2-core CI run | a timed `bash .ci/run` |
 | `doc/design_review.rst` | every design-review finding: its case, severity, fix and the test or run that covers it | updated with each issue |
 | `docs/studies/clock_slew.md` | oxf_inv_x1's delay against input slew (design-review case C1) | `python benches/studies/run_clock_slew.py` |
