@@ -363,10 +363,10 @@ def _wirecap(args) -> int:
             except W.Mismatch as e:
                 raise W.Mismatch(f"{cell} {args.net}: {e}; see {run}") from None
             rows.append((subckt, wiring, by_charge, difference))
-        text = W.report_text(args.net, rows, W.commit_label())
+        text = W.report_text(args.net, rows, clean_commit())
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
-    except (OSError, W.WirecapError, SimError) as e:
+    except (OSError, W.WirecapError, SimError, ReportError) as e:
         print(f"oxflo wirecap: {e}", file=sys.stderr)
         return 1
     return 0

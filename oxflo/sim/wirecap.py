@@ -1,6 +1,5 @@
 """Extracted wiring capacitance."""
 import datetime
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -225,18 +224,6 @@ def new_run_dir(runs, cell: str, net: str) -> Path:
     while (Path(runs) / f"{cell}_{net}_{n}").exists():
         n += 1
     return Path(runs) / f"{cell}_{net}_{n}"
-
-
-def commit_label(cwd=None) -> str:
-    """The short hash of HEAD, marked when tracked files have uncommitted changes."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=cwd,
-                                capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=cwd,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as e:
-        raise WirecapError(f"cannot read the commit: {e}") from e
-    return f"{commit} with uncommitted changes" if dirty else commit
 
 
 def report_text(net: str, rows, commit: str) -> str:
