@@ -21,6 +21,8 @@ from oxflo.layout.route import (CUT_ROUNDS, M1_TRACK_CAP, MAX_CONSTRAINTS, MAX_V
 from oxflo.layout.solver import SolveError
 from oxflo.layout.tapcell import tap_frame
 from oxflo.rules import load_rules
+from oxflo.sim import SimError
+from oxflo.sim import wirecap as W
 
 ROUTE_TRIES = 4
 
@@ -175,8 +177,8 @@ def clean_commit(cwd=None) -> str:
 # The kit's flip-flops beside each case: the sky130_fd_sc_hs cell's width in sites on this row
 # height (its LEF), the sites in which the sky130_fd_sc_hd cell's area (its Liberty) fits, and
 # the met1 straps of the hd cell (read from its GDS).
-KIT_FLIPFLOPS = {"oxf_dffr_x1": ("dfrtp_1", 23, 15, 3), "ff_dffr": ("dfrtp_1", 23, 15, 3),
-                 "ff_dffsr": ("dfbbp_1", 27, 20, 4)}
+DFRTP_1 = ("dfrtp_1", 23, 15, 3)
+KIT_FLIPFLOPS = {"oxf_dffr_x1": DFRTP_1, "ff_dffr": DFRTP_1, "ff_dffsr": ("dfbbp_1", 27, 20, 4)}
 
 
 def _find(pattern, lines, what):
@@ -344,8 +346,6 @@ def _climb(args, circuit, rules) -> int:
 
 
 def _wirecap(args) -> int:
-    from oxflo.sim import SimError
-    from oxflo.sim import wirecap as W
     rows = []
     try:
         for spec in args.cells:
