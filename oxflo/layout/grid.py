@@ -103,6 +103,7 @@ def build_grid(fr: Frame, rules) -> Grid:
     hp = u(rules["poly.1a"]) // 2
     hm = u(rules["m1.1"]) // 2
     c = u(rules["ct.1"]) // 2
+    cl = u(rules["licon.1"]) // 2
     m1_end, m1_side = u(rules["m1.4"]), u(rules["m1.5"])
     pad_side, pad_end = u(rules["licon.8"]), u(rules["licon.8a"])
     li_end = u(rules["li.5"])
@@ -189,10 +190,10 @@ def build_grid(fr: Frame, rules) -> Grid:
         for y in pads:
             if ("li", x, y) not in g.nodes:
                 continue
-            cut = box(x, y, c)
-            ppad = Rect(x - c - pad_side, y - c - pad_end, x + c + pad_side, y + c + pad_end)
-            for kind, li in (("h", Rect(x - c - li_end, y - c, x + c + li_end, y + c)),
-                             ("v", Rect(x - c, y - c - li_end, x + c, y + c + li_end))):
+            cut = box(x, y, cl)
+            ppad = Rect(x - cl - pad_side, y - cl - pad_end, x + cl + pad_side, y + cl + pad_end)
+            for kind, li in (("h", Rect(x - cl - li_end, y - cl, x + cl + li_end, y + cl)),
+                             ("v", Rect(x - cl, y - cl - li_end, x + cl, y + cl + li_end))):
                 if li.x1 < hl or li.x2 > fr.width - hl:
                     continue
                 for side in sides:
