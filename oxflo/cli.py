@@ -35,20 +35,21 @@ def layout(circuit, rules, log):
     """Place and route `circuit`; returns (frame, routing, extra shapes). `log` gets one row per
     solve: (step, status, work, variables, constraints, result)."""
     if circuit.kind == "tap":
-        fr, extra = tap_frame(circuit.name, rules)
-        rt = Routing(circuit.name, {}, [], {}, "none", 0.0, 0)
+        frame, extra = tap_frame(circuit.name, rules)
+        routing = Routing(circuit.name, {}, [], {}, "none", 0.0, 0)
         log.append(("tap", "no solve", 0.0, 0, 0, "1 site"))
-        return fr, rt, extra
+        return frame, routing, extra
     if circuit.placement:
         return layout_committed(circuit, rules, log)
     cuts = []
     for attempt in range(1, ROUTE_TRIES + 1):
-        p = P.place(circuit, cuts=cuts)
-        _log_place(p, log, f"{p.sites} sites; bounds: structural {p.bound_structural}, "
-                           f"islands {p.bound_islands}")
-        fr = build_frame(p, circuit)
+        placement = P.place(circuit, cuts=cuts)
+        _log_place(placement, log,
+                   f"{placement.sites} sites; bounds: structural {placement.bound_structural}, "
+                   f"islands {placement.bound_islands}")
+        frame = build_frame(placement, circuit)
         try:
-            rt = route(fr, circuit, rules)
+            routing = route(frame, circuit, rules)
         except ModelTooLarge as e:
             log.append(("route", e.status, e.work, e.variables, e.constraints,
                         f"try {attempt}: grid model over {MAX_VARIABLES} variables or "
@@ -61,37 +62,38 @@ def layout(circuit, rules, log):
         except RouteInfeasible as e:
             log.append(("route", "INFEASIBLE", e.work, e.variables, e.constraints,
                         f"try {attempt}: placement rejected"))
-            cuts.append(P.solution_key(p))
+            cuts.append(P.solution_key(placement))
             continue
-        log.append(("route", rt.status, rt.work, rt.variables, rt.constraints,
-                    f"least cost {rt.length}; met1 tracks {rt.m1_tracks} of {M1_TRACK_CAP}; "
-                    f"{rt.stubs} poly stubs; {rt.rounds} solves"))
-        return fr, rt, []
+        log.append(("route", routing.status, routing.work, routing.variables, routing.constraints,
+                    f"least cost {routing.length}; met1 tracks {routing.m1_tracks} of {M1_TRACK_CAP}; "
+                    f"{routing.stubs} poly stubs; {routing.rounds} solves"))
+        return frame, routing, []
     raise SolveError(circuit.name, "place+route", f"no routable placement in {ROUTE_TRIES} tries", 0.0)
 
 
-def _log_place(p, log, result) -> None:
-    for sv in p.solves:
-        if sv.name.endswith("width"):
+def _log_place(placement, log, result) -> None:
+    for record in placement.solves:
+        if record.name.endswith("width"):
             text = result
-        elif sv.name.endswith("gaps"):
-            text = f"{max(P.gap_nets(p), default=0)} signal nets over the worst gap"
+        elif record.name.endswith("gaps"):
+            text = f"{max(P.gap_nets(placement), default=0)} signal nets over the worst gap"
         else:
-            text = f"{p.breaks} site breaks, {p.row_breaks} row breaks"
-        log.append((sv.name, sv.status, sv.work, sv.variables, sv.constraints, text))
+            text = f"{placement.breaks} site breaks, {placement.row_breaks} row breaks"
+        log.append((record.name, record.status, record.work, record.variables, record.constraints, text))
 
 
 def layout_committed(circuit, rules, log, rounds: int = S.ROUNDS):
     """Place at the committed order, flips and empty sites, then search and accept the route.
     The placement model still runs, so its break constraint acts on every build."""
     committed = P.load_committed(circuit.placement, circuit)
-    p = P.place_committed(circuit, committed)
-    _log_place(p, log, f"{p.sites} sites, committed order {committed['order']} with "
-                       f"{sum(p.added)} empty sites added; bounds: structural "
-                       f"{p.bound_structural}, islands {p.bound_islands}")
-    fr = build_frame(p, circuit)
-    pb = build_problem(fr, circuit, rules)
-    s = S.search(pb, rounds)
+    placement = P.place_committed(circuit, committed)
+    _log_place(placement, log,
+               f"{placement.sites} sites, committed order {committed['order']} with "
+               f"{sum(placement.added)} empty sites added; bounds: structural "
+               f"{placement.bound_structural}, islands {placement.bound_islands}")
+    frame = build_frame(placement, circuit)
+    problem = build_problem(frame, circuit, rules)
+    s = S.search(problem, rounds)
     tracks = ", ".join(map(str, s.tracks)) or "none"
     if not s.routed:
         log.append(("search", S.NO_ROUTE, None, None, None,
@@ -99,17 +101,17 @@ def layout_committed(circuit, rules, log, rounds: int = S.ROUNDS):
         raise S.NoRouteFound(circuit.name, s.rounds, len(s.conflicts), s.nets)
     log.append(("search", "ROUTED", None, None, None,
                 f"{s.rounds} rounds, {s.fills} elements added at notches; met1 tracks {tracks}"))
-    found = A.check(pb, s.used, s.pin_nodes)
+    found = A.check(problem, s.used, s.pin_nodes)
     if found:
         log.append(("accept", "REJECTED", None, None, None, f"{len(found)} rows broken, first {found[0]}"))
         raise SolveError(circuit.name, "accept", "REJECTED", 0.0,
                          f"{circuit.name}: acceptance finds {len(found)} rows of the grid model "
                          f"broken, first {found[0]}; no layout is written")
-    rt = routing_of(pb, s.used, s.pin_nodes, "ACCEPTED", s.rounds)
+    routing = routing_of(problem, s.used, s.pin_nodes, "ACCEPTED", s.rounds)
     log.append(("accept", "ACCEPTED", None, None, None,
-                f"every row of the grid model kept; met1 {rt.m1_length / T.DBU_PER_UM:.2f} um "
-                f"on {rt.m1_tracks} tracks; {rt.stubs} poly stubs"))
-    return fr, rt, []
+                f"every row of the grid model kept; met1 {routing.m1_length / T.DBU_PER_UM:.2f} um "
+                f"on {routing.m1_tracks} tracks; {routing.stubs} poly stubs"))
+    return frame, routing, []
 
 
 def _cell(value, form) -> str:
@@ -141,10 +143,10 @@ def climb_text(cell_toml, tries, found, committed) -> str:
     if found is None:
         lines.append("climb: no order routed")
     else:
-        order, p = found
-        lines.append(f"climb: routed at {p.sites} sites, order {order}")
+        order, placement = found
+        lines.append(f"climb: routed at {placement.sites} sites, order {order}")
         if committed is not None:
-            same = P.committed_text(p, committed[1], "") == P.committed_text(*committed, "")
+            same = P.committed_text(placement, committed[1], "") == P.committed_text(*committed, "")
             lines.append("committed: " + ("the climb ends at the committed placement" if same else
                                           "the climb ends elsewhere than the committed placement"))
     return "\n".join(lines) + "\n"
@@ -307,7 +309,7 @@ def main(argv=None):
              "| step | status | deterministic work | variables | constraints | result |",
              "|---|---|---|---|---|---|"]
     try:
-        fr, rt, extra = layout(circuit, rules, log)
+        frame, routing, extra = layout(circuit, rules, log)
     except SolveError as e:
         # Write the solves that ran, so that a failed cell still has its report.
         lines += _rows(log)
@@ -316,9 +318,9 @@ def main(argv=None):
         print(f"oxflo layout: {e}", file=sys.stderr)
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(write_mag(fr, rt, circuit, extra))
+    out.write_text(write_mag(frame, routing, circuit, extra))
     lines += _rows(log)
-    lines.append(f"width {fr.width / T.DBU_PER_UM:.2f} um x {T.CELL_HEIGHT} um")
+    lines.append(f"width {frame.width / T.DBU_PER_UM:.2f} um x {T.CELL_HEIGHT} um")
     rep.write_text("\n".join(lines) + "\n")
     return 0
 

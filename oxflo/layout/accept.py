@@ -30,66 +30,66 @@ class Violation:
         return f"{self.rule}: {self.text}"
 
 
-def check(pb: Problem, used: dict, pin_nodes: dict, m1_cap: int | None = None) -> list:
+def check(problem: Problem, used: dict, pin_nodes: dict, m1_cap: int | None = None) -> list:
     """Every row of the grid model that the route `used` (net -> elements) and its pins
     (port -> li1 node) break: a Violation for ownership, spacing, cuts, pins, tracks and a
     terminal left out, a Cut for a loose piece, a width or notch fault of one net's shapes, or
     an area under its minimum."""
     out = []
-    g = pb.grid
+    grid = problem.grid
     owner = {}
     for n, keys in used.items():
         for key in keys:
             if key in owner and owner[key] != n:
                 out.append(Violation("ownership", f"{key} taken by {owner[key]} and {n}"))
             owner[key] = n
-            if key not in pb.allowed or n not in pb.allowed[key]:
+            if key not in problem.allowed or n not in problem.allowed[key]:
                 out.append(Violation("ownership", f"{n} may not take {key}"))
                 continue
-            for end in g.ends(key):
+            for end in grid.ends(key):
                 if end != key and end not in keys:
                     out.append(Violation("connection", f"{key} of {n} ends on {end}, which {n} does not take"))
 
     # Spacing between nets, and cuts whatever their nets
-    for ka, kb in pb.pairs:
+    for ka, kb in problem.pairs:
         na, nb = owner.get(ka), owner.get(kb)
         if na is not None and nb is not None and na != nb:
             out.append(Violation("spacing", f"{ka} of {na} and {kb} of {nb}"))
-    for ka, kb in pb.cut_pairs:
+    for ka, kb in problem.cut_pairs:
         if ka in owner and kb in owner:
             out.append(Violation("cut", f"{ka} of {owner[ka]} and {kb} of {owner[kb]}"))
 
     # Pins: one a port, a candidate, with its mcon and met1 pad clear
-    for n in pb.ports:
+    for n in problem.ports:
         key = pin_nodes.get(n)
         if key is None:
             out.append(Violation("pin", f"{n} has no pin"))
             continue
-        if key not in pb.pins.get(n, []) or key not in used.get(n, set()):
+        if key not in problem.pins.get(n, []) or key not in used.get(n, set()):
             out.append(Violation("pin", f"{n}'s pin {key} is not a pin position its route takes"))
             continue
-        for k2 in pb.pin_keep[key]:
+        for k2 in problem.pin_keep[key]:
             if k2 in owner:
                 out.append(Violation("pin", f"{k2} of {owner[k2]} crowds {n}'s pin at {key}"))
 
     # met1 tracks
     if m1_cap is not None:
-        tracks = {k[2] for k in owner if k in g.nodes and k[0] == "m1"}
+        tracks = {k[2] for k in owner if k in grid.nodes and k[0] == "m1"}
         if len(tracks) > m1_cap:
             out.append(Violation("tracks", f"{len(tracks)} met1 tracks over the cap of {m1_cap}"))
 
     if any(isinstance(v, Violation) for v in out):
         return out
-    for n in pb.nets:
-        out += _connection(pb, n, used.get(n, set()), pin_nodes.get(n))
-    out += shape_rows(pb, used)
+    for n in problem.nets:
+        out += _connection(problem, n, used.get(n, set()), pin_nodes.get(n))
+    out += shape_rows(problem, used)
     return out
 
 
-def _connection(pb: Problem, n, keys, pin) -> list:
+def _connection(problem: Problem, n, keys, pin) -> list:
     """One connected route per net that reaches every terminal and the pin, with nothing loose."""
-    g = pb.grid
-    ends = [("T", n, i) for i in range(len(pb.term.get(n, [])))] + ([("P", n)] if pin else [])
+    grid = problem.grid
+    ends = [("T", n, i) for i in range(len(problem.term.get(n, [])))] + ([("P", n)] if pin else [])
     if len(ends) < 2 and not keys:
         return []
     adj = {}
@@ -99,13 +99,13 @@ def _connection(pb: Problem, n, keys, pin) -> list:
         adj.setdefault(b, set()).add(a)
 
     for key in keys:
-        if key in g.nodes:
+        if key in grid.nodes:
             adj.setdefault(key, set())
         else:
-            a, b = g.ends(key)
+            a, b = grid.ends(key)
             join(a, key)
             join(key, b)
-    for i, nodes in enumerate(pb.term.get(n, [])):
+    for i, nodes in enumerate(problem.term.get(n, [])):
         adj.setdefault(("T", n, i), set())
         for key in nodes:
             if key in keys:
@@ -133,44 +133,44 @@ def _connection(pb: Problem, n, keys, pin) -> list:
                     piece.add(w)
                     todo.append(w)
         loose -= piece
-        nodes = {v for k in piece for v in g.ends(k)}
-        around = {k for k in list(g.wires) + list(g.vias)
-                  if k not in piece and n in pb.allowed[k] and set(g.ends(k)) & nodes}
+        nodes = {v for k in piece for v in grid.ends(k)}
+        around = {k for k in list(grid.wires) + list(grid.vias)
+                  if k not in piece and n in problem.allowed[k] and set(grid.ends(k)) & nodes}
         hull = None
         for k in piece:
-            for rc in g.rects(k).values():
+            for rc in grid.rects(k).values():
                 hull = rc if hull is None else hull.hull(rc)
         out.append(Cut(n, "loose piece", tuple(sorted(piece, key=repr)),
                        tuple(sorted(around, key=repr)), hull))
     return out
 
 
-def net_shapes(pb: Problem, used: dict) -> dict:
+def net_shapes(problem: Problem, used: dict) -> dict:
     """(net, layer) -> [(element or None, Rect)]: the drawn shapes of each routed net, with the
     fixed shapes of that net (element None)."""
-    g = pb.grid
+    grid = problem.grid
     out = {}
     for n, keys in used.items():
         for key in keys:
-            for lay, rc in g.rects(key).items():
+            for lay, rc in grid.rects(key).items():
                 if lay in DRAWN:
                     out.setdefault((n, lay), []).append((key, rc))
-    for lay, rc, n in pb.fixed:
+    for lay, rc, n in problem.fixed:
         if (n, lay) in out:
             out[n, lay].append((None, rc))
     return out
 
 
-def shape_rows(pb: Problem, used: dict) -> list:
+def shape_rows(problem: Problem, used: dict) -> list:
     """Cuts for the width and notch faults of each net's own shapes and their small areas."""
     out = []
-    index = _Index(pb)
-    for (n, lay), shapes in sorted(net_shapes(pb, used).items(), key=lambda t: t[0]):
+    index = _Index(problem)
+    for (n, lay), shapes in sorted(net_shapes(problem, used).items(), key=lambda t: t[0]):
         if n in POWER:
             continue
         shapes = sorted(set(shapes), key=lambda t: (repr(t[0]), t[1].x1, t[1].y1))
         rects = [rc for _, rc in shapes]
-        for rule, box in union_faults(rects, pb.width[lay], pb.space[lay]):
+        for rule, box in union_faults(rects, problem.width[lay], problem.space[lay]):
             near = {k for k, rc in shapes if k is not None and rc.gap(box) <= 0}
             if not near:
                 continue
@@ -178,7 +178,7 @@ def shape_rows(pb: Problem, used: dict) -> list:
             out.append(Cut(n, f"{lay} {rule}", tuple(sorted(near, key=repr)),
                            tuple(sorted(fillers, key=repr)), box))
         if lay in AREA_RULE:
-            out += _areas(pb, n, lay, shapes, index)
+            out += _areas(problem, n, lay, shapes, index)
     return out
 
 
@@ -259,10 +259,10 @@ def union_area(rects: list) -> int:
     return total
 
 
-def _areas(pb: Problem, n, lay, shapes, index) -> list:
+def _areas(problem: Problem, n, lay, shapes, index) -> list:
     """Cuts for the pieces of a net's layer, joined by touch, under the layer's least area that
     hold no fixed shape."""
-    least = pb.area[lay]
+    least = problem.area[lay]
     touching = [(i, j) for i, j in close_pairs(shapes, 1) if shapes[i][1].gap(shapes[j][1]) <= 0]
     out = []
     for group in groups(len(shapes), touching):
@@ -285,12 +285,12 @@ def _areas(pb: Problem, n, lay, shapes, index) -> list:
 class _Index:
     """Elements of each layer by their rectangles, for the clauses of a cut."""
 
-    def __init__(self, pb: Problem):
-        self.pb = pb
+    def __init__(self, problem: Problem):
+        self.problem = problem
         self.items = {}
-        g = pb.grid
-        for key in list(g.nodes) + list(g.vias) + list(g.wires):
-            for lay, rc in g.rects(key).items():
+        grid = problem.grid
+        for key in list(grid.nodes) + list(grid.vias) + list(grid.wires):
+            for lay, rc in grid.rects(key).items():
                 if lay in DRAWN:
                     self.items.setdefault(lay, []).append((key, rc))
         self.arr = {lay: np.array([(r.x1, r.y1, r.x2, r.y2) for _, r in items], dtype=np.int64)
@@ -304,5 +304,6 @@ class _Index:
         out = set()
         for r in rects:
             hit = np.nonzero((a[:, 0] <= r.x2) & (r.x1 <= a[:, 2]) & (a[:, 1] <= r.y2) & (r.y1 <= a[:, 3]))[0]
-            out |= {self.items[lay][k][0] for k in hit if n in self.pb.allowed.get(self.items[lay][k][0], [])}
+            out |= {self.items[lay][k][0] for k in hit
+                    if n in self.problem.allowed.get(self.items[lay][k][0], [])}
         return out

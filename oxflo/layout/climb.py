@@ -34,13 +34,13 @@ def element_x(grid, key) -> float:
     return (min(r.x1 for r in rects) + max(r.x2 for r in rects)) / 2
 
 
-def worst_gap(p: P.Placement, grid, conflicts) -> int:
+def worst_gap(placement: P.Placement, grid, conflicts) -> int:
     """The gap between neighbouring columns with the most conflict elements strictly between
     their gates; ties go to the left."""
-    if len(p.slots) < 2:
-        raise ValueError(f"{p.cell}: a placement of one column has no gap")
+    if len(placement.slots) < 2:
+        raise ValueError(f"{placement.cell}: a placement of one column has no gap")
     site = T.to_dbu(T.SITE_WIDTH)
-    xs = [s.site * site for s in p.slots]
+    xs = [s.site * site for s in placement.slots]
     counts = [0] * (len(xs) - 1)
     for key in conflicts:
         x = element_x(grid, key)
@@ -64,12 +64,12 @@ def _place(job):
 
 
 def _search(job):
-    circuit, rules, order, p, gaps, rounds = job
+    circuit, rules, order, placement, gaps, rounds = job
     start = time.perf_counter()
-    pb = build_problem(build_frame(p, circuit), circuit, rules)
-    s = search(pb, rounds)
-    worst = None if s.routed else worst_gap(p, pb.grid, s.conflicts)
-    return Try(order, p.sites, tuple(gaps), s.routed, s.rounds, len(s.conflicts), s.nets,
+    problem = build_problem(build_frame(placement, circuit), circuit, rules)
+    s = search(problem, rounds)
+    worst = None if s.routed else worst_gap(placement, problem.grid, s.conflicts)
+    return Try(order, placement.sites, tuple(gaps), s.routed, s.rounds, len(s.conflicts), s.nets,
                s.tracks, worst, time.perf_counter() - start)
 
 
@@ -82,12 +82,12 @@ def climb(circuit, rules, orders=P.ORDERS, max_added: int = CLIMB_SITES, rounds:
     try:
         jobs = [(circuit, o) for o in orders]
         placed = pool.map(_place, jobs) if pool else [_place(j) for j in jobs]
-        current = {o: p for o, p in zip(orders, placed) if p is not None}
+        current = {o: placement for o, placement in zip(orders, placed) if placement is not None}
         added = {o: [] for o in orders}
         tries = [Try(o, 0, (), False, 0, 0, [], [], None, 0.0, placed=False)
-                 for o, p in zip(orders, placed) if p is None]
+                 for o, placement in zip(orders, placed) if placement is None]
         while current:
-            width = min(p.sites for p in current.values())
+            width = min(placement.sites for placement in current.values())
             here = [o for o in orders if o in current and current[o].sites == width]
             jobs = [(circuit, rules, o, current[o], added[o], rounds) for o in here]
             done = pool.map(_search, jobs) if pool else [_search(j) for j in jobs]

@@ -159,13 +159,13 @@ def _contact_span(row: str, w: int, signal: bool, r, H: int):
     return lo, hi
 
 
-def build_frame(p, circuit) -> Frame:
+def build_frame(placement, circuit) -> Frame:
     """Diffusion, contacts, gate poly and the channel of a placement."""
     r = load_rules()
     H = u(T.CELL_HEIGHT)
     site = u(T.SITE_WIDTH)
-    W = p.sites * site
-    ch = channel_of(circuit.caps, circuit.channel_rows, p.cell, r)
+    W = placement.sites * site
+    ch = channel_of(circuit.caps, circuit.channel_rows, placement.cell, r)
     half_li = u(r["li.1"]) // 2
     half_poly = u(r["poly.1a"]) // 2
     end_cap = u(r["poly.8"])
@@ -176,31 +176,31 @@ def build_frame(p, circuit) -> Frame:
 
     # nets that live only in a shared diffusion between two fingers need no contact
     uses = {}
-    for f in p.fingers:
+    for f in placement.fingers:
         for n in (f.src, f.drn):
             uses[n] = uses.get(n, 0) + 1
         uses[f.gate] = uses.get(f.gate, 0) + 100
 
     diffs, fets, strips, gates = [], [], [], []
-    slots = p.slots
+    slots = placement.slots
     for row in ("N", "P"):
         for k, s in enumerate(slots):
-            f = p.finger(row, k)
+            f = placement.finger(row, k)
             if f is None:
                 continue
             X = s.site * site
             w = u(f.w)
             cap = u(circuit.caps[row])
             if w > cap:
-                raise LayoutError(f"{p.cell}: {f.name} ({f.w} um) is taller than the {row} cap "
+                raise LayoutError(f"{placement.cell}: {f.name} ({f.w} um) is taller than the {row} cap "
                                   f"{circuit.caps[row]} um")
             y1, y2 = (u(T.N_EDGE), u(T.N_EDGE) + w) if row == "N" else (u(T.P_EDGE) - w, u(T.P_EDGE))
-            left_shared = k > 0 and p.shares(row, k - 1)
-            right_shared = p.shares(row, k)
+            left_shared = k > 0 and placement.shares(row, k - 1)
+            right_shared = placement.shares(row, k)
 
             # Take the end offset of a cell edge or of an inner break
-            lo_off = p.edge_offset if k == 0 else p.break_offset
-            hi_off = p.edge_offset if k == len(slots) - 1 else p.break_offset
+            lo_off = placement.edge_offset if k == 0 else placement.break_offset
+            hi_off = placement.edge_offset if k == len(slots) - 1 else placement.break_offset
             x1 = X - (beyond_gate if left_shared else lo_off + end_diff)
             x2 = X + (beyond_gate if right_shared else hi_off + end_diff)
             diffs.append((row, Rect(x1, y1, x2, y2), f))
@@ -209,14 +209,14 @@ def build_frame(p, circuit) -> Frame:
             # Place the left end contact, and the shared or right end contact.
             spots = []
             if not left_shared:
-                spots.append((X - lo_off, p.left_net(row, k), w))
+                spots.append((X - lo_off, placement.left_net(row, k), w))
             if right_shared:
-                g = p.finger(row, k + 1)
-                net = p.right_net(row, k)
+                neighbour = placement.finger(row, k + 1)
+                net = placement.right_net(row, k)
                 if not (uses.get(net, 0) == 2 and net not in ports):
-                    spots.append((X + site // 2, net, min(w, u(g.w))))
+                    spots.append((X + site // 2, net, min(w, u(neighbour.w))))
             else:
-                spots.append((X + hi_off, p.right_net(row, k), w))
+                spots.append((X + hi_off, placement.right_net(row, k), w))
             for cx, net, wc in spots:
                 signal = net not in power
                 cs = _contacts(cx, *_contact_span(row, wc, signal, r, H), row, r)
@@ -228,7 +228,7 @@ def build_frame(p, circuit) -> Frame:
                 sy2 = at_cap[-1].y2 + u(r["li.5"])
                 if net in power:
                     if power[net] != row:
-                        raise LayoutError(f"{p.cell}: {net} on a {row} diffusion is not supported")
+                        raise LayoutError(f"{placement.cell}: {net} on a {row} diffusion is not supported")
                     sy1, sy2 = (0, sy2) if row == "N" else (sy1, H)
                 strips.append(Strip(row, cx, net, cs, Rect(cx - half_li, sy1, cx + half_li, sy2)))
 
@@ -251,7 +251,7 @@ def build_frame(p, circuit) -> Frame:
     # Lanes every 0.24 um: gate lanes on the site edges, contact lanes on the li1 x-tracks
     lanes = list(range(site // 2, W - site // 2 + 1, site // 2))
     gate_lanes = {s.site * site for s in slots}
-    straight = {gl.x for gl in gates if gl.straight}
+    straight = {gate.x for gate in gates if gate.straight}
 
     # li1 rows: the channel's, continued at the same pitch over the diffusion while they keep
     # li.3 from the li1 rails
@@ -270,7 +270,7 @@ def build_frame(p, circuit) -> Frame:
     # One npc band over the channel rows, the full width, so that abutted cells' npc merge.
     grow = u(r["licon.1"]) // 2 + u(NPC_GROW)
     npc = Rect(0, ch.rows[0] - grow, W, ch.rows[-1] + grow)
-    return Frame(p.cell, W, H, diffs, fets, strips, gates, ch, lanes, gate_lanes, straight, rows,
+    return Frame(placement.cell, W, H, diffs, fets, strips, gates, ch, lanes, gate_lanes, straight, rows,
                  logic_implants(W, H), npc)
 
 

@@ -66,39 +66,39 @@ def _lattice(first: int, last: int, step: int, fixed: set) -> list[int]:
     return sorted(set(keep) | fixed)
 
 
-def li_lanes(fr: Frame, rules) -> list[int]:
+def li_lanes(frame: Frame, rules) -> list[int]:
     """x of the li1 lanes: every LI_STEP from x = 0, which takes in the 0.24 um lanes of pins,
     poly pads and mcon, li.3 / 2 clear of each cell edge, and through every contact strip, so
     that a route meets a strip in line with it."""
     step = u(LI_STEP)
     edge = u(rules["li.3"]) // 2 + u(rules["li.1"]) // 2
     first = -(-edge // step) * step
-    return sorted(set(_steps(first, fr.width - first, step)) | {s.x for s in fr.strips})
+    return sorted(set(_steps(first, frame.width - first, step)) | {s.x for s in frame.strips})
 
 
-def li_rows(fr: Frame, rules, m1_y: dict) -> list[int]:
+def li_rows(frame: Frame, rules, m1_y: dict) -> list[int]:
     """y of the li1 rows: every LI_STEP from li.3 above the ground rail's li1 to as far below
     the power rail's, with the frame's rows and every met1 track's y."""
     step = u(LI_STEP)
     low = u(T.RAIL_HALF) + u(rules["li.3"]) + u(rules["li.1"]) // 2
-    high = fr.height - low
-    fixed = {y for y in list(fr.rows) + list(m1_y.values()) if low <= y <= high}
+    high = frame.height - low
+    fixed = {y for y in list(frame.rows) + list(m1_y.values()) if low <= y <= high}
     return _lattice(low, high, step, fixed)
 
 
-def pad_rows(fr: Frame, rules) -> list[int]:
+def pad_rows(frame: Frame, rules) -> list[int]:
     """The channel rows that may hold a poly contact: its cut licon.14 clear of the N cap and
     licon.9 + psdm.5a clear of the P cap, as Magic's rules ask of a poly contact beside
     P diffusion."""
     c = u(rules["licon.1"]) // 2
     n_side = u(rules["licon.14"])
     p_side = u(rules["licon.9"]) + u(rules["psdm.5a"])
-    ch = fr.channel
+    ch = frame.channel
     return [y for y in ch.rows if y - c - ch.bottom >= n_side and ch.top - (y + c) >= p_side]
 
 
-def build_grid(fr: Frame, rules) -> Grid:
-    g = Grid()
+def build_grid(frame: Frame, rules) -> Grid:
+    grid = Grid()
     hl = u(rules["li.1"]) // 2
     hp = u(rules["poly.1a"]) // 2
     hm = u(rules["m1.1"]) // 2
@@ -108,75 +108,75 @@ def build_grid(fr: Frame, rules) -> Grid:
     pad_side, pad_end = u(rules["licon.8"]), u(rules["licon.8a"])
     li_end = u(rules["li.5"])
     site = u(T.SITE_WIDTH)
-    g.m1_y = {j: u(T.track_y(j)) for j in M1_TRACKS}
-    g.li_x = li_lanes(fr, rules)
-    g.li_y = li_rows(fr, rules, g.m1_y)
-    g.po_y = list(fr.channel.rows)
-    lanes = fr.lanes
+    grid.m1_y = {j: u(T.track_y(j)) for j in M1_TRACKS}
+    grid.li_x = li_lanes(frame, rules)
+    grid.li_y = li_rows(frame, rules, grid.m1_y)
+    grid.po_y = list(frame.channel.rows)
+    lanes = frame.lanes
 
     def box(x, y, h):
         return Rect(x - h, y - h, x + h, y + h)
 
     def wire(layer, a, b, cost):
-        ra, rb = g.nodes[a][layer], g.nodes[b][layer]
-        g.wires[layer, a, b] = (a, b, cost, {layer: ra.hull(rb)})
+        ra, rb = grid.nodes[a][layer], grid.nodes[b][layer]
+        grid.wires[layer, a, b] = (a, b, cost, {layer: ra.hull(rb)})
 
     # li1: a node at every lane and row, wires between neighbours
-    for x in g.li_x:
-        for y in g.li_y:
-            g.nodes["li", x, y] = {"li": box(x, y, hl)}
-    for i, x in enumerate(g.li_x):
-        for k, y in enumerate(g.li_y):
-            if i + 1 < len(g.li_x):
-                nx = g.li_x[i + 1]
+    for x in grid.li_x:
+        for y in grid.li_y:
+            grid.nodes["li", x, y] = {"li": box(x, y, hl)}
+    for i, x in enumerate(grid.li_x):
+        for k, y in enumerate(grid.li_y):
+            if i + 1 < len(grid.li_x):
+                nx = grid.li_x[i + 1]
                 wire("li", ("li", x, y), ("li", nx, y), WEIGHT["li"] * (nx - x))
-            if k + 1 < len(g.li_y):
-                ny = g.li_y[k + 1]
+            if k + 1 < len(grid.li_y):
+                ny = grid.li_y[k + 1]
                 wire("li", ("li", x, y), ("li", x, ny), WEIGHT["li"] * (ny - y))
 
     # met1: nodes on the tracks at the 0.24 um lanes, wires along the tracks
     for x in lanes:
-        for j, y in g.m1_y.items():
-            g.nodes["m1", x, j] = {"m1": box(x, y, hm)}
+        for j, y in grid.m1_y.items():
+            grid.nodes["m1", x, j] = {"m1": box(x, y, hm)}
     for x, nx in zip(lanes, lanes[1:]):
-        for j in g.m1_y:
+        for j in grid.m1_y:
             wire("m1", ("m1", x, j), ("m1", nx, j), WEIGHT["m1"] * (nx - x))
 
     # poly: nodes on the channel rows at the 0.24 um lanes; rows join neighbouring lanes, and a
     # gate lane without straight gate poly joins its rows
-    rows = g.po_y
+    rows = grid.po_y
     for x in lanes:
         for y in rows:
-            g.nodes["po", x, y] = {"po": box(x, y, hp)}
+            grid.nodes["po", x, y] = {"po": box(x, y, hp)}
     for x, nx in zip(lanes, lanes[1:]):
         for y in rows:
             wire("po", ("po", x, y), ("po", nx, y), WEIGHT["po"] * (nx - x))
     gate_x = [x for x in lanes if x % site == 0]
     for x in gate_x:
-        if x in fr.straight:
+        if x in frame.straight:
             continue
         for y, ny in zip(rows, rows[1:]):
             wire("po", ("po", x, y), ("po", x, ny), WEIGHT["po"] * (ny - y))
 
     # An ended gate's end node, joined to the nearest channel row
-    for gl in fr.gates:
-        if gl.straight:
+    for gate in frame.gates:
+        if gate.straight:
             continue
-        if gl.row == "N":
-            y, row = gl.poly.y2 - hp, rows[0]
+        if gate.row == "N":
+            y, row = gate.poly.y2 - hp, rows[0]
         else:
-            y, row = gl.poly.y1 + hp, rows[-1]
-        g.nodes["po", gl.x, y] = {"po": box(gl.x, y, hp)}
-        g.gate_end[gl.x, gl.row] = ("po", gl.x, y)
-        a, b = sorted((("po", gl.x, y), ("po", gl.x, row)), key=lambda k: k[2])
+            y, row = gate.poly.y1 + hp, rows[-1]
+        grid.nodes["po", gate.x, y] = {"po": box(gate.x, y, hp)}
+        grid.gate_end[gate.x, gate.row] = ("po", gate.x, y)
+        a, b = sorted((("po", gate.x, y), ("po", gate.x, row)), key=lambda k: k[2])
         wire("po", a, b, WEIGHT["po"] * abs(row - y))
 
     # mcon: an li1 node on a met1 track's y, met1 pad m1.4 / m1.5 around the cut
     for x in lanes:
-        for j, y in g.m1_y.items():
-            if ("li", x, y) not in g.nodes:
+        for j, y in grid.m1_y.items():
+            if ("li", x, y) not in grid.nodes:
                 continue
-            g.vias["mcon", x, j] = (
+            grid.vias["mcon", x, j] = (
                 ("li", x, y), ("m1", x, j), VIA_COST["mcon"],
                 {"mcon": box(x, y, c),
                  "m1": Rect(x - c - m1_side, y - c - m1_end, x + c + m1_side, y + c + m1_end)})
@@ -184,44 +184,44 @@ def build_grid(fr: Frame, rules) -> Grid:
     # licon on poly: poly pad licon.8 / licon.8a (the long side along y), li1 pad li.5 along x
     # (h) or along y (v). A pad stands on a gate lane, or on a contact lane as a stub whose
     # poly reaches the gate lane beside it (a narrower join would leave a poly.2 notch).
-    pads = pad_rows(fr, rules)
+    pads = pad_rows(frame, rules)
     for x in lanes:
-        sides = [0] if x % site == 0 else [s for s in (-1, 1) if 0 < x + s * site // 2 < fr.width]
+        sides = [0] if x % site == 0 else [s for s in (-1, 1) if 0 < x + s * site // 2 < frame.width]
         for y in pads:
-            if ("li", x, y) not in g.nodes:
+            if ("li", x, y) not in grid.nodes:
                 continue
             cut = box(x, y, cl)
             ppad = Rect(x - cl - pad_side, y - cl - pad_end, x + cl + pad_side, y + cl + pad_end)
             for kind, li in (("h", Rect(x - cl - li_end, y - cl, x + cl + li_end, y + cl)),
                              ("v", Rect(x - cl, y - cl - li_end, x + cl, y + cl + li_end))):
-                if li.x1 < hl or li.x2 > fr.width - hl:
+                if li.x1 < hl or li.x2 > frame.width - hl:
                     continue
                 for side in sides:
                     gx = x + side * site // 2
                     poly = ppad.hull(Rect(gx - hp, ppad.y1, gx + hp, ppad.y2))
-                    g.vias["licon", kind, side, x, y] = (
+                    grid.vias["licon", kind, side, x, y] = (
                         ("po", gx, y), ("li", x, y), VIA_COST["licon"],
                         {"licon": cut, "po": poly, "li": li})
-    return g
+    return grid
 
 
-def fixed_shapes(fr: Frame, rules) -> list:
+def fixed_shapes(frame: Frame, rules) -> list:
     """(layer, Rect, net) of what placement fixed: contact strips and their contacts, gate poly,
     rails and the rails' mcon."""
-    fixed = [("li", s.strip, s.net) for s in fr.strips]
-    fixed += [("licon", ct, s.net) for s in fr.strips for ct in s.contacts]
-    fixed += [("po", gl.poly, gl.net) for gl in fr.gates]
+    fixed = [("li", s.strip, s.net) for s in frame.strips]
+    fixed += [("licon", ct, s.net) for s in frame.strips for ct in s.contacts]
+    fixed += [("po", gate.poly, gate.net) for gate in frame.gates]
     rh = u(T.RAIL_HALF)
     c = u(rules["ct.1"]) // 2
-    for net, y in ((T.GROUND_RAIL, 0), (T.POWER_RAIL, fr.height)):
+    for net, y in ((T.GROUND_RAIL, 0), (T.POWER_RAIL, frame.height)):
         for lay in ("li", "m1"):
-            fixed.append((lay, Rect(0, y - rh, fr.width, y + rh), net))
-        for x in T.li_x_tracks(fr.width / T.DBU_PER_UM):
+            fixed.append((lay, Rect(0, y - rh, frame.width, y + rh), net))
+        for x in T.li_x_tracks(frame.width / T.DBU_PER_UM):
             fixed.append(("mcon", Rect(u(x) - c, y - c, u(x) + c, y + c), net))
     return fixed
 
 
-def terminals(fr: Frame, g: Grid):
+def terminals(frame: Frame, grid: Grid):
     """net -> [node keys of each terminal], and node key -> owning net. A contact strip owns the
     li1 nodes whose centre it covers; a straight gate owns its poly nodes on the channel rows,
     and an ended gate its end node."""
@@ -229,23 +229,23 @@ def terminals(fr: Frame, g: Grid):
 
     def own(net, keys, what):
         if not keys:
-            raise LayoutInputError(f"{fr.cell}: {what} reaches no node of the routing grid")
+            raise LayoutInputError(f"{frame.cell}: {what} reaches no node of the routing grid")
         for key in keys:
             if owned.get(key, net) != net:
-                raise LayoutInputError(f"{fr.cell}: node {key} is owned by {owned[key]} and {net}")
+                raise LayoutInputError(f"{frame.cell}: node {key} is owned by {owned[key]} and {net}")
             owned[key] = net
         term.setdefault(net, []).append(keys)
 
-    for s in fr.strips:
+    for s in frame.strips:
         r = s.strip
-        keys = [("li", x, y) for x in g.li_x if r.x1 <= x <= r.x2 for y in g.li_y if r.y1 <= y <= r.y2]
+        keys = [("li", x, y) for x in grid.li_x if r.x1 <= x <= r.x2 for y in grid.li_y if r.y1 <= y <= r.y2]
         own(s.net, keys, f"contact strip at x={s.x / T.DBU_PER_UM:.3f} um")
-    for gl in fr.gates:
-        if gl.straight:
-            keys = [("po", gl.x, y) for y in g.po_y]
+    for gate in frame.gates:
+        if gate.straight:
+            keys = [("po", gate.x, y) for y in grid.po_y]
         else:
-            keys = [g.gate_end[gl.x, gl.row]]
-        own(gl.net, keys, f"gate at x={gl.x / T.DBU_PER_UM:.3f} um")
+            keys = [grid.gate_end[gate.x, gate.row]]
+        own(gate.net, keys, f"gate at x={gate.x / T.DBU_PER_UM:.3f} um")
     return term, owned
 
 
@@ -307,10 +307,10 @@ class Problem:
         return len(self.term.get(n, [])) + (1 if n in self.pins else 0)
 
 
-def build_problem(fr: Frame, circuit, rules) -> Problem:
-    g = build_grid(fr, rules)
-    fixed = fixed_shapes(fr, rules)
-    term, owned = terminals(fr, g)
+def build_problem(frame: Frame, circuit, rules) -> Problem:
+    grid = build_grid(frame, rules)
+    fixed = fixed_shapes(frame, rules)
+    term, owned = terminals(frame, grid)
     ports = list(circuit.signal_ports)
     nets = sorted((set(term) | set(ports)) - set(POWER))
     for n in ports:
@@ -318,13 +318,13 @@ def build_problem(fr: Frame, circuit, rules) -> Problem:
     space = {lay: u(rules[SPACE_RULE[lay]]) for lay in SPACE_RULE}
 
     # Elements by layer; wires take part only in the nearness of fixed shapes
-    elements = list(g.nodes) + list(g.vias)
+    elements = list(grid.nodes) + list(grid.vias)
     by_layer = {}
     for key in elements:
-        for lay, rc in g.rects(key).items():
+        for lay, rc in grid.rects(key).items():
             by_layer.setdefault(lay, []).append((key, rc))
     wires_by_layer = {}
-    for key, (a, b, cost, rects) in g.wires.items():
+    for key, (a, b, cost, rects) in grid.wires.items():
         for lay, rc in rects.items():
             wires_by_layer.setdefault(lay, []).append((key, rc))
 
@@ -338,7 +338,7 @@ def build_problem(fr: Frame, circuit, rules) -> Problem:
             pair = (ka, kb) if repr(ka) < repr(kb) else (kb, ka)
             if lay in CUTS:
                 cut_pairs.add(pair)
-            elif not set(g.ends(ka)) & set(g.ends(kb)):
+            elif not set(grid.ends(ka)) & set(grid.ends(kb)):
                 pairs.add(pair)
 
     # Nets of the fixed shapes each element comes too close to; a cut too close to a fixed cut
@@ -359,18 +359,18 @@ def build_problem(fr: Frame, circuit, rules) -> Problem:
     window = {}
     for n in nets:
         xs = [k[1] for keys in term[n] for k in keys]
-        lo, hi = (min(xs), max(xs)) if xs else (0, fr.width)
+        lo, hi = (min(xs), max(xs)) if xs else (0, frame.width)
         window[n] = (lo - u(WINDOW), hi + u(WINDOW))
 
     def inside(n, key):
         lo, hi = window[n]
-        return all(lo <= k[1] <= hi for k in g.ends(key))
+        return all(lo <= k[1] <= hi for k in grid.ends(key))
 
     # Nets that may take each node and via: none on a power net's or two nets' terminal, none
     # near another net's fixed shape, only the owner on a terminal
     allowed = {}
     for key in elements:
-        own_nets = {owned[k] for k in g.ends(key) if k in owned}
+        own_nets = {owned[k] for k in grid.ends(key) if k in owned}
         blocked = near.get(key, set())
         if own_nets & set(POWER) or len(own_nets) > 1 or "*" in blocked:
             allowed[key] = []
@@ -382,9 +382,9 @@ def build_problem(fr: Frame, circuit, rules) -> Problem:
     # An li1 node beside its own net's strip, off the strip's lane, may leave a notch or a
     # step; the router's cost steers away from such nodes
     beside = set()
-    li_nodes = [(k, g.nodes[k]["li"]) for k in g.nodes if k[0] == "li" and k not in owned]
+    li_nodes = [(k, grid.nodes[k]["li"]) for k in grid.nodes if k[0] == "li" and k not in owned]
     li_arr = np.array([(r.x1, r.y1, r.x2, r.y2) for _, r in li_nodes], dtype=np.int64)
-    for s in fr.strips:
+    for s in frame.strips:
         if s.net in POWER:
             continue
         r = s.strip
@@ -392,32 +392,32 @@ def build_problem(fr: Frame, circuit, rules) -> Problem:
             key, rc = li_nodes[i]
             if s.net in allowed[key] and (rc.x1, rc.x2) != (r.x1, r.x2):
                 beside.add((s.net, key))
-    for key in g.vias:
-        a, b = g.vias[key][:2]
+    for key in grid.vias:
+        a, b = grid.vias[key][:2]
         allowed[key] = [n for n in allowed[key] if n in allowed[a] and n in allowed[b]]
-    for key, (a, b, cost, rects) in g.wires.items():
+    for key, (a, b, cost, rects) in grid.wires.items():
         blocked = near.get(key, set())
         allowed[key] = [n for n in allowed[a] if n in allowed[b] and not (blocked - {n})]
     for key, n in owned.items():
         if n not in POWER and n not in allowed[key]:
-            raise LayoutInputError(f"{fr.cell}: a terminal node {key} of {n} is blocked by a fixed shape")
+            raise LayoutInputError(f"{frame.cell}: a terminal node {key} of {n} is blocked by a fixed shape")
 
     # Pins: li1 on an li1 x-track at the y of a met1 track inside the channel
-    tracks_x = {u(x) for x in T.li_x_tracks(fr.width / T.DBU_PER_UM)}
-    track_y = {y for y in g.m1_y.values() if fr.channel.bottom < y < fr.channel.top}
+    tracks_x = {u(x) for x in T.li_x_tracks(frame.width / T.DBU_PER_UM)}
+    track_y = {y for y in grid.m1_y.values() if frame.channel.bottom < y < frame.channel.top}
     pins = {}
     for n in ports:
-        cand = [k for k in g.nodes if k[0] == "li" and k[1] in tracks_x and k[2] in track_y
+        cand = [k for k in grid.nodes if k[0] == "li" and k[1] in tracks_x and k[2] in track_y
                 and n in allowed[k]]
         if not cand:
-            raise LayoutInputError(f"{fr.cell}: {n} has no pin position in its window")
+            raise LayoutInputError(f"{frame.cell}: {n} has no pin position in its window")
         pins[n] = sorted(cand)
     crowd = [(lay, k, r) for lay in ("m1", "mcon") for k, r in by_layer.get(lay, [])]
     pin_keep = {key: pin_crowders(key, rules, space, crowd)
                 for key in sorted({k for cand in pins.values() for k in cand})}
     width = {lay: u(rules[WIDTH_RULE[lay]]) for lay in WIDTH_RULE}
     area = {lay: round(rules[AREA_RULE[lay]] / T.GRID ** 2) for lay in AREA_RULE}
-    return Problem(fr, g, fixed, term, owned, nets, ports, allowed, sorted(pairs), sorted(cut_pairs),
+    return Problem(frame, grid, fixed, term, owned, nets, ports, allowed, sorted(pairs), sorted(cut_pairs),
                    pins, beside, pin_keep, space, width, area)
 
 

@@ -60,9 +60,9 @@ def decompose(shapes, priority):
     return [(t, Rect(x1, y1, x2, y2)) for t, x1, y1, x2, y2 in merged]
 
 
-def write_mag(fr, rt, circuit, extra=()) -> str:
+def write_mag(frame, routing, circuit, extra=()) -> str:
     """extra: more (type, Rect) shapes (the tap cell's taps)."""
-    W, H = fr.width, fr.height
+    W, H = frame.width, frame.height
     rules = load_rules()
     c = u(rules["ct.1"]) // 2          # half an mcon
     lab = u(rules["li.1"])             # label square on the wells
@@ -78,20 +78,20 @@ def write_mag(fr, rt, circuit, extra=()) -> str:
         shapes.append(("metal1", Rect(0, y - rh, W, y + rh)))
         for tx in T.li_x_tracks(W / T.DBU_PER_UM):
             shapes.append(("viali", Rect(u(tx) - c, y - c, u(tx) + c, y + c)))
-    for row, r, f in fr.diffs:
+    for row, r, f in frame.diffs:
         shapes.append(("ndiff" if row == "N" else "pdiff", r))
-    for kind, r in fr.fets:
+    for kind, r in frame.fets:
         shapes.append((T.MAGIC_FET[kind], r))
-    for gl in fr.gates:
-        shapes.append(("poly", gl.poly))
-    for st in fr.strips:
+    for gate in frame.gates:
+        shapes.append(("poly", gate.poly))
+    for st in frame.strips:
         shapes.append(("locali", st.strip))
         for c in st.contacts:
             shapes.append(("ndiffc" if st.row == "N" else "pdiffc", c))
-    for net, lst in rt.shapes.items():
+    for net, lst in routing.shapes.items():
         for lay, r in lst:
             shapes.append((LAYER_TYPE[lay], r))
-    for kind, net, r in rt.cuts:
+    for kind, net, r in routing.cuts:
         shapes.append((kind, r))
     shapes.extend(extra)
     out = {}
@@ -117,8 +117,8 @@ def write_mag(fr, rt, circuit, extra=()) -> str:
     idx = {p: k + 1 for k, p in enumerate(circuit.ports)}
     for p in circuit.ports:
         d = circuit.directions[p]
-        if p in rt.pins:
-            r = rt.pins[p]
+        if p in routing.pins:
+            r = routing.pins[p]
             lines.append(f"flabel locali s {r.x1} {r.y1} {r.x2} {r.y2} 0 FreeSans 200 0 0 0 {p}")
             lines.append(f"port {idx[p]} nsew signal {d}")
         elif p in ("VGND", "VPWR"):
@@ -141,11 +141,11 @@ def write_mag(fr, rt, circuit, extra=()) -> str:
     lines.append(f"string LEFsymmetry {T.SITE_SYMMETRY}")
     # implants: the rail strips and the halves, as mask-hints over what Magic grows itself
     for layer in ("NSDM", "PSDM"):
-        coords = " ".join(f"{r.x1} {r.y1} {r.x2} {r.y2}" for r in fr.implants[layer])
+        coords = " ".join(f"{r.x1} {r.y1} {r.x2} {r.y2}" for r in frame.implants[layer])
         lines.append(f"string MASKHINTS_{layer} {coords}")
-    if fr.npc is not None:
+    if frame.npc is not None:
         # one npc band over the channel rows, the full width, so abutted cells' npc merge
-        r = fr.npc
+        r = frame.npc
         lines.append(f"string MASKHINTS_NPC {r.x1} {r.y1} {r.x2} {r.y2}")
     lines.append("<< end >>")
     return "\n".join(lines) + "\n"

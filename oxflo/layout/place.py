@@ -326,9 +326,9 @@ class PlaceModel:
         self.bound_breaks = 0
         row_bound = 0
         for row in ROWS:
-            fr = [col.finger(row) for col in columns if col.finger(row)]
-            if fr:
-                need = len(fr) + least_islands(fr) - 1 - count
+            row_fingers = [col.finger(row) for col in columns if col.finger(row)]
+            if row_fingers:
+                need = len(row_fingers) + least_islands(row_fingers) - 1 - count
                 self.bound_breaks = max(self.bound_breaks, need)
                 row_bound += max(0, need)
         m.Add(self.breaks >= self.bound_breaks)
@@ -414,19 +414,19 @@ def _add_cut(pm: PlaceModel, key: dict) -> None:
     pm.m.AddBoolOr([wider] + [x.Not() for x in lits])
 
 
-def _order(pm: PlaceModel, sv) -> list[tuple[int, tuple[bool, bool]]]:
-    key = next(k for k, lit in pm.start.items() if sv.Value(lit))
+def _order(pm: PlaceModel, solver) -> list[tuple[int, tuple[bool, bool]]]:
+    key = next(k for k, lit in pm.start.items() if solver.Value(lit))
     out = [key]
-    while not sv.Value(pm.end[key]):
-        key = next(b for (a, b), lit in pm.arc.items() if a == key and sv.Value(lit))
+    while not solver.Value(pm.end[key]):
+        key = next(b for (a, b), lit in pm.arc.items() if a == key and solver.Value(lit))
         out.append(key)
     return out
 
 
-def read_slots(pm: PlaceModel, sv) -> list[Slot]:
+def read_slots(pm: PlaceModel, solver) -> list[Slot]:
     """The slots of a solution, left to right; a break moves the next gate on by its sites."""
     slots, site, prev = [], 1, None
-    for c, o in _order(pm, sv):
+    for c, o in _order(pm, solver):
         if prev is not None:
             site += 1 + pm.break_sites * pm.cost[prev, (c, o)]
         slots.append(Slot(pm.columns[c], site, o[0], o[1]))
@@ -437,8 +437,8 @@ def read_slots(pm: PlaceModel, sv) -> list[Slot]:
 def _solve(pm: PlaceModel, limit: float, name: str) -> tuple[Solve, cp_model.CpSolver]:
     proto = pm.m.Proto()
     variables, constraints = len(proto.variables), len(proto.constraints)
-    status, sv = solve(pm.m, limit, pm.cell, name)
-    return Solve(name, status, sv.ResponseProto().deterministic_time, variables, constraints), sv
+    status, solver = solve(pm.m, limit, pm.cell, name)
+    return Solve(name, status, solver.ResponseProto().deterministic_time, variables, constraints), solver
 
 
 def solve_placement(pm: PlaceModel, limit: float = PLACE_LIMIT) -> Placement:
@@ -448,33 +448,33 @@ def solve_placement(pm: PlaceModel, limit: float = PLACE_LIMIT) -> Placement:
 
     # Solve the width
     pm.m.Minimize(pm.sites)
-    record, sv = _solve(pm, limit, "place:width")
+    record, solver = _solve(pm, limit, "place:width")
     solves.append(record)
-    sites = sv.Value(pm.sites)
+    sites = solver.Value(pm.sites)
 
     # Solve the row breaks from the width's answer
     pm.m.Add(pm.sites == sites)
     pm.m.ClearHints()
     for lit in list(pm.arc.values()) + list(pm.start.values()) + list(pm.end.values()):
-        pm.m.AddHint(lit, sv.Value(lit))
+        pm.m.AddHint(lit, solver.Value(lit))
     pm.m.Minimize(pm.row_breaks)
-    record, sv = _solve(pm, limit, "place:breaks")
+    record, solver = _solve(pm, limit, "place:breaks")
     solves.append(record)
 
-    slots = read_slots(pm, sv)
+    slots = read_slots(pm, solver)
     if slots[-1].site + 1 != sites:
         raise SolveError(pm.cell, "place:read", f"slots end at site {slots[-1].site} of {sites}", 0.0)
 
     return Placement(pm.cell, pm.fingers, pm.columns, slots, sites,
-                     int(sv.Value(pm.breaks)), int(sv.Value(pm.row_breaks)),
+                     int(solver.Value(pm.breaks)), int(solver.Value(pm.row_breaks)),
                      len(pm.columns) + 1, pm.bound_islands, pm.break_offset, EDGE_OFFSET, solves)
 
 
-def solution_key(p: Placement) -> dict:
+def solution_key(placement: Placement) -> dict:
     """The placement as a no-good cut reads it: its width and its order of orientation nodes."""
-    index = {id(c): i for i, c in enumerate(p.columns)}
-    nodes = [(index[id(s.column)], (s.flip_n, s.flip_p)) for s in p.slots]
-    return {"sites": p.sites, "nodes": nodes}
+    index = {id(c): i for i, c in enumerate(placement.columns)}
+    nodes = [(index[id(s.column)], (s.flip_n, s.flip_p)) for s in placement.slots]
+    return {"sites": placement.sites, "nodes": nodes}
 
 
 def place(circuit: Circuit, limit: float = PLACE_LIMIT, cuts=(), split: bool = True) -> Placement:
@@ -504,10 +504,10 @@ def columns_of_nets(columns: list[Column]) -> dict:
     return out
 
 
-def gap_nets(p: Placement) -> list[int]:
+def gap_nets(placement: Placement) -> list[int]:
     """Signal nets that cross each gap between neighbouring slots, counted from the slots."""
-    nets = columns_of_nets([s.column for s in p.slots])
-    return [sum(1 for ks in nets.values() if min(ks) <= k < max(ks)) for k in range(len(p.slots) - 1)]
+    nets = columns_of_nets([s.column for s in placement.slots])
+    return [sum(1 for ks in nets.values() if min(ks) <= k < max(ks)) for k in range(len(placement.slots) - 1)]
 
 
 def add_rails_at_edges_constraint(pm: PlaceModel) -> None:
@@ -523,7 +523,7 @@ def add_rails_at_edges_constraint(pm: PlaceModel) -> None:
 def solve_least_gap(pm: PlaceModel, limit: float = PLACE_LIMIT) -> Placement:
     """The placer's width and breaks, then the fewest signal nets over the worst gap between
     neighbouring columns at that width."""
-    p = solve_placement(pm, limit)
+    placement = solve_placement(pm, limit)
     m, count = pm.m, len(pm.columns)
     nets = [sorted(ks) for ks in columns_of_nets(pm.columns).values() if len(ks) > 1]
 
@@ -549,12 +549,12 @@ def solve_least_gap(pm: PlaceModel, limit: float = PLACE_LIMIT) -> Placement:
     for lits in crossing.values():
         m.Add(sum(lits) <= worst)
     m.Minimize(worst)
-    record, sv = _solve(pm, limit, "place:gaps")
+    record, solver = _solve(pm, limit, "place:gaps")
 
     # Count the nets again from the slots
-    q = dataclasses.replace(p, slots=read_slots(pm, sv), breaks=int(sv.Value(pm.breaks)),
-                            row_breaks=int(sv.Value(pm.row_breaks)), solves=p.solves + [record])
-    counted, solved = max(gap_nets(q), default=0), int(sv.Value(worst))
+    q = dataclasses.replace(placement, slots=read_slots(pm, solver), breaks=int(solver.Value(pm.breaks)),
+                            row_breaks=int(solver.Value(pm.row_breaks)), solves=placement.solves + [record])
+    counted, solved = max(gap_nets(q), default=0), int(solver.Value(worst))
     if counted != solved or q.slots[-1].site + 1 != q.sites:
         raise SolveError(pm.cell, record.name, record.status, record.work,
                          f"{pm.cell}: the gap solve reads {solved} signal nets over its worst gap "
@@ -578,31 +578,32 @@ def place_order(circuit: Circuit, order: str, limit: float = PLACE_LIMIT) -> Pla
     return solve_least_gap(pm, limit)
 
 
-def widen(p: Placement, gap: int) -> Placement:
+def widen(placement: Placement, gap: int) -> Placement:
     """A copy with one empty site in gap `gap`, between slots gap and gap + 1."""
-    count = len(p.slots)
+    count = len(placement.slots)
     if isinstance(gap, bool) or not isinstance(gap, int) or not 0 <= gap < count - 1:
         gaps = f"gaps 0 to {count - 2}" if count > 1 else "no gap"
-        raise ValueError(f"{p.cell}: cannot widen gap {gap!r} of {count} slots ({gaps})")
-    added = list(p.added or [0] * count)
+        raise ValueError(f"{placement.cell}: cannot widen gap {gap!r} of {count} slots ({gaps})")
+    added = list(placement.added or [0] * count)
     added[gap + 1] += 1
-    slots = [dataclasses.replace(s, site=s.site + (k > gap)) for k, s in enumerate(p.slots)]
-    return dataclasses.replace(p, slots=slots, sites=p.sites + 1, added=tuple(added), solves=list(p.solves))
+    slots = [dataclasses.replace(s, site=s.site + (k > gap)) for k, s in enumerate(placement.slots)]
+    return dataclasses.replace(placement, slots=slots, sites=placement.sites + 1, added=tuple(added),
+                               solves=list(placement.solves))
 
 
-def committed_text(p: Placement, order: str, header: str) -> str:
+def committed_text(placement: Placement, order: str, header: str) -> str:
     """A committed placement file: the header comment line, the order it was found with, its
     sites and its columns left to right. An empty header leaves the comment out, which only a
     comparison of two placements should ask for."""
     if order not in ORDERS:
-        raise ValueError(f"{p.cell}: no placement order {order!r} (orders: {', '.join(ORDERS)})")
+        raise ValueError(f"{placement.cell}: no placement order {order!r} (orders: {', '.join(ORDERS)})")
     if "\n" in header or "\r" in header:
-        raise ValueError(f"{p.cell}: the header of a committed placement must be one line")
+        raise ValueError(f"{placement.cell}: the header of a committed placement must be one line")
     lines = [header if header.startswith("#") else f"# {header}"] if header.strip() else []
-    lines += [f'order = "{order}"', f"sites = {p.sites}", "columns = ["]
-    for k, s in enumerate(p.slots):
+    lines += [f'order = "{order}"', f"sites = {placement.sites}", "columns = ["]
+    for k, s in enumerate(placement.slots):
         lines.append(f"  {{ column = {json.dumps(column_id(s.column))}, flip_n = {str(s.flip_n).lower()}, "
-                     f"flip_p = {str(s.flip_p).lower()}, space = {p.space(k)} }},")
+                     f"flip_p = {str(s.flip_p).lower()}, space = {placement.space(k)} }},")
     lines.append("]")
     return "\n".join(lines) + "\n"
 
@@ -708,20 +709,20 @@ def place_committed(circuit: Circuit, committed: dict, limit: float = PLACE_LIMI
     for a, b in zip(nodes, nodes[1:]):
         pm.m.Add(pm.arc[a, b] == 1)
     try:
-        p = solve_placement(pm, limit)
+        placement = solve_placement(pm, limit)
     except SolveError as e:
         raise SolveError(e.cell, e.model, e.status, e.work,
                          f"{circuit.name}: the placement model ends {e.status} on the {where} "
                          f"(model '{e.model}', {e.work:.3f} work units)") from e
-    solved = [(index[column_id(s.column)], (s.flip_n, s.flip_p)) for s in p.slots]
+    solved = [(index[column_id(s.column)], (s.flip_n, s.flip_p)) for s in placement.slots]
     if solved != nodes:
         raise ValueError(f"{circuit.name}: the solved order differs from the {where}")
 
     # Add the committed empty sites
     for k, (*_, space) in enumerate(committed["columns"]):
         for _ in range(space):
-            p = widen(p, k - 1)
-    if p.sites != committed["sites"]:
+            placement = widen(placement, k - 1)
+    if placement.sites != committed["sites"]:
         raise ValueError(f"{circuit.name}: the {where} states {committed['sites']} sites, "
-                         f"its placement takes {p.sites}")
-    return p
+                         f"its placement takes {placement.sites}")
+    return placement

@@ -69,121 +69,121 @@ class RouteModel:
     length: list
 
 
-def _net_arcs(pb: Problem, n):
+def _net_arcs(problem: Problem, n):
     """The arcs of one net's flow: (a, b, element or None, kind)."""
-    g = pb.grid
+    grid = problem.grid
     arcs = []
-    for key, (a, b, cost, rects) in list(g.wires.items()) + list(g.vias.items()):
-        if n in pb.allowed[key]:
+    for key, (a, b, cost, rects) in list(grid.wires.items()) + list(grid.vias.items()):
+        if n in problem.allowed[key]:
             arcs.append((a, b, key, "element"))
-    for i, keys in enumerate(pb.term[n]):
+    for i, keys in enumerate(problem.term[n]):
         for key in keys:
             arcs.append((("T", n, i), key, key, "terminal"))
-    for key in pb.pins.get(n, []):
+    for key in problem.pins.get(n, []):
         arcs.append((key, ("P", n), key, "pin"))
     return arcs
 
 
-def _sinks(pb: Problem, n) -> list:
+def _sinks(problem: Problem, n) -> list:
     """The ends of a net's route after its root, its first terminal: the other terminals, then
     the pin."""
-    ends = [("T", n, i) for i in range(len(pb.term[n]))] + ([("P", n)] if n in pb.pins else [])
+    ends = [("T", n, i) for i in range(len(problem.term[n]))] + ([("P", n)] if n in problem.pins else [])
     return ends[1:]
 
 
-def model_size(pb: Problem) -> tuple[int, int]:
+def model_size(problem: Problem) -> tuple[int, int]:
     """The variables and constraints that build_model would make, counted without making them."""
-    g = pb.grid
-    elements = list(g.nodes) + list(g.vias)
-    variables = sum(len(pb.allowed[k]) for k in elements + list(g.wires))
-    variables += len(g.m1_y)
-    constraints = sum(1 for k in elements if len(pb.allowed[k]) > 1)
-    constraints += 2 * sum(len(pb.allowed[k]) for k in list(g.vias) + list(g.wires))
-    for ka, kb in pb.pairs:
-        constraints += sum(1 for n in pb.allowed[ka] for m in pb.allowed[kb] if n != m)
-    for ka, kb in pb.cut_pairs:
-        constraints += len(pb.allowed[ka]) * len(pb.allowed[kb])
-    constraints += sum(len(pb.allowed[k]) for k in g.nodes if k[0] == "m1") + 1
-    for n in pb.nets:
-        if pb.arity(n) < 2:
+    grid = problem.grid
+    elements = list(grid.nodes) + list(grid.vias)
+    variables = sum(len(problem.allowed[k]) for k in elements + list(grid.wires))
+    variables += len(grid.m1_y)
+    constraints = sum(1 for k in elements if len(problem.allowed[k]) > 1)
+    constraints += 2 * sum(len(problem.allowed[k]) for k in list(grid.vias) + list(grid.wires))
+    for ka, kb in problem.pairs:
+        constraints += sum(1 for n in problem.allowed[ka] for m in problem.allowed[kb] if n != m)
+    for ka, kb in problem.cut_pairs:
+        constraints += len(problem.allowed[ka]) * len(problem.allowed[kb])
+    constraints += sum(len(problem.allowed[k]) for k in grid.nodes if k[0] == "m1") + 1
+    for n in problem.nets:
+        if problem.arity(n) < 2:
             continue
-        arcs = _net_arcs(pb, n)
-        sinks = _sinks(pb, n)
+        arcs = _net_arcs(problem, n)
+        sinks = _sinks(problem, n)
         vertices = set()
         for a, b, *_ in arcs:
             vertices |= {a, b}
         variables += 2 * len(arcs) * (1 + len(sinks))
         constraints += len(arcs) + 2 * len(arcs) * len(sinks) + len(vertices) * len(sinks)
-        constraints += sum(1 for k in g.nodes if n in pb.allowed[k])
-        cand = pb.pins.get(n, [])
+        constraints += sum(1 for k in grid.nodes if n in problem.allowed[k])
+        cand = problem.pins.get(n, [])
         if cand:
             variables += len(cand)
             constraints += 1 + len(cand)
-            constraints += sum(len(pb.allowed[k2]) for key in cand for k2 in pb.pin_keep[key])
+            constraints += sum(len(problem.allowed[k2]) for key in cand for k2 in problem.pin_keep[key])
     return variables, constraints
 
 
-def build_model(pb: Problem, m1_cap: int = M1_TRACK_CAP) -> RouteModel:
+def build_model(problem: Problem, m1_cap: int = M1_TRACK_CAP) -> RouteModel:
     """The grid model: each element taken by one net at most, spacing and cut pairs as clauses,
     and each net a tree from its first terminal to its other ends, as directed arcs that carry
     one flow a sink. Undirected flows took CP-SAT several times the work to prove the least cost
     of oxf_buf_x2."""
-    g = pb.grid
+    grid = problem.grid
     m = cp_model.CpModel()
-    elements = list(g.nodes) + list(g.vias)
+    elements = list(grid.nodes) + list(grid.vias)
     x = {}
-    for key in elements + list(g.wires):
-        for n in pb.allowed[key]:
+    for key in elements + list(grid.wires):
+        for n in problem.allowed[key]:
             x[n, key] = m.NewBoolVar("")
-    tracks = {j: m.NewBoolVar(f"track{j}") for j in g.m1_y}
+    tracks = {j: m.NewBoolVar(f"track{j}") for j in grid.m1_y}
 
     # One net a node or via at most
     for key in elements:
-        if len(pb.allowed[key]) > 1:
-            m.AddAtMostOne(x[n, key] for n in pb.allowed[key])
+        if len(problem.allowed[key]) > 1:
+            m.AddAtMostOne(x[n, key] for n in problem.allowed[key])
 
     # A via or wire is used only with both its ends on the same net
-    for key in list(g.vias) + list(g.wires):
-        a, b = g.ends(key)
-        for n in pb.allowed[key]:
+    for key in list(grid.vias) + list(grid.wires):
+        a, b = grid.ends(key)
+        for n in problem.allowed[key]:
             m.AddImplication(x[n, key], x[n, a])
             m.AddImplication(x[n, key], x[n, b])
 
     # Spacing between nets, and between cuts whatever their nets
-    for ka, kb in pb.pairs:
-        for n in pb.allowed[ka]:
-            for o in pb.allowed[kb]:
+    for ka, kb in problem.pairs:
+        for n in problem.allowed[ka]:
+            for o in problem.allowed[kb]:
                 if n != o:
                     m.AddBoolOr([x[n, ka].Not(), x[o, kb].Not()])
-    for ka, kb in pb.cut_pairs:
-        for n in pb.allowed[ka]:
-            for o in pb.allowed[kb]:
+    for ka, kb in problem.cut_pairs:
+        for n in problem.allowed[ka]:
+            for o in problem.allowed[kb]:
                 m.AddBoolOr([x[n, ka].Not(), x[o, kb].Not()])
 
     # met1 tracks used, capped
-    for key in g.nodes:
+    for key in grid.nodes:
         if key[0] == "m1":
-            for n in pb.allowed[key]:
+            for n in problem.allowed[key]:
                 m.AddImplication(x[n, key], tracks[key[2]])
     m.Add(sum(tracks.values()) <= m1_cap)
 
     # Nets as trees. A used wire or via takes one direction away from the root; each sink's
     # flow runs only on taken directions. A terminal's arc to a node it owns may stay unused.
     length, pins, touch = [], {}, {}
-    for key in list(g.wires) + list(g.vias):
-        cost = (g.wires.get(key) or g.vias[key])[2]
-        for n in pb.allowed[key]:
+    for key in list(grid.wires) + list(grid.vias):
+        cost = (grid.wires.get(key) or grid.vias[key])[2]
+        for n in problem.allowed[key]:
             length.append(cost * x[n, key])
-            for end in g.ends(key):
+            for end in grid.ends(key):
                 touch.setdefault((n, end), []).append(x[n, key])
-    for n in pb.nets:
-        if pb.arity(n) < 2:
+    for n in problem.nets:
+        if problem.arity(n) < 2:
             continue
-        if n in pb.pins:
-            pins[n] = {key: m.NewBoolVar("") for key in pb.pins[n]}
+        if n in problem.pins:
+            pins[n] = {key: m.NewBoolVar("") for key in problem.pins[n]}
         root = ("T", n, 0)
         directed = []
-        for a, b, key, kind in _net_arcs(pb, n):
+        for a, b, key, kind in _net_arcs(problem, n):
             lit = pins[n][key] if kind == "pin" else x[n, key]
             ab, ba = m.NewBoolVar(""), m.NewBoolVar("")
             if kind == "terminal":
@@ -191,7 +191,7 @@ def build_model(pb: Problem, m1_cap: int = M1_TRACK_CAP) -> RouteModel:
             else:
                 m.Add(ab + ba == lit)
             directed += [(a, b, ab), (b, a, ba)]
-        for sink in _sinks(pb, n):
+        for sink in _sinks(problem, n):
             balance = {}
             for a, b, lit in directed:
                 f = m.NewBoolVar("")
@@ -202,8 +202,8 @@ def build_model(pb: Problem, m1_cap: int = M1_TRACK_CAP) -> RouteModel:
                 m.Add(sum(terms) == (-1 if v == root else 1 if v == sink else 0))
 
         # a node is used only with a used wire or via on it, or as the pin
-        for key in g.nodes:
-            if n in pb.allowed[key]:
+        for key in grid.nodes:
+            if n in problem.allowed[key]:
                 more = [pins[n][key]] if n in pins and key in pins[n] else []
                 m.AddBoolOr([x[n, key].Not()] + touch.get((n, key), []) + more)
 
@@ -212,91 +212,93 @@ def build_model(pb: Problem, m1_cap: int = M1_TRACK_CAP) -> RouteModel:
         m.AddExactlyOne(lits.values())
         for key, lit in lits.items():
             m.AddImplication(lit, x[n, key])
-            for k2 in pb.pin_keep[key]:
-                for o in pb.allowed[k2]:
+            for k2 in problem.pin_keep[key]:
+                for o in problem.allowed[k2]:
                     m.AddImplication(lit, x[o, k2].Not())
 
-    for n, key in sorted(pb.beside, key=repr):
+    for n, key in sorted(problem.beside, key=repr):
         length.append(BESIDE_COST * x[n, key])
     m.Minimize(sum(length))
-    return RouteModel(m, pb, x, pins, tracks, length)
+    return RouteModel(m, problem, x, pins, tracks, length)
 
 
-def add_cut(rm: RouteModel, cut: A.Cut) -> None:
+def add_cut(route_model: RouteModel, cut: A.Cut) -> None:
     """Add a row the route broke: not all of `cut.all_of` taken by its net unless one of
     `cut.one_of` is."""
     n = cut.net
-    lits = [rm.x[n, k].Not() for k in cut.all_of] + [rm.x[n, k] for k in cut.one_of if (n, k) in rm.x]
-    rm.model.AddBoolOr(lits)
+    lits = ([route_model.x[n, k].Not() for k in cut.all_of]
+            + [route_model.x[n, k] for k in cut.one_of if (n, k) in route_model.x])
+    route_model.model.AddBoolOr(lits)
 
 
-def route(fr: Frame, circuit, rules, limit: float = ROUTE_LIMIT, m1_cap: int = M1_TRACK_CAP,
+def route(frame: Frame, circuit, rules, limit: float = ROUTE_LIMIT, m1_cap: int = M1_TRACK_CAP,
           max_variables: int = MAX_VARIABLES, max_constraints: int = MAX_CONSTRAINTS,
           problem: Problem | None = None) -> Routing:
-    pb = problem or build_problem(fr, circuit, rules)
-    variables, constraints = model_size(pb)
+    problem = problem or build_problem(frame, circuit, rules)
+    variables, constraints = model_size(problem)
     if variables > max_variables or constraints > max_constraints:
-        raise ModelTooLarge(fr.cell, variables, constraints, max_variables, max_constraints)
-    rm = build_model(pb, m1_cap)
+        raise ModelTooLarge(frame.cell, variables, constraints, max_variables, max_constraints)
+    route_model = build_model(problem, m1_cap)
     work = 0.0
     for rnd in range(1, CUT_ROUNDS + 1):
-        size = (len(rm.model.Proto().variables), len(rm.model.Proto().constraints))
+        size = (len(route_model.model.Proto().variables), len(route_model.model.Proto().constraints))
         try:
-            status, sv = solve(rm.model, limit, fr.cell, "route", allow_infeasible=True,
-                               params=SOLVER_PARAMS)
+            status, solver = solve(route_model.model, limit, frame.cell, "route",
+                                   allow_infeasible=True, params=SOLVER_PARAMS)
         except SolveError as e:
             e.variables, e.constraints = size
             e.work += work
             raise
-        work += sv.ResponseProto().deterministic_time
+        work += solver.ResponseProto().deterministic_time
 
         # Raise a proof of INFEASIBLE apart from other stops, because the caller rejects the
         # placement on it and places again. Rows added after a solve are implied by the
         # rules, so the proof holds for the whole model.
         if status == "INFEASIBLE":
-            raise RouteInfeasible(fr.cell, work, *size)
-        used, pin_nodes = _read(rm, sv)
-        found = A.check(pb, used, pin_nodes, m1_cap=m1_cap)
+            raise RouteInfeasible(frame.cell, work, *size)
+        used, pin_nodes = _read(route_model, solver)
+        found = A.check(problem, used, pin_nodes, m1_cap=m1_cap)
         broken = [f for f in found if not isinstance(f, A.Cut)]
         if broken:
-            raise SolveError(fr.cell, "route", f"a solution that breaks its own rows ({broken[0]})", work)
+            raise SolveError(frame.cell, "route", f"a solution that breaks its own rows ({broken[0]})", work)
         if not found:
-            total = int(round(sv.ObjectiveValue()))
-            return _routing(pb, used, pin_nodes, status, work, total, size, rnd)
+            total = int(round(solver.ObjectiveValue()))
+            return _routing(problem, used, pin_nodes, status, work, total, size, rnd)
         # Rows only remove solutions, so the least cost found is a bound for the next solve.
-        rm.model.Add(sum(rm.length) >= int(round(sv.ObjectiveValue())))
+        route_model.model.Add(sum(route_model.length) >= int(round(solver.ObjectiveValue())))
         for cut in found:
-            add_cut(rm, cut)
-    raise SolveError(fr.cell, "route", f"notch or area rows still broken after {CUT_ROUNDS} solves",
+            add_cut(route_model, cut)
+    raise SolveError(frame.cell, "route", f"notch or area rows still broken after {CUT_ROUNDS} solves",
                      work)
 
 
-def _read(rm: RouteModel, sv) -> tuple[dict, dict]:
+def _read(route_model: RouteModel, solver) -> tuple[dict, dict]:
     used = {}
-    for (n, key), lit in rm.x.items():
-        if sv.Value(lit):
+    for (n, key), lit in route_model.x.items():
+        if solver.Value(lit):
             used.setdefault(n, set()).add(key)
-    pin_nodes = {n: key for n, lits in rm.pins.items() for key, lit in lits.items() if sv.Value(lit)}
+    pin_nodes = {n: key for n, lits in route_model.pins.items() for key, lit in lits.items()
+                 if solver.Value(lit)}
     return used, pin_nodes
 
 
-def _routing(pb: Problem, used, pin_nodes, status, work, length, size, rounds) -> Routing:
-    rt = routing_of(pb, used, pin_nodes, status, rounds)
-    rt.work, rt.length, rt.variables, rt.constraints = work, length, size[0], size[1]
-    return rt
+def _routing(problem: Problem, used, pin_nodes, status, work, length, size, rounds) -> Routing:
+    routing = routing_of(problem, used, pin_nodes, status, rounds)
+    routing.work, routing.length, routing.variables, routing.constraints = work, length, size[0], size[1]
+    return routing
 
 
-def routing_of(pb: Problem, used: dict, pin_nodes: dict, status: str, rounds: int) -> Routing:
+def routing_of(problem: Problem, used: dict, pin_nodes: dict, status: str, rounds: int) -> Routing:
     """The shapes, cuts and pins that a route's elements draw."""
-    g = pb.grid
+    grid = problem.grid
     shapes, cuts, pins, stubs, m1_length = {}, [], {}, 0, 0
     for n in sorted(used):
         lst = []
         for key in sorted(used[n], key=repr):
-            if key[0] == "m1" and key in g.wires:
-                a, b = g.ends(key)
+            if key[0] == "m1" and key in grid.wires:
+                a, b = grid.ends(key)
                 m1_length += abs(b[1] - a[1])
-            for lay, rc in g.rects(key).items():
+            for lay, rc in grid.rects(key).items():
                 if lay == "licon":
                     cuts.append(("polycont", n, rc))
                     if key[2] != 0:
@@ -307,7 +309,7 @@ def routing_of(pb: Problem, used: dict, pin_nodes: dict, status: str, rounds: in
                     lst.append((lay, rc))
         shapes[n] = lst
     for n, key in pin_nodes.items():
-        pins[n] = g.nodes[key]["li"]
-    tracks = len({k[2] for keys in used.values() for k in keys if k[0] == "m1" and k in g.nodes})
-    return Routing(pb.frame.cell, shapes, cuts, pins, status, 0.0, 0, tracks, 0, 0, stubs, rounds,
+        pins[n] = grid.nodes[key]["li"]
+    tracks = len({k[2] for keys in used.values() for k in keys if k[0] == "m1" and k in grid.nodes})
+    return Routing(problem.frame.cell, shapes, cuts, pins, status, 0.0, 0, tracks, 0, 0, stubs, rounds,
                    used, pin_nodes, m1_length)

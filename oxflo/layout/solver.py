@@ -14,23 +14,23 @@ class SolveError(RuntimeError):
 
 def solve(model: cp_model.CpModel, limit: float, cell: str, name: str,
           allow_infeasible: bool = False, fixed_search: bool = False, params=None):
-    sv = cp_model.CpSolver()
+    solver = cp_model.CpSolver()
     if fixed_search:
-        sv.parameters.search_branching = sv.parameters.FIXED_SEARCH
+        solver.parameters.search_branching = solver.parameters.FIXED_SEARCH
     for key, value in (params or {}).items():
-        setattr(sv.parameters, key, value)
-    sv.parameters.num_workers = T.SOLVER_WORKERS
-    sv.parameters.random_seed = T.SOLVER_SEED
-    sv.parameters.max_deterministic_time = float(limit)
-    sv.parameters.max_time_in_seconds = 1e9   # no limit by seconds
-    st = sv.Solve(model)
-    status = sv.StatusName(st)
-    work = sv.ResponseProto().deterministic_time
+        setattr(solver.parameters, key, value)
+    solver.parameters.num_workers = T.SOLVER_WORKERS
+    solver.parameters.random_seed = T.SOLVER_SEED
+    solver.parameters.max_deterministic_time = float(limit)
+    solver.parameters.max_time_in_seconds = 1e9   # no limit by seconds
+    st = solver.Solve(model)
+    status = solver.StatusName(st)
+    work = solver.ResponseProto().deterministic_time
 
     # Treat FEASIBLE as a failure. It is the best found when the limit stopped the search, and
     # no best-so-far layout is ever written.
     if status == "OPTIMAL":
-        return status, sv
+        return status, solver
     if status == "INFEASIBLE" and allow_infeasible:
-        return status, sv
+        return status, solver
     raise SolveError(cell, name, status, work)

@@ -28,8 +28,8 @@ def tap_frame(cell: str, rules):
         else:
             shapes.append(("locali", Rect(x - c, y - c - le, x + c, H)))
 
-    fr = Frame(cell, W, H, implants=tap_implants(cell, W, H, taps, rules))
-    return fr, shapes
+    frame = Frame(cell, W, H, implants=tap_implants(cell, W, H, taps, rules))
+    return frame, shapes
 
 
 def tap_implants(cell, W, H, taps, rules):
