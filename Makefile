@@ -128,9 +128,10 @@ build/cases/climb/%.txt: $(CASE_DIR)/%.toml $(OXFLO_PY) $(RULES)
 	@mkdir -p $(@D)
 	-$(PYTHON) -m oxflo.cli climb $< --workers 3 --report $@
 
-# The placer and router report (committed): statuses and deterministic work of every solve.
-report: $(MAGS) $(CASE_REPORTS) $(CLIMB_REPORTS)
-	$(PYTHON) -m oxflo.cli report $(CELLS:%=build/place/%.txt) $(CASE_REPORTS) $(CLIMB_REPORTS) -o docs/layout.md
+# The placer and router report (committed): statuses and deterministic work of every solve,
+# and the pin access of each cell's LEF.
+report: $(MAGS) $(LEF) $(CASE_REPORTS) $(CLIMB_REPORTS)
+	$(PYTHON) -m oxflo.cli report $(CELLS:%=build/place/%.txt) $(CASE_REPORTS) $(CLIMB_REPORTS) $(LEF) -o docs/layout.md
 
 # Search and acceptance of each flip-flop case at its committed placement, on one core.
 bench-route:

@@ -2,17 +2,18 @@ Design review table
 ===================
 
 The table below holds every finding of the design reviews of Oxflo, with the case in which it
-fails, its severity, the fix or the reason for none, and the test, signoff check or run that
-covers it. DR ids are those of "Design review of the Oxflo architecture" (DR1-DR12 from its first
-round, DR13-DR16 from "Review of the flip-flop step", DR17-DR21 from "Review of the routing
-change", DR22-DR32 from "Review of the routing search"), C ids C1-C3 are the cases of the second
-reading of the plan and the specification, C4-C5 are what the routing probes of the flip-flop
-cases found, C6-C8 what the router on the grid at the rules' pitch found, C9-C10 what the
-first listed flip-flop, oxf_dffr_x1, found, and R1-R3 the
-findings of one reviewer's reading of that router (the change, the issue and the plan, with
-scratch layouts through Magic, KLayout and signoff). An
-entry marked open names the build-order step of "Oxflo architecture", Sect. 10, and the row of
-``signoff/pending`` or ``tests/misses.txt`` that holds it until then.
+fails, its severity, the fix or the reason for none, and the test, signoff check or run that covers
+it. DR ids are those of "Design review of the Oxflo architecture" (DR1-DR12 from its first round,
+DR13-DR16 from "Review of the flip-flop step", DR17-DR21 from "Review of the routing change",
+DR22-DR32 from "Review of the routing search", DR33-DR38 from "Review of measurement,
+characterisation and the block"), N1 the finding of that review's reading of the code, C ids C1-C3
+are the cases of the second reading of the plan and the specification, C4-C5 are what the routing
+probes of the flip-flop cases found, C6-C8 what the router on the grid at the rules' pitch found,
+C9-C10 what the first listed flip-flop, oxf_dffr_x1, found, and R1-R3 the findings of one
+reviewer's reading of that router (the change, the issue and the plan, with scratch layouts through
+Magic, KLayout and signoff). An entry marked open names the build-order step of "Oxflo
+architecture", Sect. 10, and the row of ``signoff/pending`` or ``tests/misses.txt`` that holds it
+until then.
 
 The review gave DR1-DR12 categories only, so the project rated them and the cases C1-C8 itself:
 high where the failure stops the build, fails sign-off, leaves a figure unmeasurable or lets a
@@ -351,6 +352,75 @@ cell that misses the specification be signed off, and medium otherwise.
        licon.5c inside it.
      - ``tests/test_route.py::test_narrow_nfet_carries_a_signal_contact`` (0.36 and 0.37 um, built
        and routed). Open: the flip-flops' drc and lvs at 0.36 um (``brief:cell:oxf_dffr_x1``)
+   * - DR33
+     - A poly contact was sized by the mcon's rule
+     - ``build_grid`` cut the poly contact from ct.1 while ``pad_rows`` and the frame used
+       licon.1. Both are 0.17 um in the kit, but with ct.1 at 0.16 um in a copy of the table the
+       router refused oxf_inv_x1 (notch rows still broken after 16 solves) and oxf_dffr_x1 (4
+       conflicts on RESET_B), and oxf_buf_x2 took about 13 minutes.
+     - high
+     - Each cut by its own rule: licon.1 for the poly contact, its poly pad and li1 pad, ct.1 for
+       the mcon and its met1 pad and for the rails' mcon.
+     - ``tests/test_grid.py::test_each_cut_is_sized_by_its_own_rule`` (ct.1 at 0.16 um moves
+       only the mcon and its met1 pad, by one unit a side; licon.1 at 0.18 um moves only the poly
+       contacts), ``tests/test_grid.py::test_inverter_routes_with_a_smaller_mcon``; both fail on
+       the grid before the fix. The .mag of every cell and flip-flop case was byte-equal before
+       and after at the kit's values.
+   * - DR34
+     - The CLK pin took no stacked via
+     - In a block routed by OpenROAD, the via1 pad over oxf_dffr_x1's CLK access point at
+       (1.68, 1.665) stood 0.125 um from the cell's own mcon pad on the track below, under m1.2
+       (0.14 um); the router jogged met1 to every instance. Read from the committed LEF, Q had
+       no such point either.
+     - medium
+     - The pin keep-out of the routing model is the met1 of an mcon with a via1 stacked on it
+       (the larger of the two pads, 0.32 x 0.26 um, from via.1a, via.4a and via.5a), so every
+       pin keeps one access point where both stack. oxf_dffr_x1 and the ``ff_dffr`` case no
+       longer routed at their 20-site placement (6 conflicts after 200 rounds); the climb
+       committed 22 sites (order gaps, empty sites at gaps 1 and 9), and ``ff_dffsr`` still
+       routes at its 26.
+     - ``tests/test_access.py`` (every signal pin of every listed cell has an access point, read
+       from its committed LEF; met1 at m1.2 from the pad and one unit nearer, on two sides;
+       li1 that holds the mcon; the pin's own met1; garbled LEFs); the pin table of
+       ``docs/layout.md``. Open: the pin table of the routed block (build-order step 4,
+       ``oxflo:routed``)
+   * - DR35
+     - The tuned/seed capacitance bar is out of reach from a seed at the floor
+     - With the settled window the CLK pin charge is ck1's gate charge plus the wire; a seed with
+       ck1 at 0.36/0.42 um leaves the loop only the 0.61 fF wire.
+     - high
+     - The seed is the model's least widths at the fitted P/N ratio; the route search weighs the
+       CLK net's length and nearness to clkn.
+     - Open: the seed model (build-order step 5) and the sizing loop (step 6),
+       ``brief:cell:oxf_dffsr_x1_seed`` and ``oxflo:spec:dffsr_x1_clk_cap_vs_seed``
+   * - DR36
+     - ORFS stops at floorplan without a tie cell
+     - Floorplan runs repair_tie_fanout and looks up oxf_tiehl in the Liberty (STA-2200).
+     - high
+     - The platform sets SKIP_REPAIR_TIE_FANOUT until oxf_tiehl is listed, and the workload has
+       no constant net.
+     - Open: the routed block (build-order step 4), ``oxflo:routed``
+   * - DR37
+     - ORFS synthesis deletes the FO4 loads
+     - One stage through ORFS's synthesis kept 2 of 5 inverters, so every chain was fan-out 1.
+     - high
+     - The mapped netlist goes in through SYNTH_NETLIST_FILES, without Yosys.
+     - Open: the routed block (build-order step 4), ``oxflo:routed``
+   * - DR38
+     - Constraint tables overrun the CI budget
+     - About 3,900 transients at 1 ps and 5 ns windows, 36 minutes on 2 cores.
+     - medium
+     - Tables bisected to 5 ps with 2 ns windows, the budget benches to 1 ps.
+     - Open: the sequential characterisation (build-order step 3),
+       ``brief:charz:constraint_tables``
+   * - N1
+     - The layout package named its main objects fr, pb, rt and g
+     - Most functions of ``oxflo/layout`` and the CLI used the abbreviations for the frame, the
+       problem, the routing and the grid, against the team's style.
+     - medium
+     - Whole words: frame, problem, routing, grid, gate, route_model, solver, placement.
+     - A byte-equal run before and after: the .mag of every cell and both flip-flop cases equal,
+       and the test suite passing unchanged (256 tests)
    * - C1
      - Constraints at one slew let timing analysis pass failing paths
      - A scalar setup, hold, recovery or removal at the middle slew is off by tens of ps at a 1 ns

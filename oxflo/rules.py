@@ -19,6 +19,7 @@ REQUIRED = (
     "li.1", "li.3", "li.5", "li.6",
     "ct.1", "ct.2", "ct.4",
     "m1.1", "m1.2", "m1.4", "m1.5", "m1.6",
+    "via.1a", "via.4a", "via.5a",
     "nwell.1", "nwell.2a",
     "nsdm.1", "nsdm.2", "psdm.1", "psdm.2", "psdm.5a", "nsd.5b", "psd.5b",
     "nsd.10b", "psd.10b",

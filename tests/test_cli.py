@@ -10,6 +10,7 @@ from oxflo.circuits import load_cell
 from oxflo.layout.route import RouteInfeasible
 from oxflo.layout.solver import SolveError
 from oxflo.rules import load_rules
+from test_access import CASES as CASES_ACCESS, HEAD as ACCESS_HEAD, PIN_A
 from test_route import pins_on_tracks
 
 
@@ -81,6 +82,35 @@ def test_report_of_a_garbled_file_fails(tmp_path):
     bad.write_text("no header here\n")
     with pytest.raises(cli.ReportError, match="not a layout report"):
         cli.collect_reports([bad], "0000000")
+
+
+def _macro_lef(name, body):
+    path = CASES_ACCESS / f"{name}.lef"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"{ACCESS_HEAD}MACRO {name}\n  SIZE 0.960 BY 3.330 ;\n{body}END {name}\nEND LIBRARY\n")
+    return path
+
+
+def test_report_lists_the_pin_access_of_each_lef():
+    # DR34: one row a signal pin, with its count and points; a pin without one says none
+    free = _macro_lef("oxf_access_free", PIN_A)
+    crowded = _macro_lef("oxf_access_crowded", PIN_A + "  OBS\n      LAYER met1 ;\n"
+                         "        RECT 0.080 1.930 0.400 2.075 ;\n  END\n")
+    text = cli.collect_reports([free, crowded], "0000000")
+    assert "## Pin access" in text and "(0.32 x 0.26 um)" in text
+    assert "| oxf_access_free | A | 1 | (0.24, 1.665) |" in text
+    assert "| oxf_access_crowded | A | 0 | none |" in text
+
+
+def test_report_of_a_garbled_lef_fails():
+    bad = _macro_lef("oxf_access_garbled", PIN_A.replace("RECT 0.155 1.580 0.325 1.750", "RECT 0.155"))
+    with pytest.raises(cli.ReportError, match="oxf_access_garbled.lef: no pin access of oxf_access_garbled"):
+        cli.collect_reports([bad], "0000000")
+    other = _macro_lef("oxf_access_other", PIN_A)
+    renamed = other.with_name("oxf_access_renamed.lef")
+    renamed.write_text(other.read_text())
+    with pytest.raises(cli.ReportError, match="no pin access of oxf_access_renamed"):
+        cli.collect_reports([renamed], "0000000")
 
 
 def _repo(path):

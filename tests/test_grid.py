@@ -191,3 +191,20 @@ def test_inverter_routes_with_a_smaller_mcon():
     assert routing.status == "OPTIMAL"
     cuts = {(kind, r.x2 - r.x1, r.y2 - r.y1) for kind, _, r in routing.cuts}
     assert cuts == {("polycont", u(0.17), u(0.17))}
+
+
+def test_pin_keep_out_is_the_pad_of_a_stacked_via():
+    # DR34: met1 at m1.2 from the pad of an mcon with a via1 stacked on it is clear of a pin,
+    # one unit nearer it crowds the pin, on either side; so does an mcon pad on the next track
+    # that stood 0.125 um from the via1 pad over oxf_dffr_x1's CLK pin
+    space = {layer: u(RULES[rule]) for layer, rule in G.SPACE_RULE.items()}
+    key = ("li", u(0.24), u(1.665))
+    pad = Rect(u(0.08), u(1.535), u(0.40), u(1.795))
+    cases = {"above": Rect(pad.x1, pad.y2 + space["m1"], pad.x2, pad.y2 + 40),
+             "above, one unit near": Rect(pad.x1, pad.y2 + space["m1"] - 1, pad.x2, pad.y2 + 40),
+             "right": Rect(pad.x2 + space["m1"], pad.y1, pad.x2 + 40, pad.y2),
+             "right, one unit near": Rect(pad.x2 + space["m1"] - 1, pad.y1, pad.x2 + 40, pad.y2),
+             "mcon pad below": Rect(u(0.48) - 29, u(1.295) - 23, u(0.48) + 29, u(1.295) + 23)}
+    crowd = [("m1", name, rect) for name, rect in cases.items()]
+    assert G.pin_crowders(key, RULES, space, crowd) == sorted(
+        ["above, one unit near", "right, one unit near", "mcon pad below"], key=repr)

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from oxflo import template as T
+from oxflo.layout.access import stacked_pad
 from oxflo.layout.geometry import Frame, Rect, u
 
 # li1 lanes and rows every LI_STEP: it divides the 0.48 um site and puts two nets' li1 at
@@ -423,9 +424,9 @@ def build_problem(frame: Frame, circuit, rules) -> Problem:
 
 def pin_crowders(key, rules, space, crowd) -> list:
     """Elements of `crowd` ((element, Rect) on met1 or mcon) that would come too close to the
-    mcon and met1 pad of a pin on the li1 node `key`, whatever their net."""
-    c, side, end = u(rules["ct.1"]) // 2, u(rules["m1.5"]), u(rules["m1.4"])
+    mcon of a pin on the li1 node `key`, or to the met1 pad of that mcon with a via1 stacked on
+    it, whatever their net."""
+    c = u(rules["ct.1"]) // 2
     _, px, py = key
-    near = {"m1": Rect(px - c - side, py - c - end, px + c + side, py + c + end),
-            "mcon": Rect(px - c, py - c, px + c, py + c)}
+    near = {"m1": stacked_pad(px, py, rules), "mcon": Rect(px - c, py - c, px + c, py + c)}
     return sorted({k for lay, k, r in crowd if r.gap(near[lay]) < space[lay]}, key=repr)

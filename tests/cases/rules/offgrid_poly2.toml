@@ -256,6 +256,29 @@ what = "met1 minimum area"
 klayout = "m1.6 (line 563): m1.with_area(0..0.083)"
 magic = "area allm1,*obsm1 83000 140 (met1.6), line 4475"
 
+# ---------------------------------------------------------------- via1
+
+[rules."via.1a"]
+value = 0.15
+unit = "um"
+what = "via1 width"
+klayout = "via.1a_a (line 592): via_not_mt.width(0.15, euclidian); via.1a_b (line 594) length > 0.15"
+magic = "no via.1a rule as such: Magic draws via1 as the contact v1 whose met1 square is via.1a + 2 via.4a, width v1/m1 260 (via.1a + 2 * via.4a), line 4502"
+
+[rules."via.4a"]
+value = 0.055
+unit = "um"
+what = "met1 enclosure of via1"
+klayout = "via.4a (line 604): m1.edges.enclosing(rectVIA.drc(width == 0.15), 0.055, euclidian)"
+magic = "no via.4a rule as such: it is the margin of the v1 contact's 0.26 um met1 square round a 0.15 um cut, width v1/m1 260 (via.1a + 2 * via.4a), line 4502"
+
+[rules."via.5a"]
+value = 0.085
+unit = "um"
+what = "met1 enclosure of via1, two adjacent edges"
+klayout = "via.5a (line 610): m1.edges.enclosing(rectVIA.drc(width == 0.15), 0.085, projection) at line 607"
+magic = "no via.5a rule as such: the contact square's via.4a plus surround v1/m1 *m1,rm1 30 directional (via.5a - via.4a), line 4504"
+
 # ---------------------------------------------------------------- nwell
 
 [rules."nwell.1"]

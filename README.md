@@ -12,7 +12,7 @@ until the Liberty exists.
 | oxf_inv_x1 | Y = !A | 2 | 3.1968 | inv_1, 3.7536 |
 | oxf_buf_x2 | X = A | 4 | 6.3936 | buf_2, 5.0048 |
 | oxf_tap | well and substrate ties | 1 | 1.5984 | tapvpwrvgnd_1, 1.2512 |
-| oxf_dffr_x1 | rising-edge D flip-flop, active-low RESET_B, Q | 20 | 31.968 | dfrtp_1, 25.024 |
+| oxf_dffr_x1 | rising-edge D flip-flop, active-low RESET_B, Q | 22 | 35.1648 | dfrtp_1, 25.024 |
 
 The areas are the LEF outlines as `signoff run` records them. oxf_dffr_x1 is the minimum-width
 seed of the sizing loop (nfets 0.36 um, pfets 0.42 um): CLK loads one inverter alone, each latch
@@ -52,7 +52,10 @@ The router works on one grid: li1 lanes every 0.12 um and through every contact 
 every 0.12 um with the channel's rows and every met1 track's y, met1 on its seven signal tracks,
 and poly on the channel rows. Two nets' li1 can then stand 0.36 um apart, li.1 + li.3 rounded up
 to the step. A pin is li1 on an li1 x-track (x = 0.24 + 0.48 k) at a met1 track's y inside the
-channel, with room for an mcon and its met1 pad. A poly pad stands on its gate, or beside it as a
+channel, with room for an mcon and a via1 stacked on it: no met1 or mcon of the cell, of its
+own net or another, stands within m1.2 of the met1 pad that the two need (0.32 x 0.26 um, the
+via1's via.5a along the track and via.4a across it), so a block router can drop from met2 straight
+onto the pin. A poly pad stands on its gate, or beside it as a
 stub whose poly reaches the gate. Every element keeps its spacing to the fixed shapes along its
 whole length, wires included.
 
@@ -172,7 +175,7 @@ placement that routes.
 | `update-views` | `lef/*.lef` (committed) | `build/lef/*.lef` |
 | `test` | | the unit tests |
 | `check` | | `test`, `views`, then `signoff run signoff/oxflo.toml` |
-| `report` | `docs/layout.md` (committed) | every solve of the cells and the flip-flop cases, and the width climb of each flip-flop cell and case |
+| `report` | `docs/layout.md` (committed) | every solve of the cells and the flip-flop cases, the width climb of each flip-flop cell and case, and the pin access of each cell's LEF |
 | `bench-route` | `docs/bench-route.md` (committed) | search and acceptance of each flip-flop case at its committed placement, on one core |
 | `clock-wiring` | `docs/clock-wiring.md` (committed) | `signoff extract` of oxf_dffr_x1 and the kit's dfrtp_1, and `oxflo wirecap` on their CLK nets |
 | `clean` | | removes `build/` |
@@ -181,7 +184,7 @@ placement that routes.
 
 | file | what it holds | made by |
 |---|---|---|
-| `docs/layout.md` | status and deterministic work of every CP-SAT solve, the searches and the width climbs, and each cell's size | `make report` |
+| `docs/layout.md` | status and deterministic work of every CP-SAT solve, the searches and the width climbs, each cell's size, and the access points of every signal pin that take a stacked mcon and via1, read from the cell's LEF | `make report` |
 | `docs/bench-route.md` | seconds of search and acceptance of each flip-flop case on one core | `make bench-route` |
 | `docs/clock-wiring.md` | the CLK net's extracted wiring capacitance of oxf_dffr_x1 beside dfrtp_1's, summed from the C lines and measured by charge in ngspice | `make clock-wiring` |
 | `docs/ci-budget.md` | seconds per step of a timed 2-core CI run | a timed `bash .ci/run` |
