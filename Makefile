@@ -116,15 +116,16 @@ build/cases/place/%.txt: $(CASE_DIR)/%.toml $(OXFLO_PY) $(RULES)
 	@mkdir -p $(@D)
 	-$(PYTHON) -m oxflo.cli layout $< -o build/cases/mag/$*.mag --report $@
 
-# The width climb of each flip-flop cell and case from the placer's width, one worker an order.
+# The width climb of each flip-flop cell and case from the placer's width, one worker an order,
+# and whether it ends at the committed placement.
 CLIMB_CELLS   = oxf_dffr_x1
 CLIMB_REPORTS := $(CLIMB_CELLS:%=build/climb/%.txt) $(LAYOUT_CASES:%=build/cases/climb/%.txt)
 
-build/climb/%.txt: cells/%.toml $(OXFLO_PY) $(RULES)
+build/climb/%.txt: cells/%.toml $$(wildcard cells/$$*.place.toml) $(OXFLO_PY) $(RULES)
 	@mkdir -p $(@D)
 	-$(PYTHON) -m oxflo.cli climb $< --workers 3 --report $@
 
-build/cases/climb/%.txt: $(CASE_DIR)/%.toml $(OXFLO_PY) $(RULES)
+build/cases/climb/%.txt: $(CASE_DIR)/%.toml $$(wildcard $(CASE_DIR)/$$*.place.toml) $(OXFLO_PY) $(RULES)
 	@mkdir -p $(@D)
 	-$(PYTHON) -m oxflo.cli climb $< --workers 3 --report $@
 

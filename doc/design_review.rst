@@ -267,7 +267,9 @@ cell that misses the specification be signed off, and medium otherwise.
      - ``tests/test_search.py`` (``test_worst_gap_takes_the_most_conflicts_in_either_order``,
        ``test_worst_gap_ties_go_left_and_gate_lanes_count_nowhere``,
        ``test_worst_gap_of_one_column_fails``); the climbs of ``make report``
-       (``docs/layout.md``), where ff_dffsr routes at 26 sites after sites at gaps 2 and 11
+       (``docs/layout.md``). ff_dffsr's climb routed at 26 sites after sites at gaps 2 and 11;
+       since every pin keeps room for a stacked via (DR34) it routes at 28 (gaps 3, 11, 3 and
+       0), and the committed 26-site placement still routes and is accepted, so it stays
    * - DR25
      - A stated width does not fix the layout
      - Four ``ff_dffr`` placements are OPTIMAL at 20 sites, and an unpinned OR-Tools may return
@@ -539,9 +541,11 @@ cell that misses the specification be signed off, and medium otherwise.
        before DRC could see it.
      - medium
      - The fault's build climbs again, as a developer does after any placer change, and rebuilds
-       oxf_dffr_x1 alone at the placement that routes (22 sites, order gaps, empty sites at gaps
-       10 and 0), where the least-width breaks keep the islands under diff/tap.3. The design and
-       its round count are unchanged.
+       oxf_dffr_x1 alone at the placement that routes, where the least-width breaks keep the
+       islands under diff/tap.3. The design and its round count are unchanged. That climb
+       routed at 22 sites (order gaps, empty sites at gaps 10 and 0); since the pin keep-out is
+       the stacked via's pad (DR34), a scratch climb on a patched copy at a941735 routes at 20
+       sites (order gaps, no empty site), and signoff's fault run found 10 difftap.3 marks.
      - The [[fault]] no_diffusion_break in ``signoff run`` (caught by drc)
    * - C10
      - The climb stopped on an order that the cell cannot take
