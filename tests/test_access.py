@@ -8,7 +8,8 @@ import pytest
 from oxflo.circuits import load_cell
 from oxflo.layout import access as A
 from oxflo.layout.geometry import Rect, u
-from oxflo.rules import DEFAULT_PATH, load_rules
+from oxflo.rules import load_rules
+from test_rules import _edit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "access"
@@ -62,22 +63,12 @@ def test_stacked_pad_is_the_platform_via():
     assert (pad.x2 - pad.x1, pad.y2 - pad.y1) == (u(0.32), u(0.26))
 
 
-def _table(name, rule, value):
-    text = DEFAULT_PATH.read_text()
-    edited = re.sub(rf'(\[rules\."{re.escape(rule)}"\]\nvalue = )[0-9.]+', rf"\g<1>{value}", text)
-    assert edited != text
-    CASES.mkdir(parents=True, exist_ok=True)
-    path = CASES / f"{name}.toml"
-    path.write_text(edited)
-    return load_rules(path)
-
-
 def test_stacked_pad_takes_the_larger_pad_on_each_side():
     # An mcon pad longer than the via's along x wins along x, and the via's still wins along y;
     # a via pad taller than the mcon's wins along y
-    wide_mcon = A.stacked_pad(0, 0, _table("m1_5_wide", "m1.5", 0.1))
+    wide_mcon = A.stacked_pad(0, 0, load_rules(_edit("m1_5_wide", "m1.5", "value = 0.06\n", "value = 0.1\n")))
     assert (wide_mcon.x2, wide_mcon.y2) == (u(0.085 + 0.1), u(0.13))
-    tall_via = A.stacked_pad(0, 0, _table("via_4a_tall", "via.4a", 0.1))
+    tall_via = A.stacked_pad(0, 0, load_rules(_edit("via_4a_tall", "via.4a", "value = 0.055\n", "value = 0.1\n")))
     assert (tall_via.x2, tall_via.y2) == (u(0.16), u(0.075 + 0.1))
 
 

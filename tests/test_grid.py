@@ -1,6 +1,5 @@
 """Routing grid and model size tests."""
 import math
-import re
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -14,10 +13,10 @@ from oxflo.layout import grid as G
 from oxflo.layout import place as P
 from oxflo.layout.geometry import Channel, Rect, build_frame, u
 from oxflo.layout.route import ModelTooLarge, build_model, model_size, route
-from oxflo.rules import DEFAULT_PATH, load_rules
+from oxflo.rules import load_rules
+from test_rules import _edit
 
 RULES = load_rules()
-G_RULES_TEXT = DEFAULT_PATH.read_text()
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SOURCES = ["cells/oxf_inv_x1.toml", "cells/oxf_buf_x2.toml", "tests/cases/circuits/ff_dffr.toml",
@@ -138,15 +137,6 @@ def test_wire_beside_a_fixed_shape_is_closed(monkeypatch):
                for f in found)
 
 
-def _table(name, rule, value):
-    """A copy of the real table with one rule's value changed, written to tests/cases/rules."""
-    text = re.sub(rf'(\[rules\."{re.escape(rule)}"\]\nvalue = )[0-9.]+', rf"\g<1>{value}", G_RULES_TEXT)
-    assert text != G_RULES_TEXT, rule
-    path = CASES / "rules" / f"{name}.toml"
-    path.write_text(text)
-    return load_rules(path)
-
-
 def _cut_shapes(g, kind):
     return {key: rects for key, (_, _, _, rects) in g.vias.items() if key[0] == kind}
 
@@ -157,8 +147,8 @@ def test_each_cut_is_sized_by_its_own_rule():
     # 0.18 um the poly contacts grow and every mcon stays.
     c, fr = frame(SOURCES[1])
     kit = G.build_grid(fr, RULES)
-    small_mcon = G.build_grid(fr, _table("ct1_016", "ct.1", 0.16))
-    big_licon = G.build_grid(fr, _table("licon1_018", "licon.1", 0.18))
+    small_mcon = G.build_grid(fr, load_rules(_edit("ct1_016", "ct.1", "value = 0.17\n", "value = 0.16\n")))
+    big_licon = G.build_grid(fr, load_rules(_edit("licon1_018", "licon.1", "value = 0.17\n", "value = 0.18\n")))
 
     assert _cut_shapes(small_mcon, "licon") == _cut_shapes(kit, "licon")
     assert _cut_shapes(big_licon, "mcon") == _cut_shapes(kit, "mcon")
@@ -179,7 +169,7 @@ def test_each_cut_is_sized_by_its_own_rule():
             assert r.x1 <= o.x1 and r.y1 == o.y1 - 1 and r.y2 == o.y2 + 1 and r.x2 >= o.x2, (key, layer)
 
     # The rails' mcon follow ct.1
-    rails = [r for layer, r, _ in G.fixed_shapes(fr, _table("ct1_016", "ct.1", 0.16)) if layer == "mcon"]
+    rails = [r for layer, r, _ in G.fixed_shapes(fr, load_rules(_edit("ct1_016", "ct.1", "value = 0.17\n", "value = 0.16\n"))) if layer == "mcon"]
     assert rails and all(r.x2 - r.x1 == u(0.16) for r in rails)
 
 
@@ -187,7 +177,7 @@ def test_inverter_routes_with_a_smaller_mcon():
     # DR33: with ct.1 at 0.16 um the router refused oxf_inv_x1 while the poly contact was cut
     # by ct.1; cut by licon.1 it routes, and its poly contacts stay 0.17 um
     c, fr = frame(SOURCES[0])
-    routing = route(fr, c, _table("ct1_016", "ct.1", 0.16))
+    routing = route(fr, c, load_rules(_edit("ct1_016", "ct.1", "value = 0.17\n", "value = 0.16\n")))
     assert routing.status == "OPTIMAL"
     cuts = {(kind, r.x2 - r.x1, r.y2 - r.y1) for kind, _, r in routing.cuts}
     assert cuts == {("polycont", u(0.17), u(0.17))}
