@@ -1,6 +1,6 @@
 # Oxflo views
 
-CELLS  = oxf_inv_x1 oxf_buf_x2 oxf_tap oxf_dffr_x1
+CELLS  = oxf_inv_x1 oxf_buf_x2 oxf_tap oxf_dffr_x1 oxf_dffsr_x1
 PYTHON ?= python3
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF_CONFIG = signoff/oxflo.toml
@@ -118,7 +118,7 @@ build/cases/place/%.txt: $(CASE_DIR)/%.toml $(OXFLO_PY) $(RULES)
 
 # The width climb of each flip-flop cell and case from the placer's width, one worker an order,
 # and whether it ends at the committed placement.
-CLIMB_CELLS   = oxf_dffr_x1
+CLIMB_CELLS   = oxf_dffr_x1 oxf_dffsr_x1
 CLIMB_REPORTS := $(CLIMB_CELLS:%=build/climb/%.txt) $(LAYOUT_CASES:%=build/cases/climb/%.txt)
 
 build/climb/%.txt: cells/%.toml $$(wildcard cells/$$*.place.toml) $(OXFLO_PY) $(RULES)

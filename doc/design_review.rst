@@ -171,8 +171,12 @@ cell that misses the specification be signed off, and medium otherwise.
        in each clock phase on the dffsr case netlist. A NAND2 gate fed by SET_B cannot also be
        forced by RESET_B, so the netlist drives an inverted RESET_B into AOI21 gates (34
        transistors); with plain NAND2 gates the same bench ended at Q = 1.8 V after a release
-       with CLK low. Open: step 2, signoff logic of oxf_dffsr_x1 at tt and ss
-       (``brief:cell:oxf_dffsr_x1``)
+       with CLK low. For the drawn cell: signoff logic of oxf_dffsr_x1 at tt and ss against
+       ``verilog/oxf_dffsr_x1.v``, and the bench ``joint_release_dffsr_x1`` with its four spec
+       rows on the extracted cell at both corners (Q set first, then at most 10 % of VDD after the
+       release with CLK low and with CLK high; 0.22 % at ss in ``signoff sim``);
+       ``tests/test_benches.py`` runs that bench on the schematic and on two stand-ins, one whose
+       Q falls only after the release and one never set, and each is seen
    * - DR16
      - The sign fault's replay can pick the same vector
      - With wC flipped, J of the seed, tuned and wide vectors is 1.00, 0.95 and 0.98, so the

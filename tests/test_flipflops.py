@@ -91,3 +91,18 @@ def test_function_tt(cell, tmp_path):
         if not ok:
             wrong.append(f"{name} = {value:.3f} V")
     assert not wrong, f"{cell}: Q wrong at {', '.join(wrong)} (run {tmp_path / cell})"
+
+
+def test_dffsr_cell_is_its_case_at_the_least_widths():
+    # oxf_dffsr_x1 takes ff_dffsr's committed placement: the same devices, nets and caps, so the
+    # same frame, with every nfet at 0.36 um and every pfet at 0.42 um
+    cell = load_cell(CASES.parent.parent.parent / "cells" / "oxf_dffsr_x1.toml")
+    case = load_cell(CASES / "ff_dffsr.toml")
+
+    def wiring(c):
+        return [(d.name, d.kind, d.d, d.g, d.s, d.b, d.fingers) for d in c.devices]
+    assert wiring(cell) == wiring(case)
+    assert (cell.ports, cell.caps, cell.channel_rows) == (case.ports, case.caps, case.channel_rows)
+    assert {(d.kind, d.w) for d in cell.devices} == {("nfet", 0.36), ("pfet", 0.42)}
+    body = [Path(p).read_text().splitlines()[1:] for p in (cell.placement, case.placement)]
+    assert body[0] == body[1]

@@ -13,11 +13,16 @@ until the Liberty exists.
 | oxf_buf_x2 | X = A | 4 | 6.3936 | buf_2, 5.0048 |
 | oxf_tap | well and substrate ties | 1 | 1.5984 | tapvpwrvgnd_1, 1.2512 |
 | oxf_dffr_x1 | rising-edge D flip-flop, active-low RESET_B, Q | 22 | 35.1648 | dfrtp_1, 25.024 |
+| oxf_dffsr_x1 | rising-edge D flip-flop, active-low RESET_B and SET_B, RESET_B dominant, Q | 26 | 41.5584 | dfbbp_1, 32.5312 |
 
 The areas are the LEF outlines as `signoff run` records them. oxf_dffr_x1 is the minimum-width
 seed of the sizing loop (nfets 0.36 um, pfets 0.42 um): CLK loads one inverter alone, each latch
 closes its loop through a clocked transmission gate, RESET_B enters the master's feedback NAND and
-the slave's forward NAND, and Q has its own inverter.
+the slave's forward NAND, and Q has its own inverter. oxf_dffsr_x1 is its set and reset
+counterpart at the same widths: SET_B and rst (RESET_B inverted) enter an AOI21 in the master's
+forward path and another in the slave's feedback path. rst forces both gates whatever SET_B does,
+so with both inputs low each loop already holds the reset value, and releasing both together
+leaves Q low in either clock phase (the bench `benches/joint_release_dffsr_x1.sp`).
 
 Every cell carries nsdm along its VGND edge and psdm along its VPWR edge, 0.19 um past the edge as
 the nwell is, so that the implants of two rows that share a rail overlap. The tap's own implants
@@ -156,11 +161,13 @@ what it touches and requires a check that passes here to fail there.
 | fault | patch | rebuilds | must fail |
 |---|---|---|---|
 | no_diffusion_break | `tests/faults/no_diffusion_break.patch` drops the placer's diffusion-break constraint | oxf_dffr_x1, after a new climb | drc |
+| reset_set_swap | `tests/faults/reset_set_swap.patch` swaps RESET_B and SET_B inside the dffsr topology, so schematic and layout still agree | oxf_dffsr_x1, after a new climb | logic |
 
 Without the constraint the two islands of a least-width break stand 0.23 um apart, under
 diff/tap.3 (0.27 um). The committed placement no longer routes on that frame, so the fault's build
 climbs again, as you would after any change to the placer, and builds oxf_dffr_x1 at the
-placement that routes.
+placement that routes. The swapped inputs change the nets of the committed oxf_dffsr_x1 placement,
+which then no longer routes either, so that fault's build climbs again in the same way.
 
 ## Views and targets
 
