@@ -181,7 +181,8 @@ def clean_commit(cwd=None) -> str:
 # height (its LEF), the sites in which the sky130_fd_sc_hd cell's area (its Liberty) fits, and
 # the met1 straps of the hd cell (read from its GDS).
 DFRTP_1 = ("dfrtp_1", 23, 15, 3)
-KIT_FLIPFLOPS = {"oxf_dffr_x1": DFRTP_1, "ff_dffr": DFRTP_1, "ff_dffsr": ("dfbbp_1", 27, 20, 4)}
+DFBBP_1 = ("dfbbp_1", 27, 20, 4)
+KIT_FLIPFLOPS = {"oxf_dffr_x1": DFRTP_1, "ff_dffr": DFRTP_1, "oxf_dffsr_x1": DFBBP_1, "ff_dffsr": DFBBP_1}
 
 
 def _find(pattern, lines, what):
