@@ -138,12 +138,14 @@ report: $(MAGS) $(LEF) $(CASE_REPORTS) $(CLIMB_REPORTS)
 bench-route:
 	taskset -c 0 $(PYTHON) benches/bench_route.py
 
-# CLK wiring capacitance of the flip-flop beside the kit's (committed), from fresh extractions
-clock-wiring: build/gds/oxf_dffr_x1.gds
-	signoff extract $(SIGNOFF_CONFIG) oxf_dffr_x1 sky130_fd_sc_hd__dfrtp_1
+# CLK wiring capacitance of the flip-flops beside the kit's (committed), from fresh extractions
+clock-wiring: build/gds/oxf_dffr_x1.gds build/gds/oxf_dffsr_x1.gds
+	signoff extract $(SIGNOFF_CONFIG) oxf_dffr_x1 oxf_dffsr_x1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfbbp_1
 	$(PYTHON) -m oxflo.cli wirecap --net CLK --report docs/clock-wiring.md --runs build/wirecap \
 	  oxf_dffr_x1=build/extracted/oxf_dffr_x1.spice \
-	  sky130_fd_sc_hd__dfrtp_1=build/extracted/sky130_fd_sc_hd__dfrtp_1.spice
+	  sky130_fd_sc_hd__dfrtp_1=build/extracted/sky130_fd_sc_hd__dfrtp_1.spice \
+	  oxf_dffsr_x1=build/extracted/oxf_dffsr_x1.spice \
+	  sky130_fd_sc_hd__dfbbp_1=build/extracted/sky130_fd_sc_hd__dfbbp_1.spice
 
 clean:
 	rm -rf build

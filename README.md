@@ -184,7 +184,7 @@ which then no longer routes either, so that fault's build climbs again in the sa
 | `check` | | `test`, `views`, then `signoff run signoff/oxflo.toml` |
 | `report` | `docs/layout.md` (committed) | every solve of the cells and the flip-flop cases, the width climb of each flip-flop cell and case, and the pin access of each cell's LEF |
 | `bench-route` | `docs/bench-route.md` (committed) | search and acceptance of each flip-flop case at its committed placement, on one core |
-| `clock-wiring` | `docs/clock-wiring.md` (committed) | `signoff extract` of oxf_dffr_x1 and the kit's dfrtp_1, and `oxflo wirecap` on their CLK nets |
+| `clock-wiring` | `docs/clock-wiring.md` (committed) | `signoff extract` of oxf_dffr_x1, oxf_dffsr_x1 and the kit's dfrtp_1 and dfbbp_1, and `oxflo wirecap` on their CLK nets |
 | `clean` | | removes `build/` |
 
 ## Reports
@@ -193,7 +193,7 @@ which then no longer routes either, so that fault's build climbs again in the sa
 |---|---|---|
 | `docs/layout.md` | status and deterministic work of every CP-SAT solve, the searches and the width climbs, each cell's size, and the access points of every signal pin that take a stacked mcon and via1, read from the cell's LEF | `make report` |
 | `docs/bench-route.md` | seconds of search and acceptance of each flip-flop case on one core | `make bench-route` |
-| `docs/clock-wiring.md` | the CLK net's extracted wiring capacitance of oxf_dffr_x1 beside dfrtp_1's, summed from the C lines and measured by charge in ngspice | `make clock-wiring` |
+| `docs/clock-wiring.md` | the CLK net's extracted wiring capacitance of oxf_dffr_x1 and oxf_dffsr_x1 beside dfrtp_1's and dfbbp_1's, summed from the C lines and measured by charge in ngspice | `make clock-wiring` |
 | `docs/ci-budget.md` | seconds per step of a timed 2-core CI run | a timed `bash .ci/run` |
 | `doc/design_review.rst` | every design-review finding: its case, severity, fix and the test or run that covers it | updated with each issue |
 | `docs/studies/clock_slew.md` | oxf_inv_x1's delay against input slew (design-review case C1) | `python benches/studies/run_clock_slew.py` |
