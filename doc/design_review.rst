@@ -9,11 +9,11 @@ DR22-DR32 from "Review of the routing search", DR33-DR38 from "Review of measure
 characterisation and the block"), N1 the finding of that review's reading of the code, C ids C1-C3
 are the cases of the second reading of the plan and the specification, C4-C5 are what the routing
 probes of the flip-flop cases found, C6-C8 what the router on the grid at the rules' pitch found,
-C9-C10 what the first listed flip-flop, oxf_dffr_x1, found, and R1-R3 the findings of one
-reviewer's reading of that router (the change, the issue and the plan, with scratch layouts through
-Magic, KLayout and signoff). An entry marked open names the build-order step of "Oxflo
-architecture", Sect. 10, and the row of ``signoff/pending`` or ``tests/misses.txt`` that holds it
-until then.
+C9-C10 what the first listed flip-flop, oxf_dffr_x1, found, C11-C12 what the second, oxf_dffsr_x1,
+found, and R1-R3 the findings of one reviewer's reading of that router (the change, the issue and
+the plan, with scratch layouts through Magic, KLayout and signoff). An entry marked open names the
+build-order step of "Oxflo architecture", Sect. 10, and the row of ``signoff/pending`` or
+``tests/misses.txt`` that holds it until then.
 
 The review gave DR1-DR12 categories only, so the project rated them and the cases C1-C8 itself:
 high where the failure stops the build, fails sign-off, leaves a figure unmeasurable or lets a
@@ -560,6 +560,30 @@ cell that misses the specification be signed off, and medium otherwise.
        the climb. Every other status of that solve still stops it.
      - ``tests/test_cli.py::test_first_climb_writes_the_placement_its_source_names`` and
        ``test_climb_stops_on_a_placement_that_is_not_proven``
+   * - C11
+     - The committed oxf_dffsr_x1 placement does not route once RESET_B and SET_B are swapped
+     - With the patch of the fault reset_set_swap, the search at the committed 26-site placement
+       ended with 4 elements in conflict, on RESET_B and clkp, after 200 rounds (a scratch run
+       on a patched copy of the working tree before 605034f), so the fault's build would stop
+       before logic could see it.
+     - medium
+     - The fault's build climbs again, as for C9, and rebuilds oxf_dffsr_x1 alone. The climb on
+       the patched copy routed at 28 sites (order gaps, empty sites at gaps 3, 3, 9 and 9) in
+       6 min 51 s on two cores.
+     - The [[fault]] reset_set_swap in ``signoff run`` (caught by logic at tt: 138 of 192 steps
+       differ)
+   * - C12
+     - oxf_dffsr_x1's own climb no longer ends at the placement it uses
+     - Since every pin keeps room for a stacked via (DR34), the climb of oxf_dffsr_x1 and of its
+       case ff_dffsr from the placer's 24 sites ends at 28 (gaps 3, 11, 3 and 0), while the
+       26-site placement that the case's climb wrote before still routes (39 rounds) and is
+       accepted.
+     - medium
+     - oxf_dffsr_x1 takes the case's committed 26-site placement. The two have the same devices,
+       nets and caps, so the same frame and route, and only their widths differ, inside the caps.
+       ``make report`` says where each climb ends.
+     - ``tests/test_flipflops.py::test_dffsr_cell_is_its_case_at_the_least_widths``;
+       ``docs/layout.md`` (``make report`` at 857b97f)
    * - R1
      - A poly contact on the flip-flops' top channel row breaks Magic's rule to P diffusion
      - Magic's full rules keep a poly contact 0.235 um from P diffusion (licon.9 + psdm.5a, the

@@ -109,6 +109,9 @@ The file is written by the width climb:
         --report build/climb/oxf_dffr_x1.txt --write cells/oxf_dffr_x1.place.toml
 
 The climb also writes the first placement of a new cell, whose source already names the file.
+oxf_dffsr_x1 has the devices, nets and caps of its case ff_dffsr, so it takes the placement
+that the case's climb wrote (26 sites). Its own climb from the placer's width now ends at 28 sites,
+and `make report` says so.
 
 The climb places the cell in three orders: the placer's own, the one with the fewest signal
 nets over its worst gap between neighbouring columns, and the same with VPWR or VGND at both cell
