@@ -147,7 +147,8 @@ def test_each_cut_is_sized_by_its_own_rule():
     # 0.18 um the poly contacts grow and every mcon stays.
     c, fr = frame(SOURCES[1])
     kit = G.build_grid(fr, RULES)
-    small_mcon = G.build_grid(fr, load_rules(_edit("ct1_016", "ct.1", "value = 0.17\n", "value = 0.16\n")))
+    small_rules = load_rules(_edit("ct1_016", "ct.1", "value = 0.17\n", "value = 0.16\n"))
+    small_mcon = G.build_grid(fr, small_rules)
     big_licon = G.build_grid(fr, load_rules(_edit("licon1_018", "licon.1", "value = 0.17\n", "value = 0.18\n")))
 
     assert _cut_shapes(small_mcon, "licon") == _cut_shapes(kit, "licon")
@@ -169,7 +170,7 @@ def test_each_cut_is_sized_by_its_own_rule():
             assert r.x1 <= o.x1 and r.y1 == o.y1 - 1 and r.y2 == o.y2 + 1 and r.x2 >= o.x2, (key, layer)
 
     # The rails' mcon follow ct.1
-    rails = [r for layer, r, _ in G.fixed_shapes(fr, load_rules(_edit("ct1_016", "ct.1", "value = 0.17\n", "value = 0.16\n"))) if layer == "mcon"]
+    rails = [r for layer, r, _ in G.fixed_shapes(fr, small_rules) if layer == "mcon"]
     assert rails and all(r.x2 - r.x1 == u(0.16) for r in rails)
 
 

@@ -149,9 +149,14 @@ def access_points(macro: Macro, rules) -> dict:
         if pin.use != "SIGNAL":
             continue
         li = pin.shapes.get("li1", [])
-        out[name] = [(x, y) for y in ys for x in xs
-                     if covered(Rect(x - mcon, y - mcon, x + mcon, y + mcon), li)
-                     and all(stacked_pad(x, y, rules).gap(r) >= space for r in metal)]
+        out[name] = []
+        for y in ys:
+            for x in xs:
+                if not covered(Rect(x - mcon, y - mcon, x + mcon, y + mcon), li):
+                    continue
+                pad = stacked_pad(x, y, rules)
+                if all(pad.gap(r) >= space for r in metal):
+                    out[name].append((x, y))
     return out
 
 
