@@ -31,7 +31,7 @@ SITE_LEF   := build/lef/oxf_site.lef
 .DEFAULT_GOAL := views
 .DELETE_ON_ERROR:
 .SECONDARY:
-.PHONY: views schematics mag gds lef ext site update-views test check clean reproducible report bench-route clock-wiring
+.PHONY: views schematics mag gds lef ext site update-views lib update-lib lib-check characterisation test check clean reproducible report bench-route clock-wiring
 
 views: schematics mag gds lef ext site
 
@@ -74,6 +74,43 @@ $(SITE_LEF): $(OXFLO_PY)
 update-views: $(LEF) $(SITE_LEF)
 	cp $^ lef/
 
+# Liberty of the characterised cells at each corner, from the netlists of signoff extract,
+# and the Verilog models whose specify delays come from the tt Liberty. The flip-flops join
+# with their sequential arcs.
+LIB_CELLS   = oxf_inv_x1 oxf_buf_x2 oxf_tap
+TIMED_CELLS = oxf_inv_x1 oxf_buf_x2
+CORNERS     = tt_025C_1v80 ss_100C_1v60
+LIBS        := $(CORNERS:%=build/lib/oxflo_%.lib)
+TIMED_V     := $(TIMED_CELLS:%=build/verilog/%.v)
+EXTRACTED   := $(LIB_CELLS:%=build/extracted/%.spice)
+
+$(EXTRACTED) &: $(LIB_CELLS:%=build/gds/%.gds)
+	signoff extract $(SIGNOFF_CONFIG) $(LIB_CELLS)
+
+$(LIBS) &: $(EXTRACTED) $(LIB_CELLS:%=cells/%.toml) $(LIB_CELLS:%=lef/%.lef) $(OXFLO_PY) signoff/oxflo.limits.toml
+	$(PYTHON) -m oxflo.charz $(LIB_CELLS) $(CORNERS:%=--corner %) --out build/lib \
+	  --work build/charz --workers $(NPROC)
+
+build/verilog/%.v: verilog/%.v build/lib/oxflo_tt_025C_1v80.lib $(OXFLO_PY)
+	$(PYTHON) -m oxflo.charz.verilog build/lib/oxflo_tt_025C_1v80.lib $* --out build/verilog
+
+lib: $(LIBS) $(TIMED_V)
+
+# Leakage, one arc's internal energy and input capacitance against second computations
+lib-check: $(LIBS)
+	$(PYTHON) -m oxflo.charz.checks $(TIMED_CELLS) $(CORNERS:%=--corner %) --lib build/lib \
+	  --work build/charz-checks --report build/charz-checks/report.txt --workers $(NPROC)
+
+# Our inverter and buffer beside the kit's inv_1 and buf_2 at one slew and load (committed)
+characterisation: lib
+	signoff extract $(SIGNOFF_CONFIG) sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2
+	$(PYTHON) -m oxflo.charz.compare --lib build/lib --work build/charz-kit --out docs/characterisation.md
+
+# Committed Liberty (lib/) and timed Verilog models from the built ones; [[rebuilt]] holds them equal.
+update-lib: lib
+	cp $(LIBS) lib/
+	cp $(TIMED_V) verilog/
+
 test:
 	$(PYTHON) -m pytest -q
 
@@ -87,6 +124,8 @@ check:
 	$(call STEP,test,$(SUBMAKE) test); \
 	$(call STEP,views,$(SUBMAKE) -k views); \
 	$(call STEP,reproducible,$(SUBMAKE) reproducible); \
+	$(call STEP,lib,$(SUBMAKE) lib); \
+	$(call STEP,lib-check,$(SUBMAKE) lib-check); \
 	$(call STEP,signoff,signoff run $(SIGNOFF_CONFIG)); \
 	echo "== tests/misses.txt"; cat tests/misses.txt; \
 	t1=$$(date +%s); echo "check: total $$((t1 - t0)) s, exit $$rc"; exit $$rc

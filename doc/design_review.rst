@@ -10,7 +10,7 @@ characterisation and the block"), N1 the finding of that review's reading of the
 are the cases of the second reading of the plan and the specification, C4-C5 are what the routing
 probes of the flip-flop cases found, C6-C8 what the router on the grid at the rules' pitch found,
 C9-C10 what the first listed flip-flop, oxf_dffr_x1, found, C11-C12 what the second, oxf_dffsr_x1,
-found, and R1-R3 the findings of one reviewer's reading of that router (the change, the issue and
+found, C13-C14 what the characterisation of oxf_inv_x1, oxf_buf_x2 and oxf_tap found, and R1-R3 the findings of one reviewer's reading of that router (the change, the issue and
 the plan, with scratch layouts through Magic, KLayout and signoff). An entry marked open names the
 build-order step of "Oxflo architecture", Sect. 10, and the row of ``signoff/pending`` or
 ``tests/misses.txt`` that holds it until then.
@@ -120,8 +120,11 @@ cell that misses the specification be signed off, and medium otherwise.
      - high
      - Scalar constraints at the middle slew at first. C1 brought back 3 x 3 tables (about 5,000
        transients, 21 minutes), which batching and a shorter search must bring within budget.
-     - open: step 3, a timed 2-core characterisation run recorded in ``docs/ci-budget.md``
-       (``brief:charz:constraint_tables``, ``oxflo:liberty``)
+     - open: step 3, second part, a timed 2-core characterisation run of the flip-flops
+       recorded in ``docs/ci-budget.md`` (``brief:charz:constraint_tables``, the
+       ``oxflo:liberty`` rows of oxf_dffr_x1 and oxf_dffsr_x1). The combinational cells'
+       characterisation has its own line there (``make lib``), with one ngspice run a pin for
+       all 49 table points
    * - DR11
      - The sign-flip fault costs too much or proves nothing
      - A pattern-search poll is about 24 evaluations (14 CPU-minutes), and a bounded run misses
@@ -584,6 +587,26 @@ cell that misses the specification be signed off, and medium otherwise.
        ``make report`` says where each climb ends.
      - ``tests/test_flipflops.py::test_dffsr_cell_is_its_case_at_the_least_widths``;
        ``docs/layout.md`` (``make report`` at 857b97f)
+   * - C13
+     - oxf_inv_x1 and oxf_buf_x2 leak about 30 times as much as inv_1 and buf_2
+     - At tt_025C_1v80 the mean leakage of oxf_inv_x1 is 149 pW against 4.7 pW of the extracted
+       inv_1 under the same bench, and oxf_buf_x2's 447 pW against 14 pW of buf_2, because our
+       pfets are sky130_fd_pr__pfet_01v8 and the kit's are pfet_01v8_hvt.
+     - medium
+     - None in this step: the specification's figures are area, delay and clock energy, and a
+       move to hvt pfets changes every delay and needs the hvtp layer in the layout. The seed
+       model (step 5) fits pfet_01v8_hvt beside pfet_01v8, which gives the figures to choose by.
+     - ``docs/characterisation.md`` (``make characterisation``)
+   * - C14
+     - The Liberty reader let a cut text through as a Python error
+     - A Liberty cut after ``cell (`` or ``values(``, or an empty one, raised ValueError or
+       IndexError instead of LibertyError, so ``oxflo.charz.checks`` did not name the cell and
+       corner.
+     - medium
+     - The reader refuses an empty text, a group without its arguments and a parenthesis that
+       is never closed, each as LibertyError.
+     - ``tests/test_charz.py::test_truncated_liberty_fails`` and
+       ``test_check_cell_refuses_a_garbled_liberty``
    * - R1
      - A poly contact on the flip-flops' top channel row breaks Magic's rule to P diffusion
      - Magic's full rules keep a poly contact 0.235 um from P diffusion (licon.9 + psdm.5a, the

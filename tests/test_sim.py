@@ -5,7 +5,7 @@ from oxflo import template as T
 from oxflo.circuits.model import Circuit, Device
 from oxflo.circuits.schematic import write_schematic
 from oxflo.sim import SimError, run_deck
-from oxflo.sim.ngspice import spice_number
+from oxflo.sim.ngspice import run_control, spice_number
 
 
 def nfet_deck(title, subckt_text, cell):
@@ -102,3 +102,46 @@ def test_spice_number_reads_each_scale(text, value):
 def test_spice_number_refuses_a_garbled_number(text):
     with pytest.raises(ValueError, match="is not a SPICE number"):
         spice_number(text)
+
+
+CONTROL_DECK = """* control deck
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+let current = i(v1)
+echo "@ current $&current"
+.endc
+.end
+"""
+
+
+def test_control_deck_returns_its_tags(tmp_path):
+    results = run_control(CONTROL_DECK, tmp_path / "run", "tt", ["current"])
+    assert results["current"] == pytest.approx(-1e-3, rel=1e-6)
+
+
+def test_control_deck_missing_tag_fails(tmp_path):
+    with pytest.raises(SimError, match="1 result\\(s\\) missing from the output: voltage"):
+        run_control(CONTROL_DECK, tmp_path / "run", "tt", ["current", "voltage"])
+
+
+def test_control_deck_refused_before_the_run(tmp_path):
+    with pytest.raises(SimError, match="corner 'nokit' is not one of"):
+        run_control(CONTROL_DECK, tmp_path / "a", "nokit", [])
+    with pytest.raises(SimError, match="no .control block"):
+        run_control("* plain\nv1 a 0 1\n.op\n.end\n", tmp_path / "b", "tt", [])
+    with pytest.raises(SimError, match="more than 100000 steps"):
+        run_control(CONTROL_DECK.replace("op\n", "tran 1p 1u\n"), tmp_path / "c", "tt", [])
+    with pytest.raises(SimError, match="its own .lib"):
+        run_control(CONTROL_DECK.replace("r1 a 0 1k\n", 'r1 a 0 1k\n.lib "x.lib" tt\n'),
+                    tmp_path / "d", "tt", [])
+    with pytest.raises(SimError, match="does not end with .end"):
+        run_control(CONTROL_DECK.replace(".end\n", ""), tmp_path / "e", "tt", [])
+
+
+def test_control_deck_garbled_result_fails(tmp_path):
+    deck = CONTROL_DECK.replace('echo "@ current $&current"', 'echo "@ current none"')
+    with pytest.raises(SimError, match="result current is not a number"):
+        run_control(deck, tmp_path / "run", "tt", ["current"])
+

@@ -1,4 +1,4 @@
-// oxf_buf_x2 functional model
+// oxf_buf_x2 functional model; the specify block is written by python3 -m oxflo.charz.verilog from oxflo_tt_025C_1v80.lib
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -25,6 +25,11 @@ module oxf_buf_x2 (A, X);
 
     // Drive the output from the input
     buf driver (X, A);
+
+    // Delays from the table entry at the third slew and third load
+    specify
+        (A +=> X) = (0.083:0.083:0.083, 0.099:0.099:0.099);
+    endspecify
 
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// oxf_inv_x1 functional model
+// oxf_inv_x1 functional model; the specify block is written by python3 -m oxflo.charz.verilog from oxflo_tt_025C_1v80.lib
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -25,6 +25,11 @@ module oxf_inv_x1 (A, Y);
 
     // Invert the input
     not inverter (Y, A);
+
+    // Delays from the table entry at the third slew and third load
+    specify
+        (A -=> Y) = (0.058:0.058:0.058, 0.042:0.042:0.042);
+    endspecify
 
 endmodule
 `endcelldefine

@@ -161,3 +161,79 @@ def run_deck(deck_text: str, run_dir, corner: str, measures=()) -> dict[str, flo
     if missing:
         raise SimError(run_dir, f"measure(s) missing from the output: {', '.join(missing)}")
     return results
+
+
+# A control-block deck prints each result as one line "@ name value".
+_TAGGED = re.compile(r"^@ (\S+)\s*(.*)$")
+
+
+def run_control(deck_text: str, run_dir, corner: str, tags) -> dict[str, float]:
+    """Run a deck whose .control block echoes `@ name value` lines; return every tag in `tags`.
+
+    The models are loaded once for all the block's analyses. Any ngspice error, such as a
+    measure out of its interval, fails the run, as does a tag that is missing or not a number.
+    """
+    run_dir = Path(run_dir)
+    if corner not in CORNERS:
+        raise SimError(run_dir, f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    lib = kit_file(MODEL_LIB, run_dir)
+    if not re.search(rf"^\.lib\s+{re.escape(corner)}\s*$", lib.read_text(), re.M | re.I):
+        raise SimError(run_dir, f"{lib} has no section .lib {corner}")
+    spinit = kit_file(KIT_SPINIT, run_dir)
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].strip():
+        raise SimError(run_dir, "the deck has no title line")
+    cards = _cards(lines[1:])
+    if not cards or cards[-1].lower() != ".end":
+        raise SimError(run_dir, "the deck does not end with .end")
+    if not any(c.lower() == ".control" for c in cards):
+        raise SimError(run_dir, "the deck has no .control block")
+    for card in cards:
+        if card.split()[0].lower() == ".lib":
+            raise SimError(run_dir, f"the deck has its own .lib card ({card}); "
+                                    "the runner adds the model library")
+        tok = card.split()
+        if tok[0].lower() == "tran":
+            try:
+                tstep, tstop = spice_number(tok[1]), spice_number(tok[2])
+            except (IndexError, ValueError) as e:
+                raise SimError(run_dir, f"cannot read the tran line {card!r}: {e}") from e
+            if tstep <= 0 or tstop / tstep > TRAN_MAX_POINTS:
+                raise SimError(run_dir, f"tran {tok[1]} {tok[2]} asks for more than "
+                                        f"{TRAN_MAX_POINTS} steps (tstop/tstep)")
+    if run_dir.exists() and (not run_dir.is_dir() or any(run_dir.iterdir())):
+        raise SimError(run_dir, "the run folder is already used (one run folder per run)")
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    (run_dir / ".spiceinit").write_text(
+        spinit.read_text().rstrip("\n") + "\n* oxflo: one thread per run\nset num_threads=1\n")
+    (run_dir / DECK).write_text(
+        "\n".join([lines[0], f'.lib "{lib}" {corner}'] + lines[1:]) + "\n")
+    try:
+        proc = subprocess.run([NGSPICE, "-b", DECK], cwd=run_dir, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True)
+    except OSError as e:
+        raise SimError(run_dir, f"cannot start {NGSPICE}: {e}") from e
+    (run_dir / "ngspice.out").write_text(proc.stdout)
+    (run_dir / "ngspice.err").write_text(proc.stderr)
+
+    errors = _errors(proc.stderr) + _errors(proc.stdout)
+    if proc.returncode != 0 or errors:
+        raise SimError(run_dir, f"ngspice exited with {proc.returncode}"
+                                + (": " + " | ".join(errors[:5]) if errors else "")
+                                + "; see ngspice.out and ngspice.err")
+    results: dict[str, float] = {}
+    for line in proc.stdout.splitlines():
+        m = _TAGGED.match(line.strip())
+        if not m:
+            continue
+        try:
+            results[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise SimError(run_dir, f"result {m.group(1)} is not a number: {line.strip()!r}") \
+                from None
+    missing = [t for t in tags if t not in results]
+    if missing:
+        raise SimError(run_dir, f"{len(missing)} result(s) missing from the output: "
+                                f"{', '.join(missing[:5])}")
+    return results

@@ -3,9 +3,11 @@
 Oxflo is a Python package and a Makefile flow that generates SKY130 standard cells, and later
 low-clock-load master-slave flip-flops with asynchronous set and reset, on its own 3.33 um template.
 Each cell's schematic is written from a width vector, placed and routed by CP-SAT and turned by
-Magic into GDS, a LEF abstract and an extracted netlist. Each cell with logic has a Verilog
-functional model, `verilog/<cell>.v`, written as the kit's behavioural models are, without delays
-until the Liberty exists.
+Magic into GDS, a LEF abstract and an extracted netlist. oxf_inv_x1, oxf_buf_x2 and oxf_tap are
+characterised into Liberty at tt_025C_1v80 and ss_100C_1v60 (`lib/oxflo_<corner>.lib`). Each cell
+with logic has a Verilog functional model, `verilog/<cell>.v`, written as the kit's behavioural
+models are. The inverter's and the buffer's carry `specify` delays from the tt Liberty, and the
+flip-flops' have none until their sequential arcs are characterised.
 
 | cell | function | sites (0.48 um) | area, um2 | kit hd cell, area um2 |
 |---|---|---|---|---|
@@ -122,6 +124,57 @@ above, is written. An order that the cell cannot take, such as rails at both edg
 one-column cell, is proven INFEASIBLE by the placement model and reported as such. `make report`
 repeats the climb and says whether it still ends at the committed placement.
 
+## Characterisation and Liberty
+
+`make lib` characterises the netlist that `signoff extract` writes for each characterised cell,
+the same netlist that signoff simulates, and writes `build/lib/oxflo_<corner>.lib` for every
+corner of `signoff/oxflo.limits.toml`. `make update-lib` copies the libraries to `lib/` and the
+timed Verilog models to `verilog/`, and the `[[rebuilt]]` entries of `signoff/oxflo.toml` hold the
+committed and built files equal. The corners name the committed libraries by `lib`.
+
+The characteriser (`python3 -m oxflo.charz`) follows the kit's sky130_fd_sc_hd Liberty:
+
+| item | value |
+|---|---|
+| units | ns, pF, V, mA, nW; energy in pJ |
+| thresholds | delay at 50 % of VDD, transition 20-80 % |
+| input waveform | a straight ramp (`driver_waveform "ramp"`), 0 to 100 % in slew / 0.6 |
+| input slew index | 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 ns |
+| load index | 7 loads in equal ratios from 0.0005 pF to the pin's max_capacitance |
+| max_capacitance | the load at which the slower output edge's transition at the smallest slew reaches 1.5 ns, found at each corner from two loads (0.05 and 0.2 pF) |
+| leakage | VDD times the VPWR and VPB currents at an operating point, each input state |
+| input capacitance | the input source's charge over VDD for each edge, at 0.0531 ns and 0.0005 pF |
+| internal energy | VDD times the VPWR and VPB charge of each edge, less leakage over the window and, on an output-rising edge, the load's CV2 |
+
+Each job is one cell at one corner in its own run folder under `build/charz/<corner>/<cell>/`:
+one ngspice run finds max_capacitance, then one ngspice run for each input pin holds the models for
+every operating point and every table point. Each edge of a point gets its ramp and then 1 ns
+plus 30 ns per pF to settle, and the run fails when the output has not reached its rail by then.
+Jobs run in a pool of `nproc` workers, one ngspice thread each. A missing result, a garbled
+netlist, an index that does not increase or a corner that the limits file does not name fails
+with the cell and the corner in the message.
+
+The Verilog `specify` delays are the tt Liberty's cell_rise and cell_fall at the third slew
+(0.0531 ns) and the third load of the cell's index (`python3 -m oxflo.charz.verilog`).
+
+`make lib-check` compares, for oxf_inv_x1 and oxf_buf_x2 at both corners, what signoff does not
+simulate exactly with a second computation (`python3 -m oxflo.charz.checks`):
+
+| figure | second computation | bound |
+|---|---|---|
+| leakage in one state | supply current times VDD at a DC operating point of a second deck | within 1 % |
+| rise_power at 0.0531 ns and the fourth load | supply charge of one output-rising edge in a second deck, times VDD, less the load's CV2 by hand | within 5 % |
+| rise and fall capacitance of A | gate area of the devices on A times the kit's Cox (tox 4.148 nm) | 1 to 1.8 times |
+| max_capacitance | the slower transition at the smallest slew in the last column of the table | within 5 % of 1.5 ns |
+
+The gate-area estimate leaves out overlap, fringe and wiring capacitance, which only add, so it
+bounds the pin from below. Rise and fall capacitance differ by under 0.3 % in these cells, so the
+estimate cannot tell them apart.
+
+`make characterisation` writes `docs/characterisation.md`: our inverter and buffer beside the
+kit's inv_1 and buf_2 at 50 ps and 5 fF, with the kit's figures from the same benches on its
+extracted cells and, for reference, from the kit's Liberty.
+
 ## Set-up on a fresh machine
 
 Build every view of every built cell:
@@ -132,8 +185,9 @@ Test (the command that `.ci/run` calls):
 
     make check
 
-`make check` runs the unit tests, builds the views, then runs `signoff run signoff/oxflo.toml`
-whole, and fails when any of them fails. `make` runs as many jobs as `nproc` gives unless you
+`make check` runs the unit tests, builds the views, checks that two builds are byte-equal,
+characterises the cells (`make lib`) and checks the Liberty (`make lib-check`), then runs
+`signoff run signoff/oxflo.toml` whole, and fails when any of them fails. `make` runs as many jobs as `nproc` gives unless you
 pass `-j`, and `make -n check` prints the steps without running them.
 
 ## Tools the project needs
@@ -143,7 +197,7 @@ pass `-j`, and `make -n check` prints the steps without running them.
 | Python >= 3.11 with `ortools` and `numpy` (pytest for the tests) | the `oxflo` package: circuits, CP-SAT placer and router, .mag writer |
 | GNU make | the flow |
 | Magic, with the kit's `sky130A.magicrc` | GDS, LEF and extraction from the .mag |
-| ngspice | simulation (`oxflo.sim`) |
+| ngspice | simulation (`oxflo.sim`) and characterisation (`oxflo.charz`) |
 | Netgen, KLayout | used by `signoff` for LVS and DRC |
 | Icarus Verilog (`iverilog`) | used by `signoff`'s logic check to run the Verilog models |
 | the SKY130 kit `sky130A` under `$PDK_ROOT` | models, Magic tech file, rules |
@@ -165,6 +219,7 @@ what it touches and requires a check that passes here to fail there.
 |---|---|---|---|
 | no_diffusion_break | `tests/faults/no_diffusion_break.patch` drops the placer's diffusion-break constraint | oxf_dffr_x1, after a new climb | drc |
 | reset_set_swap | `tests/faults/reset_set_swap.patch` swaps RESET_B and SET_B inside the dffsr topology, so schematic and layout still agree | oxf_dffsr_x1, after a new climb | logic |
+| energy_keeps_load | `tests/faults/energy_keeps_load.patch` leaves the load's CV2 in the energy of each output-rising edge | both Liberty files, by `python3 -m oxflo.charz` | the own check of one arc's internal energy (`python3 -m oxflo.charz.checks`) |
 
 Without the constraint the two islands of a least-width break stand 0.23 um apart, under
 diff/tap.3 (0.27 um). The committed placement no longer routes on that frame, so the fault's build
@@ -181,13 +236,17 @@ which then no longer routes either, so that fault's build climbs again in the sa
 | `gds` `lef` `ext` | `build/gds/<cell>.gds`, `build/lef/<cell>.lef`, `build/ext/<cell>.spice` | one Magic run per cell on the .mag |
 | `site` | `build/lef/oxf_site.lef` | the template |
 | | `verilog/<cell>.v` (committed source) | the cell's function |
+| `lib` | `build/lib/oxflo_<corner>.lib`, `build/verilog/<cell>.v` of the inverter and buffer | `signoff extract` of oxf_inv_x1, oxf_buf_x2 and oxf_tap, and `python3 -m oxflo.charz` |
+| `update-lib` | `lib/*.lib` and the two timed `verilog/<cell>.v` (committed) | `lib` |
+| `lib-check` | `build/charz-checks/report.txt` | the Liberty against second computations |
 | `views` (default) | all of the above, every cell | |
 | `update-views` | `lef/*.lef` (committed) | `build/lef/*.lef` |
 | `test` | | the unit tests |
-| `check` | | `test`, `views`, then `signoff run signoff/oxflo.toml` |
+| `check` | | `test`, `views`, `reproducible`, `lib`, `lib-check`, then `signoff run signoff/oxflo.toml` |
 | `report` | `docs/layout.md` (committed) | every solve of the cells and the flip-flop cases, the width climb of each flip-flop cell and case, and the pin access of each cell's LEF |
 | `bench-route` | `docs/bench-route.md` (committed) | search and acceptance of each flip-flop case at its committed placement, on one core |
 | `clock-wiring` | `docs/clock-wiring.md` (committed) | `signoff extract` of oxf_dffr_x1, oxf_dffsr_x1 and the kit's dfrtp_1 and dfbbp_1, and `oxflo wirecap` on their CLK nets |
+| `characterisation` | `docs/characterisation.md` (committed) | `lib`, `signoff extract` of the kit's inv_1 and buf_2, and `python3 -m oxflo.charz.compare` |
 | `clean` | | removes `build/` |
 
 ## Reports
@@ -197,6 +256,7 @@ which then no longer routes either, so that fault's build climbs again in the sa
 | `docs/layout.md` | status and deterministic work of every CP-SAT solve, the searches and the width climbs, each cell's size, and the access points of every signal pin that take a stacked mcon and via1, read from the cell's LEF | `make report` |
 | `docs/bench-route.md` | seconds of search and acceptance of each flip-flop case on one core | `make bench-route` |
 | `docs/clock-wiring.md` | the CLK net's extracted wiring capacitance of oxf_dffr_x1 and oxf_dffsr_x1 beside dfrtp_1's and dfbbp_1's, summed from the C lines and measured by charge in ngspice | `make clock-wiring` |
+| `docs/characterisation.md` | oxf_inv_x1 and oxf_buf_x2 beside the kit's inv_1 and buf_2 at 50 ps and 5 fF, at both corners | `make characterisation` |
 | `docs/ci-budget.md` | seconds per step of a timed 2-core CI run | a timed `bash .ci/run` |
 | `doc/design_review.rst` | every design-review finding: its case, severity, fix and the test or run that covers it | updated with each issue |
 | `docs/studies/clock_slew.md` | oxf_inv_x1's delay against input slew (design-review case C1) | `python benches/studies/run_clock_slew.py` |
