@@ -103,8 +103,9 @@ def report(lib, work, commit: str, workers: int = 1) -> str:
              "",
              "You can compare the library's cells here with the sky130_fd_sc_hd cells of the "
              f"same function at an input slew of {SLEW_NS * 1e3:g} ps (20-80 %) and a load of "
-             f"{LOAD_PF * 1e3:g} fF. Our figures are read from our Liberty "
-             "(lib/oxflo_CORNER.lib), interpolated in its tables. The kit's figures in the "
+             f"{LOAD_PF * 1e3:g} fF. Our figures are read from the Liberty that `make lib` "
+             f"wrote ({lib}/oxflo_CORNER.lib, which signoff's rebuilt check holds equal to "
+             "lib/oxflo_CORNER.lib), interpolated in its tables. The kit's figures in the "
              "middle column come from the same characteriser benches, run at that one point on "
              "the netlist that `signoff extract` writes for the kit's cell, so both columns "
              "describe extracted layouts simulated in the same way. The last column quotes the "
@@ -129,7 +130,34 @@ def report(lib, work, commit: str, workers: int = 1) -> str:
             lines.append("")
     lines += ["The kit's area is its Liberty's, which equals its LEF outline; the area under the "
               "same bench is that figure too.", ""]
+
+    # State the leakage gap with the devices that cause it
+    name = next(iter(corners))
+    our_text = (Path(lib) / f"oxflo_{name}.lib").read_text()
+    gaps = []
+    for ours, kit, topology, pin, out in PAIRS:
+        mine = from_liberty(cell_group(our_text, ours), pin, out)["leakage"]
+        theirs = benches[(name, kit)]["leakage"]
+        gaps.append(f"{ours} {mine:.4g} pW against {theirs:.4g} pW of "
+                    f"{kit.removeprefix(KIT + '__')} ({mine / theirs:.3g} times)")
+    models = {cell: sorted(device_models(Path("build/extracted") / f"{cell}.spice"))
+              for pair in PAIRS for cell in pair[:2]}
+    lines += ["## Leakage", "",
+              f"At {name} the mean leakage under the same bench is "
+              + " and ".join(gaps) + ". The devices in the extracted netlists show why: "
+              + "; ".join(f"{cell} has {', '.join(found)}" for cell, found in models.items())
+              + ". The kit's pfets are the high-threshold pfet_01v8_hvt.", ""]
     return "\n".join(lines)
+
+
+def device_models(netlist) -> set:
+    """The device models of an extracted netlist's X lines."""
+    found = set()
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and len(fields) > 5:
+            found.add(fields[5])
+    return found
 
 
 def main(argv=None) -> int:
