@@ -64,14 +64,18 @@ def read_netlist(path, cell: str, corner: str):
     return subckt
 
 
-def _header(title: str, netlist, cell: str, ports, corner: Corner, nodes: dict) -> list[str]:
-    """Title, netlist, supplies and the cell; `nodes` maps signal ports to deck nodes."""
+def _driven_cell(title: str, netlist, cell: str, ports, corner: Corner, logic: Logic,
+                 pin: str) -> list[str]:
+    """Title, netlist, supplies, the cell with `pin` on the source vin and a load on each output."""
     lines = [f"* {title}", f'.include "{Path(netlist).resolve()}"', f".temp {corner.temp:g}"]
-    for pin in POWER:
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {corner.vdd:g}")
-    for pin in GROUND:
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 0")
-    lines.append("xdut " + " ".join(nodes.get(p, p.lower()) for p in ports) + f" {cell}")
+    for supply in POWER:
+        lines.append(f"v{supply.lower()} {supply.lower()} 0 {corner.vdd:g}")
+    for ground in GROUND:
+        lines.append(f"v{ground.lower()} {ground.lower()} 0 0")
+    lines.append("xdut " + " ".join("in" if p == pin else p.lower() for p in ports) + f" {cell}")
+    lines.append(f"vin in 0 pulse(0 {corner.vdd:g} 1n 10p 10p 1n 4n)")
+    for out in logic.outputs:
+        lines.append(f"cload_{out.lower()} {out.lower()} 0 1f")
     return lines
 
 
@@ -116,18 +120,12 @@ def _echo(tags) -> list[str]:
 def arc_deck(cell: str, netlist, ports, corner: Corner, logic: Logic, pin: str,
              points) -> tuple[str, list[str]]:
     """The deck of one input pin: leakage in each input state, then each (slew, load) point."""
-    nodes = {p: p.lower() for p in ports}
-    nodes[pin] = "in"
-    lines = _header(f"{cell} arcs from {pin} at {corner.name}", netlist, cell, ports, corner,
-                    nodes)
+    if list(logic.inputs) != [pin]:
+        raise CharzError(cell, corner.name, "cells of more than one input are not "
+                                            "characterised yet")
+    lines = _driven_cell(f"{cell} arcs from {pin} at {corner.name}", netlist, cell, ports,
+                         corner, logic, pin)
     vdd = corner.vdd
-    lines.append(f"vin in 0 pulse(0 {vdd:g} 1n 10p 10p 1n 4n)")
-    for other in logic.inputs:
-        if other != pin:
-            raise CharzError(cell, corner.name, "cells of more than one input are not "
-                                                "characterised yet")
-    for out in logic.outputs:
-        lines.append(f"cload_{out.lower()} {out.lower()} 0 1f")
     lines.append(".control")
     tags: list[str] = []
 
@@ -170,15 +168,9 @@ def arc_deck(cell: str, netlist, ports, corner: Corner, logic: Logic, pin: str,
 
 def maxcap_deck(cell: str, netlist, ports, corner: Corner, logic: Logic) -> tuple[str, list]:
     """The deck that times each output edge at the smallest slew and two large loads."""
-    pin = logic.inputs[0]
-    nodes = {p: p.lower() for p in ports}
-    nodes[pin] = "in"
-    lines = _header(f"{cell} max_capacitance at {corner.name}", netlist, cell, ports, corner,
-                    nodes)
+    lines = _driven_cell(f"{cell} max_capacitance at {corner.name}", netlist, cell, ports,
+                         corner, logic, logic.inputs[0])
     vdd = corner.vdd
-    lines.append(f"vin in 0 pulse(0 {vdd:g} 1n 10p 10p 1n 4n)")
-    for out in logic.outputs:
-        lines.append(f"cload_{out.lower()} {out.lower()} 0 1f")
     lines.append(".control")
     tags = []
     for k, load in enumerate(PROBE_LOADS):

@@ -195,7 +195,7 @@ def check_cell(liberty_path, cell_toml, netlist, corner, work) -> list[Row]:
     if abs(results["vend"] - vdd) > 0.01 * vdd:
         raise CharzError(name, corner.name, f"{out} ends at {results['vend']:.4g} V, not at VDD")
 
-    # Compare by hand: supply current times VDD, and supply charge less the load's CV2
+    # Compare: supply current times VDD, and supply charge less the load's CV2, outside ngspice
     leakage = -vdd * (results["ivpwr"] + results["ivpb"]) * 1e9
     rows.append(judge_ratio(name, corner.name, f"leakage when {state}", leakages[state],
                             leakage, "nW", LEAKAGE_TOLERANCE))

@@ -65,11 +65,16 @@ def _cards(lines: list[str]) -> list[str]:
     return cards
 
 
-def _check_deck(run_dir: Path, lines: list[str]) -> list[str]:
-    """Refuse a deck the runner cannot run as one bounded run; return its .meas names."""
+def _check_deck(run_dir: Path, lines: list[str], control: bool = False) -> list[str]:
+    """Refuse a deck the runner cannot run as one bounded run; return its .meas names.
+
+    A control deck must hold a .control block, whose tran lines are bounded as .tran cards are.
+    """
     cards = _cards(lines[1:])
     if not cards or cards[-1].lower() != ".end":
         raise SimError(run_dir, "the deck does not end with .end")
+    if control and not any(card.lower() == ".control" for card in cards):
+        raise SimError(run_dir, "the deck has no .control block")
     names = []
     for card in cards:
         tok = card.split()
@@ -77,13 +82,13 @@ def _check_deck(run_dir: Path, lines: list[str]) -> list[str]:
         if key == ".lib":
             raise SimError(run_dir, f"the deck has its own .lib card ({card}); "
                                     "the runner adds the model library")
-        if key == ".tran":
+        if key == ".tran" or (control and key == "tran"):
             try:
                 tstep, tstop = spice_number(tok[1]), spice_number(tok[2])
             except (IndexError, ValueError) as e:
-                raise SimError(run_dir, f"cannot read the .tran card {card!r}: {e}") from e
+                raise SimError(run_dir, f"cannot read the {key} card {card!r}: {e}") from e
             if tstep <= 0 or tstop / tstep > TRAN_MAX_POINTS:
-                raise SimError(run_dir, f".tran {tok[1]} {tok[2]} asks for more than "
+                raise SimError(run_dir, f"{key} {tok[1]} {tok[2]} asks for more than "
                                         f"{TRAN_MAX_POINTS} steps (tstop/tstep)")
         if key in (".meas", ".measure"):
             if len(tok) < 3:
@@ -118,9 +123,8 @@ def _measures(run_dir: Path, stdout: str) -> dict[str, float]:
     return out
 
 
-def run_deck(deck_text: str, run_dir, corner: str, measures=()) -> dict[str, float]:
-    """Run `deck_text` at `corner` in a new `run_dir`; return the deck's measures and `measures`."""
-    run_dir = Path(run_dir)
+def _run(deck_text: str, run_dir: Path, corner: str, control: bool) -> tuple[str, list[str]]:
+    """Check and run a deck at `corner` in a new `run_dir`; its output and .meas names."""
     if corner not in CORNERS:
         raise SimError(run_dir, f"corner {corner!r} is not one of {', '.join(CORNERS)}")
     lib = kit_file(MODEL_LIB, run_dir)
@@ -130,8 +134,7 @@ def run_deck(deck_text: str, run_dir, corner: str, measures=()) -> dict[str, flo
     lines = deck_text.splitlines()
     if not lines or not lines[0].strip():
         raise SimError(run_dir, "the deck has no title line")
-    wanted = _check_deck(run_dir, lines)
-    wanted += [m.lower() for m in measures if m.lower() not in wanted]
+    names = _check_deck(run_dir, lines, control)
     if run_dir.exists() and (not run_dir.is_dir() or any(run_dir.iterdir())):
         raise SimError(run_dir, "the run folder is already used (one run folder per run)")
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -156,7 +159,15 @@ def run_deck(deck_text: str, run_dir, corner: str, measures=()) -> dict[str, flo
         raise SimError(run_dir, f"ngspice exited with {proc.returncode}"
                                 + (": " + " | ".join(errors[:5]) if errors else "")
                                 + "; see ngspice.out and ngspice.err")
-    results = _measures(run_dir, proc.stdout)
+    return proc.stdout, names
+
+
+def run_deck(deck_text: str, run_dir, corner: str, measures=()) -> dict[str, float]:
+    """Run `deck_text` at `corner` in a new `run_dir`; return the deck's measures and `measures`."""
+    run_dir = Path(run_dir)
+    stdout, wanted = _run(deck_text, run_dir, corner, control=False)
+    wanted += [m.lower() for m in measures if m.lower() not in wanted]
+    results = _measures(run_dir, stdout)
     missing = [m for m in wanted if m not in results]
     if missing:
         raise SimError(run_dir, f"measure(s) missing from the output: {', '.join(missing)}")
@@ -174,56 +185,9 @@ def run_control(deck_text: str, run_dir, corner: str, tags) -> dict[str, float]:
     measure out of its interval, fails the run, as does a tag that is missing or not a number.
     """
     run_dir = Path(run_dir)
-    if corner not in CORNERS:
-        raise SimError(run_dir, f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-    lib = kit_file(MODEL_LIB, run_dir)
-    if not re.search(rf"^\.lib\s+{re.escape(corner)}\s*$", lib.read_text(), re.M | re.I):
-        raise SimError(run_dir, f"{lib} has no section .lib {corner}")
-    spinit = kit_file(KIT_SPINIT, run_dir)
-    lines = deck_text.splitlines()
-    if not lines or not lines[0].strip():
-        raise SimError(run_dir, "the deck has no title line")
-    cards = _cards(lines[1:])
-    if not cards or cards[-1].lower() != ".end":
-        raise SimError(run_dir, "the deck does not end with .end")
-    if not any(c.lower() == ".control" for c in cards):
-        raise SimError(run_dir, "the deck has no .control block")
-    for card in cards:
-        if card.split()[0].lower() == ".lib":
-            raise SimError(run_dir, f"the deck has its own .lib card ({card}); "
-                                    "the runner adds the model library")
-        tok = card.split()
-        if tok[0].lower() == "tran":
-            try:
-                tstep, tstop = spice_number(tok[1]), spice_number(tok[2])
-            except (IndexError, ValueError) as e:
-                raise SimError(run_dir, f"cannot read the tran line {card!r}: {e}") from e
-            if tstep <= 0 or tstop / tstep > TRAN_MAX_POINTS:
-                raise SimError(run_dir, f"tran {tok[1]} {tok[2]} asks for more than "
-                                        f"{TRAN_MAX_POINTS} steps (tstop/tstep)")
-    if run_dir.exists() and (not run_dir.is_dir() or any(run_dir.iterdir())):
-        raise SimError(run_dir, "the run folder is already used (one run folder per run)")
-    run_dir.mkdir(parents=True, exist_ok=True)
-
-    (run_dir / ".spiceinit").write_text(
-        spinit.read_text().rstrip("\n") + "\n* oxflo: one thread per run\nset num_threads=1\n")
-    (run_dir / DECK).write_text(
-        "\n".join([lines[0], f'.lib "{lib}" {corner}'] + lines[1:]) + "\n")
-    try:
-        proc = subprocess.run([NGSPICE, "-b", DECK], cwd=run_dir, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True)
-    except OSError as e:
-        raise SimError(run_dir, f"cannot start {NGSPICE}: {e}") from e
-    (run_dir / "ngspice.out").write_text(proc.stdout)
-    (run_dir / "ngspice.err").write_text(proc.stderr)
-
-    errors = _errors(proc.stderr) + _errors(proc.stdout)
-    if proc.returncode != 0 or errors:
-        raise SimError(run_dir, f"ngspice exited with {proc.returncode}"
-                                + (": " + " | ".join(errors[:5]) if errors else "")
-                                + "; see ngspice.out and ngspice.err")
+    stdout, _ = _run(deck_text, run_dir, corner, control=True)
     results: dict[str, float] = {}
-    for line in proc.stdout.splitlines():
+    for line in stdout.splitlines():
         m = _TAGGED.match(line.strip())
         if not m:
             continue

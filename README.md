@@ -163,7 +163,7 @@ simulate exactly with a second computation (`python3 -m oxflo.charz.checks`):
 | figure | second computation | bound |
 |---|---|---|
 | leakage in one state | supply current times VDD at a DC operating point of a second deck | within 1 % |
-| rise_power at 0.0531 ns and the fourth load | supply charge of one output-rising edge in a second deck, times VDD, less the load's CV2 by hand | within 5 % |
+| rise_power at 0.0531 ns and the fourth load | supply charge of one output-rising edge in a second deck, times VDD, less the load's CV2 computed outside ngspice | within 5 % |
 | rise and fall capacitance of A | gate area of the devices on A times the kit's Cox (tox 4.148 nm) | 1 to 1.8 times |
 | max_capacitance | the slower transition at the smallest slew in the last column of the table | within 5 % of 1.5 ns |
 
