@@ -81,8 +81,12 @@ cell that misses the specification be signed off, and medium otherwise.
      - high
      - Capture is decided by a measure that is always present, clk-to-Q is taken only on captured
        probes, a bracket that does not straddle is a named error, and benches use ``may_fail``.
-     - open: steps 3 and 6, bisection tests with a probe that does not capture and with swapped
-       bracket ends (``oxflo:liberty``, the ``*_setup_err_pct`` rows)
+     - The budget benches ``benches/budget_dffr_x1.sp`` and ``budget_dffsr_x1.sp`` decide
+       capture by Q's level, time clk-to-Q only on a captured probe and refuse a bracket that
+       does not straddle: ``tests/test_benches.py::test_budget_bench_bisects_both_edges`` (the
+       low ends never capture) and ``test_budget_bracket_that_does_not_straddle_fails``. Open:
+       the characteriser's constraint bisections (step 3, second part, the ``oxflo:liberty`` rows
+       of the flip-flops) and the re-measure benches (step 6, the ``*_setup_err_pct`` rows)
    * - DR7
      - The router's optimum cannot be proven, and INFEASIBLE stopped the build before the fallback
      - A toy flow model was FEASIBLE with a gap at 8 columns and 5 nets after 300 s, and UNKNOWN at

@@ -7,6 +7,7 @@ import pytest
 
 from oxflo.circuits import load_cell, write_schematic
 from oxflo.sim import SimError, run_deck
+from oxflo.sim.ngspice import run_control
 
 ROOT = Path(__file__).resolve().parent.parent
 JOINT = ROOT / "benches" / "joint_release_dffsr_x1.sp"
@@ -67,3 +68,56 @@ def test_a_cell_that_was_never_set_is_seen(tmp_path):
 def test_missing_bench_cell_fails(tmp_path):
     with pytest.raises(SimError, match="unknown subckt: xlow .* oxf_dffsr_x1"):
         _run("", tmp_path / "no_cell")
+
+
+# Budget benches: clk-to-Q and setup, bisected in the deck's control block
+BUDGETS = {"oxf_dffr_x1": ROOT / "benches" / "budget_dffr_x1.sp",
+           "oxf_dffsr_x1": ROOT / "benches" / "budget_dffsr_x1.sp"}
+
+
+def _budget(cell, run_dir, edit=lambda text: text):
+    """Run a budget bench on the cell's schematic at tt; its echoed figures by name."""
+    schematic = write_schematic(load_cell(ROOT / "cells" / f"{cell}.toml"),
+                                source=f"cells/{cell}.toml")
+    lines = edit(BUDGETS[cell].read_text()).splitlines(keepends=True)
+    deck = lines[0] + ".param vdd=1.8\n.temp 25\n" + schematic + "".join(lines[1:])
+    run_control(deck, run_dir, "tt", [])
+    output = (Path(run_dir) / "ngspice.out").read_text()
+    return output, dict(re.findall(r"^(\w+_ps) = (\S+)$", output, re.M))
+
+
+def test_budget_rows_name_the_bench_figures():
+    config = tomllib.loads((ROOT / "signoff" / "oxflo.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "oxflo.limits.toml").read_text())
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    for cell, deck in BUDGETS.items():
+        name = deck.stem
+        assert benches[name]["deck"] == f"benches/{deck.name}"
+        assert set(benches[name]["may_fail"]) == {"probe_level", "probe_clkq"}
+        figures = {row["figure"] for row in limits["spec"] if row["figure"].startswith(name + ".")}
+        assert figures == {f"{name}.clkq_ps", f"{name}.setup_ps"}
+        for figure in figures:
+            assert f'echo "{figure.split(".")[1]} = ' in deck.read_text()
+
+
+def test_budget_bench_bisects_both_edges(tmp_path):
+    # The low end of each bracket never captures, so some probes are not timed
+    output, figures = _budget("oxf_dffr_x1", tmp_path / "dffr")
+    print(figures)
+    assert output.count("probe_level ") > output.count("probe_clkq ")
+    rising, falling = float(figures["setup_rising_ps"]), float(figures["setup_falling_ps"])
+    assert -300 < min(rising, falling)
+    assert max(rising, falling) < 1000
+    assert float(figures["setup_ps"]) == max(rising, falling)
+    assert 100 < float(figures["clkq_ps"]) < 1000
+
+
+def test_budget_bracket_that_does_not_straddle_fails(tmp_path):
+    # Start both ends 1 ns ahead of CLK, where every probe captures
+    def early(text):
+        return text.replace("set low = -300e-12", "set low = 1e-9")
+    with pytest.raises(SimError, match="error: oxf_dffr_x1 at VDD 1.8 V: the setup bracket of "
+                                       "the rising D edge does not straddle capture"):
+        _budget("oxf_dffr_x1", tmp_path / "early", early)
+    output = (tmp_path / "early" / "ngspice.out").read_text()
+    assert "setup_ps =" not in output
