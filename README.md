@@ -124,6 +124,30 @@ above, is written. An order that the cell cannot take, such as rails at both edg
 one-column cell, is proven INFEASIBLE by the placement model and reported as such. `make report`
 repeats the climb and says whether it still ends at the committed placement.
 
+## Budget benches
+
+`benches/budget_dffr_x1.sp` and `benches/budget_dffsr_x1.sp` print the figures of the
+specification's budget rows, and `signoff run` runs them on each flip-flop's extracted netlist
+at both corners. CLK and D have 50 ps ramps (20-80 %) and Q carries 5 fF. clk-to-Q runs from CLK
+at 50 % to Q at 50 % with D 1 ns ahead of the clock, and the worse of the rising and falling Q is
+taken. Setup is the D-to-CLK offset (50 % to 50 %) at which clk-to-Q has grown by 10 %, for the
+worse D edge, bisected to 1 ps between D 300 ps after CLK and D 1 ns before it. Each probe
+decides capture by Q's level 1.9 ns after the clock edge, a measure that always exists, and
+times clk-to-Q only when Q was captured. The two ends are probed first, and a bracket whose ends
+do not straddle capture stops the search with an error that names the cell, VDD and edge, so no
+setup figure is printed and the row fails.
+
+Every device is at the width floor, and the sizing loop has not run, so five of the eight rows
+are not met and stand in `signoff/pending` with their figures. The figures below are from
+`signoff sim signoff/oxflo.toml budget_dffr_x1` and `budget_dffsr_x1` at 3399b00.
+
+| cell | corner | clk-to-Q rise / fall, ps | clk-to-Q, ps (budget) | setup rising / falling D, ps | setup, ps (budget) |
+|---|---|---|---|---|---|
+| oxf_dffr_x1 | tt_025C_1v80 | 371.6 / 359.6 | 371.6 (370) | 113.9 / 139.3 | 139.3 (120) |
+| oxf_dffr_x1 | ss_100C_1v60 | 660.1 / 640.0 | 660.1 (750) | 209.1 / 270.7 | 270.7 (280) |
+| oxf_dffsr_x1 | tt_025C_1v80 | 350.7 / 373.0 | 373.0 (370) | 351.3 / 179.9 | 351.3 (180) |
+| oxf_dffsr_x1 | ss_100C_1v60 | 619.0 / 675.0 | 675.0 (750) | 523.3 / 375.4 | 523.3 (400) |
+
 ## Characterisation and Liberty
 
 `make lib` characterises the netlist that `signoff extract` writes for each characterised cell,
