@@ -100,9 +100,15 @@ def test_budget_rows_name_the_bench_figures():
             assert f'echo "{figure.split(".")[1]} = ' in deck.read_text()
 
 
-def test_budget_bench_bisects_both_edges(tmp_path):
+@pytest.fixture(scope="module")
+def dffr_budget(tmp_path_factory):
+    """The budget bench's output and figures on oxf_dffr_x1's schematic at tt."""
+    return _budget("oxf_dffr_x1", tmp_path_factory.mktemp("budget") / "dffr")
+
+
+def test_budget_bench_bisects_both_edges(dffr_budget):
     # The low end of each bracket never captures, so some probes are not timed
-    output, figures = _budget("oxf_dffr_x1", tmp_path / "dffr")
+    output, figures = dffr_budget
     print(figures)
     assert output.count("probe_level ") > output.count("probe_clkq ")
     rising, falling = float(figures["setup_rising_ps"]), float(figures["setup_falling_ps"])
@@ -121,3 +127,41 @@ def test_budget_bracket_that_does_not_straddle_fails(tmp_path):
         _budget("oxf_dffr_x1", tmp_path / "early", early)
     output = (tmp_path / "early" / "ngspice.out").read_text()
     assert "setup_ps =" not in output
+
+
+def test_budget_setup_agrees_with_a_sweep_of_five_offsets(tmp_path, dffr_budget):
+    # Place five instances around the bench's setup in one plain transient
+    output, figures = dffr_budget
+    setup = float(figures["setup_falling_ps"])
+    offsets = [setup + step for step in (-20, -3, 3, 20, 100)]
+    schematic = write_schematic(load_cell(ROOT / "cells" / "oxf_dffr_x1.toml"),
+                                source="cells/oxf_dffr_x1.toml")
+    ramp, first, second = 83.3, 2041.65, 6041.65
+    lines = ["* oxf_dffr_x1 setup sweep of the falling D edge", ".param vdd=1.8", ".temp 25",
+             schematic, "vdd vpwr 0 1.8", "vrst reset_b 0 pwl(0 0 0.3n 0 0.3833n 1.8)",
+             "vclk clk 0 pulse(0 1.8 2n 83.3p 83.3p 1.9167n 4n)"]
+    for index, offset in enumerate([1000.0] + offsets):
+        rise = first - 1000 - ramp / 2
+        fall = second - offset - ramp / 2
+        lines += [f"vd{index} d{index} 0 pwl(0 0 {rise:.3f}p 0 {rise + ramp:.3f}p 1.8 "
+                  f"{fall:.3f}p 1.8 {fall + ramp:.3f}p 0)",
+                  f"x{index} clk d{index} q{index} reset_b 0 0 vpwr vpwr oxf_dffr_x1",
+                  f"c{index} q{index} 0 5f",
+                  f".meas tran level{index} find v(q{index}) at=7.94165n"]
+    lines += [".tran 2p 8n", ".end"]
+    levels = run_deck("\n".join(lines) + "\n", tmp_path / "sweep", "tt")
+
+    # Time clk-to-Q where Q fell, from the saved levels and a second run of the timed ones
+    captured = [index for index in range(6) if levels[f"level{index}"] < 0.9]
+    timing = lines[:-2] + [f".meas tran clkq{index} trig v(clk) val=0.9 rise=2 targ v(q{index}) "
+                           f"val=0.9 fall=1" for index in captured] + [".tran 2p 8n", ".end"]
+    delays = run_deck("\n".join(timing) + "\n", tmp_path / "timed", "tt")
+    reference = delays["clkq0"]
+    passes = [index in captured and delays[f"clkq{index}"] <= 1.1 * reference
+              for index in range(1, 6)]
+    print(f"setup {setup} ps, offsets {offsets}, passes {passes}")
+    assert passes == [False, False, True, True, True]
+
+    # Compare the reference clk-to-Q of the falling edge with the bench's, within 1 ps
+    bench_reference = float(re.search(r"^reference_fall\s*=\s*(\S+)", output, re.M).group(1))
+    assert abs(reference - bench_reference) < 1e-12
