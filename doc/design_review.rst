@@ -84,7 +84,9 @@ cell that misses the specification be signed off, and medium otherwise.
      - The budget benches ``benches/budget_dffr_x1.sp`` and ``budget_dffsr_x1.sp`` decide
        capture by Q's level, time clk-to-Q only on a captured probe and refuse a bracket that
        does not straddle: ``tests/test_benches.py::test_budget_bench_bisects_both_edges`` (the
-       low ends never capture) and ``test_budget_bracket_that_does_not_straddle_fails``. Open:
+       low ends never capture), ``test_budget_bracket_that_does_not_straddle_fails`` and
+       ``test_budget_setup_agrees_with_a_sweep_of_five_offsets`` (a plain transient of five
+       offsets around the bisected setup fails below it and passes above it). Open:
        the characteriser's constraint bisections (step 3, second part, the ``oxflo:liberty`` rows
        of the flip-flops) and the re-measure benches (step 6, the ``*_setup_err_pct`` rows)
    * - DR7
