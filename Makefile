@@ -74,15 +74,16 @@ $(SITE_LEF): $(OXFLO_PY)
 update-views: $(LEF) $(SITE_LEF)
 	cp $^ lef/
 
-# Liberty of the characterised cells at each corner, from the netlists of signoff extract,
-# and the Verilog models whose specify delays come from the tt Liberty. The flip-flops join
-# with their sequential arcs.
-LIB_CELLS   = oxf_inv_x1 oxf_buf_x2 oxf_tap
-TIMED_CELLS = oxf_inv_x1 oxf_buf_x2
-CORNERS     = tt_025C_1v80 ss_100C_1v60
-LIBS        := $(CORNERS:%=build/lib/oxflo_%.lib)
-TIMED_V     := $(TIMED_CELLS:%=build/verilog/%.v)
-EXTRACTED   := $(LIB_CELLS:%=build/extracted/%.spice)
+# Liberty of every cell at each corner, from the netlists of signoff extract, and the Verilog
+# models whose specify blocks come from the tt Liberty.
+LIB_CELLS     = $(CELLS)
+TIMED_CELLS   = oxf_inv_x1 oxf_buf_x2 oxf_dffr_x1 oxf_dffsr_x1
+CHECKED_CELLS = oxf_inv_x1 oxf_buf_x2
+FLOP_CELLS    = oxf_dffr_x1 oxf_dffsr_x1
+CORNERS       = tt_025C_1v80 ss_100C_1v60
+LIBS          := $(CORNERS:%=build/lib/oxflo_%.lib)
+TIMED_V       := $(TIMED_CELLS:%=build/verilog/%.v)
+EXTRACTED     := $(LIB_CELLS:%=build/extracted/%.spice)
 
 $(EXTRACTED) &: $(LIB_CELLS:%=build/gds/%.gds)
 	signoff extract $(SIGNOFF_CONFIG) $(LIB_CELLS)
@@ -96,14 +97,20 @@ build/verilog/%.v: verilog/%.v build/lib/oxflo_tt_025C_1v80.lib $(OXFLO_PY)
 
 lib: $(LIBS) $(TIMED_V)
 
-# Leakage, one arc's internal energy and input capacitance against second computations
+# What signoff does not simulate exactly, against second computations: leakage, one arc's
+# internal energy, input capacitance and max_capacitance of the inverter and buffer at each
+# corner, and the flip-flops' clk-to-Q and setup against the budget benches and CLK's charge
+# against its admittance at tt
 lib-check: $(LIBS)
-	$(PYTHON) -m oxflo.charz.checks $(TIMED_CELLS) $(CORNERS:%=--corner %) --lib build/lib \
+	$(PYTHON) -m oxflo.charz.checks $(CHECKED_CELLS) $(CORNERS:%=--corner %) --lib build/lib \
 	  --work build/charz-checks --report build/charz-checks/report.txt --workers $(NPROC)
+	$(PYTHON) -m oxflo.charz.checks $(FLOP_CELLS) --corner tt_025C_1v80 --lib build/lib \
+	  --work build/charz-checks --report build/charz-checks/flops.txt --workers $(NPROC)
 
-# Our inverter and buffer beside the kit's inv_1 and buf_2 at one slew and load (committed)
+# Our cells beside the kit's inv_1, buf_2, dfrtp_1 and dfbbp_1 at one slew and load (committed)
 characterisation: lib
-	signoff extract $(SIGNOFF_CONFIG) sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2
+	signoff extract $(SIGNOFF_CONFIG) sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 \
+	  sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfbbp_1
 	$(PYTHON) -m oxflo.charz.compare --lib build/lib --work build/charz-kit --out docs/characterisation.md
 
 # Committed Liberty (lib/) and timed Verilog models from the built ones; [[rebuilt]] holds them equal.

@@ -10,8 +10,10 @@ characterisation and the block"), N1 the finding of that review's reading of the
 are the cases of the second reading of the plan and the specification, C4-C5 are what the routing
 probes of the flip-flop cases found, C6-C8 what the router on the grid at the rules' pitch found,
 C9-C10 what the first listed flip-flop, oxf_dffr_x1, found, C11-C12 what the second, oxf_dffsr_x1,
-found, C13-C14 what the characterisation of oxf_inv_x1, oxf_buf_x2 and oxf_tap found, and R1-R3 the findings of one reviewer's reading of that router (the change, the issue and
-the plan, with scratch layouts through Magic, KLayout and signoff). An entry marked open names the
+found, C13-C14 what the characterisation of oxf_inv_x1, oxf_buf_x2 and oxf_tap found, C15-C16 what
+the flip-flops' characterisation found, and R1-R3 the findings of one reviewer's reading of that
+router (the change, the issue and the plan, with scratch layouts through Magic, KLayout and
+signoff). An entry marked open names the
 build-order step of "Oxflo architecture", Sect. 10, and the row of ``signoff/pending`` or
 ``tests/misses.txt`` that holds it until then.
 
@@ -126,11 +128,10 @@ cell that misses the specification be signed off, and medium otherwise.
      - high
      - Scalar constraints at the middle slew at first. C1 brought back 3 x 3 tables (about 5,000
        transients, 21 minutes), which batching and a shorter search must bring within budget.
-     - open: step 3, second part, a timed 2-core characterisation run of the flip-flops
-       recorded in ``docs/ci-budget.md`` (``brief:charz:constraint_tables``, the
-       ``oxflo:liberty`` rows of oxf_dffr_x1 and oxf_dffsr_x1). The combinational cells'
-       characterisation has its own line there (``make lib``), with one ngspice run a pin for
-       all 49 table points
+     - One ngspice run per (cell, corner, arc group) bisects every point of its tables to 5 ps
+       with time steps of at most 10 ps; ``docs/ci-budget.md`` gives the ``lib`` step of a timed
+       2-core run, and ``signoff run`` passes liberty and arcs for both flip-flops at tt and
+       ss
    * - DR11
      - The sign-flip fault costs too much or proves nothing
      - A pattern-search poll is about 24 evaluations (14 CPU-minutes), and a bounded run misses
@@ -406,8 +407,11 @@ cell that misses the specification be signed off, and medium otherwise.
      - high
      - The seed is the model's least widths at the fitted P/N ratio; the route search weighs the
        CLK net's length and nearness to clkn.
-     - Open: the seed model (build-order step 5) and the sizing loop (step 6),
-       ``brief:cell:oxf_dffsr_x1_seed`` and ``oxflo:spec:dffsr_x1_clk_cap_vs_seed``
+     - The CLK pin charge runs from edge to next edge:
+       ``tests/test_sequential.py::test_clock_charge_runs_from_edge_to_next_edge`` (5 fF more
+       on clkn moves it by under 0.1 %, a ck1 pfet of 0.84 um by 49 %). Open: the seed model
+       (build-order step 5) and the sizing loop (step 6), ``brief:cell:oxf_dffsr_x1_seed`` and
+       ``oxflo:spec:dffsr_x1_clk_cap_vs_seed``
    * - DR36
      - ORFS stops at floorplan without a tie cell
      - Floorplan runs repair_tie_fanout and looks up oxf_tiehl in the Liberty (STA-2200).
@@ -426,8 +430,8 @@ cell that misses the specification be signed off, and medium otherwise.
      - About 3,900 transients at 1 ps and 5 ns windows, 36 minutes on 2 cores.
      - medium
      - Tables bisected to 5 ps with 2 ns windows, the budget benches to 1 ps.
-     - Open: the sequential characterisation (build-order step 3),
-       ``brief:charz:constraint_tables``
+     - The flip-flops' constraint tables in ``make lib``, whose line in ``docs/ci-budget.md`` is
+       from a timed 2-core run
    * - N1
      - The layout package named its main objects fr, pb, rt and g
      - Most functions of ``oxflo/layout`` and the CLI used the abbreviations for the frame, the
@@ -443,8 +447,10 @@ cell that misses the specification be signed off, and medium otherwise.
      - high
      - Setup, hold, recovery and removal as tables over data (or set/reset) slew and CLK slew,
        both end slews included, as the kit's Liberty has them.
-     - open: step 3 (``brief:charz:constraint_tables``). The case was shown on oxf_inv_x1 by
-       ``python benches/studies/run_clock_slew.py`` (``docs/studies/clock_slew.md``)
+     - ``signoff run``: liberty and arcs pass for oxf_dffr_x1 and oxf_dffsr_x1 at tt and ss,
+       each constraint simulated at one grid point (works at it, disturbed 30 % short of it).
+       The case was shown on oxf_inv_x1 by ``python benches/studies/run_clock_slew.py``
+       (``docs/studies/clock_slew.md``)
    * - C2
      - oxf_dffr_x1 cannot beat the kit cell's area on the column grid
      - 14 transistor pairs and two island ends need 16 contact columns (7.68 um) where dfrtp_1's
@@ -613,6 +619,27 @@ cell that misses the specification be signed off, and medium otherwise.
        is never closed, each as LibertyError.
      - ``tests/test_charz.py::test_truncated_liberty_fails`` and
        ``test_check_cell_refuses_a_garbled_liberty``
+   * - C15
+     - Flip-flop probes that start too soon measure the set-up, not the arc
+     - In the first build a probe's CLK edge came 0.4 ns after RESET_B's release or D's edge. At
+       ss oxf_dffsr_x1's CLK to Q fall table was 35 % over ngspice at one bend and its CLK high
+       pulse 571 ps where the cell works at 400 ps, and oxf_dffr_x1's RESET_B low pulse was
+       taken with CLK low only, where ``signoff run`` found it fails with CLK high.
+     - high
+     - No measured CLK edge comes before 1.2 ns or within 0.8 ns of the set-up's last CLK edge,
+       each D edge of the set-up is 1 ns ahead of the CLK edge that takes it, and each pulse
+       width is the wider of two side states.
+     - ``signoff run``: arcs pass for both flip-flops at tt and ss;
+       ``tests/test_sequential.py::test_every_probe_keeps_its_pwl_in_order``
+   * - C16
+     - The kit's dfrtp_1 draws nA for microseconds after a clocked state
+     - Held 5 ns after the clock sets Q high, the extracted dfrtp_1 draws 2.3 nA from VPWR, and
+       33 pA after 1 us, against the 7.3 pW of its Liberty; our flip-flops settle within 5 ns,
+       where ``signoff run``'s operating point gives the same leakage to four digits.
+     - medium
+     - ``make characterisation`` holds each clocked state 10 us before it reads leakage, for our
+       cells and the kit's alike.
+     - ``docs/characterisation.md``
    * - R1
      - A poly contact on the flip-flops' top channel row breaks Magic's rule to P diffusion
      - Magic's full rules keep a poly contact 0.235 um from P diffusion (licon.9 + psdm.5a, the

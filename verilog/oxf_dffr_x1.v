@@ -1,4 +1,4 @@
-// oxf_dffr_x1 functional model
+// oxf_dffr_x1 functional model; the specify block is written by python3 -m oxflo.charz.verilog from oxflo_tt_025C_1v80.lib
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -38,6 +38,18 @@ module oxf_dffr_x1 (CLK, D, Q, RESET_B);
 
     // Drive Q from the state
     buf driver (Q, state);
+
+    // Delays from the table entry at the third slew and third load, checks at the first slew of both pins
+    specify
+        (posedge CLK => (Q : D)) = (0.340:0.340:0.340, 0.341:0.341:0.341);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.158:0.158:0.158);
+        $width(posedge CLK, 0.149:0.149:0.149);
+        $width(negedge CLK, 0.234:0.234:0.234);
+        $setuphold(posedge CLK, posedge D, 0.144:0.144:0.144, -0.042:-0.042:-0.042);
+        $setuphold(posedge CLK, negedge D, 0.144:0.144:0.144, -0.042:-0.042:-0.042);
+        $width(negedge RESET_B, 0.187:0.187:0.187);
+        $recrem(posedge RESET_B, posedge CLK, -0.104:-0.104:-0.104, 0.144:0.144:0.144);
+    endspecify
 
 endmodule
 `endcelldefine

@@ -1,10 +1,11 @@
 """Characterisation jobs."""
 import re
 import shutil
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from oxflo.charz import bench
+from oxflo.charz import bench, sequential
 from oxflo.charz.cells import logic_of
 from oxflo.charz.liberty import CellView, library_text
 from oxflo.charz.tables import (SLEW_INDEX, CharzError, Corner, check_index, corner_of,
@@ -67,29 +68,121 @@ def characterise(cell_toml, netlist, lef, corner: Corner, work) -> CellView:
     return view
 
 
+def _topology(cell_toml, corner: str) -> str:
+    path = Path(cell_toml)
+    try:
+        return tomllib.loads(path.read_text())["topology"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as e:
+        raise CharzError(path.stem, corner, f"cannot read the topology from {path}: {e}") \
+            from None
+
+
+def _flop_group(args):
+    """Run one arc group of a flip-flop: (cell, corner name, group) and its results."""
+    cell, netlist, corner, topology, group, work, loads = args
+    flop = sequential.FLOPS[topology]
+    subckt = bench.read_netlist(netlist, cell, corner.name)
+    wanted = {"VGND", "VNB", "VPB", "VPWR", "Q", *flop.inputs}
+    if set(subckt.ports) != wanted:
+        raise CharzError(cell, corner.name, f"the extracted netlist's ports {subckt.ports} are "
+                                            f"not the cell's {sorted(wanted)}")
+    run_dir = Path(work) / corner.name / cell
+    if (run_dir / group).exists():
+        shutil.rmtree(run_dir / group)
+    return (cell, corner.name, group), sequential.run_group(
+        cell, netlist, subckt.ports, corner, flop, group, run_dir, loads)
+
+
 def _job(args):
-    return characterise(*args)
+    kind, rest = args
+    if kind == "flop":
+        return _flop_group(rest)
+    return characterise(*rest)
+
+
+def _map(jobs, workers: int) -> list:
+    if workers > 1 and len(jobs) > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            return list(pool.map(_job, jobs))
+    return [_job(job) for job in jobs]
+
+
+def _flop_view(cell, cell_toml, lef, corner, topology, results) -> "sequential.FlopView":
+    flop = sequential.FLOPS[topology]
+    view = sequential.FlopView(cell, lef_area(lef, cell, corner.name),
+                               f"oxf_{topology}", flop)
+    first, _second = sequential.groups(flop)
+    sequential.read_pins(view, results["pins"], corner)
+    for group in first:
+        if group not in ("pins", "max_capacitance"):
+            sequential.read_constraints(view, group, results[group], corner)
+    return view
 
 
 def build(cells, corner_names, out, work, workers: int = 1, limits=None, sources="cells",
           netlists="build/extracted", lefs="lef") -> list[Path]:
-    """Characterise `cells` at each corner and write out/oxflo_<corner>.lib."""
+    """Characterise `cells` at each corner and write out/oxflo_<corner>.lib. Each flip-flop
+    runs as arc groups, one ngspice run a group, and its delay tables once max_capacitance is
+    known."""
     corners = read_corners(limits) if limits else read_corners()
-    jobs = []
+    jobs, flops = [], []
     for corner_name in corner_names:
         for cell in cells:
             corner = corner_of(corners, cell, corner_name)
-            jobs.append((Path(sources) / f"{cell}.toml", Path(netlists) / f"{cell}.spice",
-                         Path(lefs) / f"{cell}.lef", corner, Path(work)))
-    if workers > 1:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            views = list(pool.map(_job, jobs))
-    else:
-        views = [_job(job) for job in jobs]
+            source = Path(sources) / f"{cell}.toml"
+            netlist, lef = Path(netlists) / f"{cell}.spice", Path(lefs) / f"{cell}.lef"
+            topology = _topology(source, corner_name)
+            if topology in sequential.FLOPS:
+                flops.append((cell, source, netlist, lef, corner, topology))
+                first, _second = sequential.groups(sequential.FLOPS[topology])
+                jobs += [("flop", (cell, netlist, corner, topology, group, work, None))
+                         for group in first]
+            else:
+                jobs.append(("cell", (source, netlist, lef, corner, Path(work))))
+    done = _map(jobs, workers)
+
+    # Run the delay tables of each flip-flop up to its max_capacitance
+    results = {key: value for key, value in (d for d in done if isinstance(d, tuple))}
+    second_jobs, loads_of = [], {}
+    for cell, source, netlist, lef, corner, topology in flops:
+        found = results[(cell, corner.name, "max_capacitance")]
+        probe = {f"m{k}{o.lower()}{d}": found[f"m{k}{d}t"] for k in (0, 1) for d in "rf"
+                 for o in ("Q",)}
+        max_cap = significant(bench.max_capacitance(probe, ("Q",), cell, corner.name), 4)
+        try:
+            loads = load_index(max_cap)
+        except ValueError as e:
+            raise CharzError(cell, corner.name, str(e)) from None
+        loads_of[(cell, corner.name)] = (max_cap, loads)
+        _first, second = sequential.groups(sequential.FLOPS[topology])
+        second_jobs += [("flop", (cell, netlist, corner, topology, group, work, loads))
+                        for group in second]
+    for key, value in _map(second_jobs, workers):
+        results[key] = value
+
+    # Assemble each corner's cells in the order given
+    views = []
+    flop_at = {(f[0], f[4].name): f for f in flops}
+    combinational = iter(d for d in done if not isinstance(d, tuple))
+    for corner_name in corner_names:
+        for cell in cells:
+            if (cell, corner_name) not in flop_at:
+                views.append(next(combinational))
+                continue
+            _cell, source, netlist, lef, corner, topology = flop_at[(cell, corner_name)]
+            by_group = {group: value for (name, at, group), value in results.items()
+                        if name == cell and at == corner_name}
+            view = _flop_view(cell, source, lef, corner, topology, by_group)
+            view.max_capacitance, view.loads = loads_of[(cell, corner_name)]
+            view.slews = SLEW_INDEX
+            for group in sequential.groups(view.flop)[1]:
+                sequential.read_delays(view, group, by_group[group], corner)
+            views.append(view)
+    order = [name for name in corner_names for _cell in cells]
     written = []
     Path(out).mkdir(parents=True, exist_ok=True)
     for corner_name in corner_names:
-        chosen = [v for v, job in zip(views, jobs) if job[3].name == corner_name]
+        chosen = [view for view, name in zip(views, order) if name == corner_name]
         path = Path(out) / f"oxflo_{corner_name}.lib"
         path.write_text(library_text(corners[corner_name], chosen, GENERATOR))
         written.append(path)

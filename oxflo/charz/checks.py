@@ -5,12 +5,14 @@ from concurrent.futures import ProcessPoolExecutor
 import re
 import shutil
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from oxflo.charz.bench import read_netlist
 from oxflo.charz.cells import GROUND, POWER, logic_of, sense
 from oxflo.charz.liberty import LibertyError, parse, table
+from oxflo.charz.sequential import FLOPS
 from oxflo.charz.tables import MAX_TRANSITION, CharzError, corner_of, read_corners
 from oxflo.sim.ngspice import SimError, run_control
 
@@ -49,11 +51,13 @@ class Row:
     unit: str
     bound: str
     passed: bool
+    labels: tuple = ("Liberty", "own")
 
     def text(self) -> str:
         verdict = "pass" if self.passed else "FAIL"
-        return (f"{verdict}  {self.cell} {self.corner} {self.figure}: Liberty {self.liberty:.5g} "
-                f"{self.unit}, own {self.other:.5g} {self.unit} ({self.bound})")
+        first, second = self.labels
+        return (f"{verdict}  {self.cell} {self.corner} {self.figure}: {first} {self.liberty:.5g} "
+                f"{self.unit}, {second} {self.other:.5g} {self.unit} ({self.bound})")
 
 
 def judge_ratio(cell, corner, figure, liberty, other, unit, tolerance) -> Row:
@@ -220,6 +224,13 @@ def check_cell(liberty_path, cell_toml, netlist, corner, work) -> list[Row]:
 
 
 def _check_job(args):
+    liberty, source, netlist, corner, work = args
+    topology = tomllib.loads(Path(source).read_text()).get("topology")
+    if topology in FLOPS:
+        from oxflo.charz.flopchecks import check_flop
+        cell = Path(source).stem
+        bench = Path("benches") / f"budget_{cell.removeprefix('oxf_')}.sp"
+        return check_flop(liberty, cell, topology, netlist, bench, corner, work)
     return check_cell(*args)
 
 

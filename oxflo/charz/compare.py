@@ -7,9 +7,9 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from oxflo.charz import bench
+from oxflo.charz import bench, sequential
 from oxflo.charz.cells import LOGIC
-from oxflo.charz.liberty import LibertyError, parse, interpolate
+from oxflo.charz.liberty import LibertyError, floats, interpolate, parse
 from oxflo.charz.tables import CharzError, corner_of, read_corners
 from oxflo.cli import ReportError, clean_commit
 
@@ -20,6 +20,20 @@ KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 # Our cell, the kit's cell of the same function, the topology, input and output
 PAIRS = (("oxf_inv_x1", "sky130_fd_sc_hd__inv_1", "inverter", "A", "Y"),
          ("oxf_buf_x2", "sky130_fd_sc_hd__buf_2", "buffer", "A", "X"))
+# Our flip-flop, the kit's of the same function and the topology
+FLOP_PAIRS = (("oxf_dffr_x1", "sky130_fd_sc_hd__dfrtp_1", "dffr"),
+              ("oxf_dffsr_x1", "sky130_fd_sc_hd__dfbbp_1", "dffsr"))
+FLOP_GROUPS = ("pins", "CLK", "RESET_B", "setup_hold")
+# The kit's dfbbp_1 leaves Q high with both RESET_B and SET_B low.
+KIT_FLOPS = {"sky130_fd_sc_hd__dfbbp_1": sequential.Flop(preset="SET_B", clear_wins=False)}
+# A state that the clock sets up is held 10 us before its current is read, because a node of
+# the kit's dfrtp_1 still draws 2 nA after 5 ns and 33 pA after 1 us.
+HOLD_NS = 10000.0
+FLOP_FIGURES = (("area", "area, um2"), ("capacitance", "CLK capacitance, fF"),
+                ("clock_energy", "CLK internal energy, rise plus fall, D held, fJ"),
+                ("clkq", "clk-to-Q, worse edge, ps"), ("setup", "setup, worse D edge, ps"),
+                ("hold", "hold, worse D edge, ps"), ("clear", "RESET_B to Q, ps"),
+                ("leakage", "leakage, mean of the states, pW"))
 FIGURES = (("area", "area, um2"), ("capacitance", "A capacitance, fF"),
            ("leakage", "leakage, mean of both states, pW"),
            ("cell_rise", "cell_rise, ps"), ("cell_fall", "cell_fall, ps"),
@@ -83,7 +97,73 @@ def from_bench(cell: str, topology: str, pin: str, corner, work) -> dict:
 
 
 def _job(args):
+    if args[0] == "flop":
+        return flop_group(*args[1:])
     return from_bench(*args)
+
+
+def flop_group(cell: str, topology: str, group: str, corner, work) -> dict:
+    """One arc group of the flip-flop benches at SLEW_NS and LOAD_PF on an extracted cell."""
+    netlist = Path("build/extracted") / f"{cell}.spice"
+    subckt = bench.read_netlist(netlist, cell, corner.name)
+    run_dir = Path(work) / corner.name / cell
+    if (run_dir / group).exists():
+        shutil.rmtree(run_dir / group)
+    flop = KIT_FLOPS.get(cell, sequential.FLOPS[topology])
+    return sequential.run_group(cell, netlist, subckt.ports, corner, flop, group, run_dir,
+                                loads=(LOAD_PF,), slews=(SLEW_NS,), index=(SLEW_NS,),
+                                hold=HOLD_NS)
+
+
+def flop_figures(cell: str, topology: str, corner, results: dict) -> dict:
+    """The side-by-side figures of one flip-flop from its four groups."""
+    view = sequential.FlopView(cell, 0.0, "", KIT_FLOPS.get(cell, sequential.FLOPS[topology]))
+    view.slews, view.loads = (SLEW_NS,), (LOAD_PF,)
+    sequential.read_pins(view, results["pins"], corner, (SLEW_NS,), 0, HOLD_NS)
+    sequential.read_constraints(view, "setup_hold", results["setup_hold"], corner, (SLEW_NS,))
+    for group in ("CLK", "RESET_B"):
+        sequential.read_delays(view, group, results[group], corner)
+    clock = view.delays["CLK"]
+    return {"capacitance": sum(view.caps["CLK"]) / 2 * 1e3,
+            "clock_energy": (view.pin_power["CLK"][0][0] + view.pin_power["CLK"][1][0]) * 1e3,
+            "clkq": max(clock["rise"][(0, 0)].delay, clock["fall"][(0, 0)].delay) * 1e3,
+            "setup": max(view.constraints["setup_rise"][0][0],
+                         view.constraints["setup_fall"][0][0]) * 1e3,
+            "hold": max(view.constraints["hold_rise"][0][0],
+                        view.constraints["hold_fall"][0][0]) * 1e3,
+            "clear": view.delays["RESET_B"]["fall"][(0, 0)].delay * 1e3,
+            "leakage": sum(nw for _, nw in view.leakage) / len(view.leakage) * 1e3}
+
+
+def flop_from_liberty(group) -> dict:
+    """The same figures from a flip-flop's Liberty, interpolated at SLEW_NS and LOAD_PF."""
+    q = group.one("pin", "Q")
+    timing = {t.attributes["related_pin"]: t for t in q.find("timing")}
+    clock = timing["CLK"]
+    d = group.one("pin", "D")
+    checks = {t.attributes["timing_type"]: t for t in d.find("timing")}
+    clk = group.one("pin", "CLK")
+    power = clk.one("internal_power")
+
+    def along(table_group):
+        index = floats(table_group.attributes["index_1"][0])
+        values = floats(table_group.attributes["values"][0])
+        k = max(i for i in range(len(index) - 1) if index[i] <= SLEW_NS)
+        share = (SLEW_NS - index[k]) / (index[k + 1] - index[k])
+        return values[k] + share * (values[k + 1] - values[k])
+
+    def worst(kind):
+        return max(interpolate(checks[kind].one(edge), SLEW_NS, SLEW_NS)
+                   for edge in ("rise_constraint", "fall_constraint"))
+
+    return {"area": float(group.attributes["area"]),
+            "capacitance": float(clk.attributes["capacitance"]) * 1e3,
+            "clock_energy": (along(power.one("rise_power")) + along(power.one("fall_power"))) * 1e3,
+            "clkq": max(interpolate(clock.one(kind), SLEW_NS, LOAD_PF)
+                        for kind in ("cell_rise", "cell_fall")) * 1e3,
+            "setup": worst("setup_rising") * 1e3, "hold": worst("hold_rising") * 1e3,
+            "clear": interpolate(timing["RESET_B"].one("cell_fall"), SLEW_NS, LOAD_PF) * 1e3,
+            "leakage": float(group.attributes["cell_leakage_power"]) * 1e3}
 
 
 def report(lib, work, commit: str, workers: int = 1) -> str:
@@ -94,6 +174,12 @@ def report(lib, work, commit: str, workers: int = 1) -> str:
         for ours, kit, topology, pin, _ in PAIRS:
             jobs.append((kit, topology, pin, corner_of(corners, kit, name), work))
             keys.append((name, kit))
+        for ours, kit, topology in FLOP_PAIRS:
+            for cell in (ours, kit):
+                for group in FLOP_GROUPS:
+                    jobs.append(("flop", cell, topology, group, corner_of(corners, cell, name),
+                                 work))
+                    keys.append((name, cell, group))
     with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
         benches = dict(zip(keys, pool.map(_job, jobs)))
 
@@ -130,6 +216,33 @@ def report(lib, work, commit: str, workers: int = 1) -> str:
             lines.append("")
     lines += ["The kit's area is its Liberty's, which equals its LEF outline; the area under the "
               "same bench is that figure too.", ""]
+
+    # Put each flip-flop beside the kit's on the flip-flop benches
+    lines += ["## Flip-flops", "",
+              "Each flip-flop and its kit counterpart run the characteriser's flip-flop benches "
+              f"at {SLEW_NS * 1e3:g} ps on every input and {LOAD_PF * 1e3:g} fF on Q: the CLK "
+              "charge and supply energy of a clock cycle with D held, clk-to-Q and RESET_B to Q, "
+              "setup and hold bisected to 5 ps at a 10 % clk-to-Q push-out, and leakage in "
+              "each state. The CLK pin's own CV2 is left out of the energy, because a power "
+              "report counts it on the clock net.", ""]
+    for name in corners:
+        kit_text = (Path(root) / KIT_LIB.format(corner=name)).read_text()
+        our_text = (Path(lib) / f"oxflo_{name}.lib").read_text()
+        corner = corners[name]
+        for ours, kit, topology in FLOP_PAIRS:
+            figures = {}
+            for cell, text in ((ours, our_text), (kit, kit_text)):
+                found = {group: benches[(name, cell, group)] for group in FLOP_GROUPS}
+                figures[cell] = flop_figures(cell, topology, corner, found)
+                figures[cell]["area"] = float(cell_group(text, cell).attributes["area"])
+            kit_lib = flop_from_liberty(cell_group(kit_text, kit))
+            lines += [f"### {ours} and {kit.removeprefix(KIT + '__')} at {name}", "",
+                      f"| figure | {ours}, same bench | {kit}, same bench | {kit}, kit Liberty |",
+                      "|---|---|---|---|"]
+            for key, label in FLOP_FIGURES:
+                lines.append(f"| {label} | {figures[ours][key]:.4g} | {figures[kit][key]:.4g} | "
+                             f"{kit_lib[key]:.4g} |")
+            lines.append("")
 
     # State the leakage gap with the devices that cause it
     name = next(iter(corners))

@@ -157,17 +157,31 @@ def library_text(corner: Corner, cells, generator: str) -> str:
         f"        temperature : {number(corner.temp)};",
         "        tree_type : \"balanced_tree\";",
         "    }",
+        "    power_lut_template (\"power_inputs_1\") {",
+        "        variable_1 : \"input_transition_time\";",
+        f"        index_1({index});",
+        "    }",
         f"    power_lut_template (\"{TEMPLATE_POWER}\") {{",
         "        variable_1 : \"input_transition_time\";",
         "        variable_2 : \"total_output_net_capacitance\";",
         f"        index_1({index});",
         f"        index_2({index});",
         "    }",
+        "    lu_table_template (\"constraint_3_0_1\") {",
+        "        variable_1 : \"related_pin_transition\";",
+        "        index_1(\"1, 2, 3\");",
+        "    }",
         f"    lu_table_template (\"{TEMPLATE_DELAY}\") {{",
         "        variable_1 : \"input_net_transition\";",
         "        variable_2 : \"total_output_net_capacitance\";",
         f"        index_1({index});",
         f"        index_2({index});",
+        "    }",
+            "    lu_table_template (\"vio_3_3_1\") {",
+        "        variable_1 : \"related_pin_transition\";",
+        "        variable_2 : \"constrained_pin_transition\";",
+        "        index_1(\"1, 2, 3\");",
+        "        index_2(\"1, 2, 3\");",
         "    }",
         f"    voltage_map(\"VGND\", {number(0)});",
         f"    voltage_map(\"VNB\", {number(0)});",
@@ -190,7 +204,7 @@ def library_text(corner: Corner, cells, generator: str) -> str:
     ]
     for cell in cells:
         lines.append("")
-        lines += cell_text(cell)
+        lines += flop_text(cell) if hasattr(cell, "flop") else cell_text(cell)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -340,3 +354,143 @@ def interpolate(group: Group, x: float, y: float) -> float:
     j, w = span(index_2, y, "load")
     return ((1 - u) * (1 - w) * rows[i][j] + u * (1 - w) * rows[i + 1][j]
             + (1 - u) * w * rows[i][j + 1] + u * w * rows[i + 1][j + 1])
+
+
+def _one(kind: str, template: str, index, values, indent: str) -> list[str]:
+    return [f"{indent}{kind} (\"{template}\") {{", f"{indent}    index_1({_list(index)});",
+            f"{indent}    values({_list(values)});", f"{indent}}}"]
+
+
+def _constraint(kind: str, clock_index, other_index, rows, indent: str) -> list[str]:
+    lines = [f"{indent}{kind} (\"vio_3_3_1\") {{", f"{indent}    index_1({_list(clock_index)});",
+             f"{indent}    index_2({_list(other_index)});"]
+    lines.append(f"{indent}    values(" + (", \\\n" + indent + "        ").join(
+        _list(row) for row in rows) + ");")
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def flop_text(view) -> list[str]:
+    """A flip-flop cell as the kit's dfrtp_1 and dfbbp_1: ff group, pins and their arcs."""
+    from oxflo.charz.sequential import CONSTRAINT_INDEX, pulse_kinds
+    flop, indent = view.flop, " " * 16
+    clear, preset = flop.clear, flop.preset
+    lines = [f"    cell (\"{view.name}\") {{"]
+    for when, watts in view.leakage:
+        lines += ["        leakage_power () {", f"            value : {number(watts)};",
+                  f"            when : \"{when}\";", "        }"]
+    mean = sum(watts for _, watts in view.leakage) / len(view.leakage)
+    lines += [f"        area : {number(view.area)};",
+              f"        cell_footprint : \"{view.footprint}\";",
+              f"        cell_leakage_power : {number(mean)};",
+              "        driver_waveform_fall : \"ramp\";", "        driver_waveform_rise : \"ramp\";",
+              "        ff (\"IQ\",\"IQ_N\") {", f"            clear : \"!{clear}\";"]
+    if preset:
+        # Both low leave Q low: the clear wins
+        lines += ["            clear_preset_var1 : \"L\";", "            clear_preset_var2 : \"H\";"]
+    lines += ["            clocked_on : \"CLK\";", "            next_state : \"D\";"]
+    if preset:
+        lines.append(f"            preset : \"!{preset}\";")
+    lines.append("        }")
+    lines += _pg_pins(CellView(view.name, view.area, view.footprint))
+    pulses = {name: view.constraints[f"pulse_{name}"] for name, _pin, _high in pulse_kinds(flop)}
+
+    def input_pin(pin, clock, timings):
+        rise, fall = view.caps[pin]
+        rise_power, fall_power = view.pin_power[pin]
+        from oxflo.charz.tables import SLEW_INDEX
+        out = [f"        pin (\"{pin}\") {{", f"            capacitance : {number((rise + fall) / 2)};",
+               f"            clock : \"{'true' if clock else 'false'}\";",
+               "            direction : \"input\";", f"            fall_capacitance : {number(fall)};",
+               "            internal_power () {"]
+        out += _one("fall_power", "power_inputs_1", SLEW_INDEX, fall_power, indent)
+        out += _one("rise_power", "power_inputs_1", SLEW_INDEX, rise_power, indent)
+        out += ["            }", f"            max_transition : {number(MAX_TRANSITION)};",
+                "            related_ground_pin : \"VGND\";", "            related_power_pin : \"VPWR\";",
+                f"            rise_capacitance : {number(rise)};"]
+        for timing in timings:
+            out += ["            timing () {"] + timing + ["            }"]
+        out.append("        }")
+        return out
+
+    def pulse_timing(pin, rise_name, fall_name):
+        timing = []
+        if fall_name:
+            timing += _one("fall_constraint", "constraint_3_0_1", CONSTRAINT_INDEX, pulses[fall_name], indent)
+        timing += ["                related_output_pin : \"Q\";", f"                related_pin : \"{pin}\";"]
+        if rise_name:
+            timing += _one("rise_constraint", "constraint_3_0_1", CONSTRAINT_INDEX, pulses[rise_name], indent)
+        timing.append("                timing_type : \"min_pulse_width\";")
+        return timing
+
+    def checks(name, types, both):
+        out = []
+        for kind in types:
+            timing = []
+            if both:
+                timing += _constraint("fall_constraint", CONSTRAINT_INDEX, CONSTRAINT_INDEX,
+                                      view.constraints[f"{kind}_fall"], indent)
+            timing.append("                related_pin : \"CLK\";")
+            key = f"{kind}_rise" if both else f"{kind}_{name}"
+            timing += _constraint("rise_constraint", CONSTRAINT_INDEX, CONSTRAINT_INDEX,
+                                  view.constraints[key], indent)
+            timing.append(f"                timing_type : \"{kind}_rising\";")
+            out.append(timing)
+        return out
+
+    lines += input_pin("CLK", True, [pulse_timing("CLK", "clkhigh", "clklow")])
+    lines += input_pin("D", False, checks("D", ("setup", "hold"), True))
+    lines += _q_pin(view, indent)
+    lines += input_pin(clear, False, checks(clear, ("recovery", "removal"), False)
+                       + [pulse_timing(clear, None, "clearlow")])
+    if preset:
+        lines += input_pin(preset, False, checks(preset, ("recovery", "removal"), False)
+                           + [pulse_timing(preset, None, "presetlow")])
+    lines.append("    }")
+    return lines
+
+
+def _q_pin(view, indent: str) -> list[str]:
+    flop = view.flop
+    arcs = [("CLK", "rising_edge", "non_unate", ("rise", "fall"))]
+    arcs.append((flop.clear, "clear", "positive_unate", ("fall",)))
+    if flop.preset:
+        arcs.append((flop.preset, "preset", "negative_unate", ("rise",)))
+    lines = ["        pin (\"Q\") {", "            direction : \"output\";",
+             "            function : \"IQ\";"]
+    for pin, _type, _sense, edges in arcs:
+        tables = view.delays[pin]
+        lines.append("            internal_power () {")
+        if "fall" in edges:
+            lines += _table("fall_power", TEMPLATE_POWER, view.slews, view.loads,
+                            _flop_grid(tables["fall"], view, "energy"), indent)
+        lines.append(f"                related_pin : \"{pin}\";")
+        if "rise" in edges:
+            lines += _table("rise_power", TEMPLATE_POWER, view.slews, view.loads,
+                            _flop_grid(tables["rise"], view, "energy"), indent)
+        lines.append("            }")
+    lines += [f"            max_capacitance : {number(view.max_capacitance)};",
+              f"            max_transition : {number(MAX_TRANSITION)};",
+              "            power_down_function : \"(!VPWR + VGND)\";",
+              "            related_ground_pin : \"VGND\";", "            related_power_pin : \"VPWR\";"]
+    for pin, timing_type, sense, edges in arcs:
+        tables = view.delays[pin]
+        lines.append("            timing () {")
+        for kind, edge, figure in (("cell_fall", "fall", "delay"), ("cell_rise", "rise", "delay"),
+                                   ("fall_transition", "fall", "transition"),
+                                   ("rise_transition", "rise", "transition")):
+            if edge not in edges:
+                continue
+            if kind == "rise_transition" or (kind == "fall_transition" and "rise" not in edges):
+                lines.append(f"                related_pin : \"{pin}\";")
+            lines += _table(kind, TEMPLATE_DELAY, view.slews, view.loads,
+                            _flop_grid(tables[edge], view, figure), indent)
+        lines += [f"                timing_sense : \"{sense}\";",
+                  f"                timing_type : \"{timing_type}\";", "            }"]
+    lines.append("        }")
+    return lines
+
+
+def _flop_grid(edges: dict, view, figure: str) -> list[list[float]]:
+    return [[getattr(edges[(i, j)], figure) for j in range(len(view.loads))]
+            for i in range(len(view.slews))]

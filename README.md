@@ -3,11 +3,10 @@
 Oxflo is a Python package and a Makefile flow that generates SKY130 standard cells, and later
 low-clock-load master-slave flip-flops with asynchronous set and reset, on its own 3.33 um template.
 Each cell's schematic is written from a width vector, placed and routed by CP-SAT and turned by
-Magic into GDS, a LEF abstract and an extracted netlist. oxf_inv_x1, oxf_buf_x2 and oxf_tap are
-characterised into Liberty at tt_025C_1v80 and ss_100C_1v60 (`lib/oxflo_<corner>.lib`). Each cell
-with logic has a Verilog functional model, `verilog/<cell>.v`, written as the kit's behavioural
-models are. The inverter's and the buffer's carry `specify` delays from the tt Liberty, and the
-flip-flops' have none until their sequential arcs are characterised.
+Magic into GDS, a LEF abstract and an extracted netlist. Every cell is characterised into Liberty
+at tt_025C_1v80 and ss_100C_1v60 (`lib/oxflo_<corner>.lib`). Each cell with logic has a Verilog
+functional model, `verilog/<cell>.v`, written as the kit's behavioural models are, with a
+`specify` block from the tt Liberty.
 
 | cell | function | sites (0.48 um) | area, um2 | kit hd cell, area um2 |
 |---|---|---|---|---|
@@ -150,7 +149,7 @@ are not met and stand in `signoff/pending` with their figures. The figures below
 
 ## Characterisation and Liberty
 
-`make lib` characterises the netlist that `signoff extract` writes for each characterised cell,
+`make lib` characterises the netlist that `signoff extract` writes for each cell,
 the same netlist that signoff simulates, and writes `build/lib/oxflo_<corner>.lib` for every
 corner of `signoff/oxflo.limits.toml`. `make update-lib` copies the libraries to `lib/` and the
 timed Verilog models to `verilog/`, and the `[[rebuilt]]` entries of `signoff/oxflo.toml` hold the
@@ -170,16 +169,50 @@ The characteriser (`python3 -m oxflo.charz`) follows the kit's sky130_fd_sc_hd L
 | input capacitance | the input source's charge over VDD for each edge, at 0.0531 ns and 0.0005 pF |
 | internal energy | VDD times the VPWR and VPB charge of each edge, less leakage over the window and, on an output-rising edge, the load's CV2 |
 
-Each job is one cell at one corner in its own run folder under `build/charz/<corner>/<cell>/`:
-one ngspice run finds max_capacitance, then one ngspice run for each input pin holds the models for
-every operating point and every table point. Each edge of a point gets its ramp and then 1 ns
+For the inverter and the buffer, each job is one cell at one corner in its own run folder under
+`build/charz/<corner>/<cell>/`: one ngspice run finds max_capacitance, then one ngspice run for
+each input pin holds the models for every operating point and every table point. Each edge of a point gets its ramp and then 1 ns
 plus 30 ns per pF to settle, and the run fails when the output has not reached its rail by then.
 Jobs run in a pool of `nproc` workers, one ngspice thread each. A missing result, a garbled
 netlist, an index that does not increase or a corner that the limits file does not name fails
 with the cell and the corner in the message.
 
+### Flip-flops
+
+A flip-flop is characterised in arc groups, each one ngspice run in its own folder under
+`build/charz/<corner>/<cell>/`: max_capacitance, setup and hold of D, recovery and removal of
+RESET_B (and of SET_B), the minimum pulse widths, and the pins (the charge and supply energy of
+each input's edges at each slew, with Q unchanged, and leakage in each state). The delay tables
+from CLK, RESET_B and SET_B follow once max_capacitance is known. Every probe starts from a known
+state: RESET_B is low at t = 0 and is released at 0.2 ns, no measured CLK edge comes before
+1.2 ns, and where Q must start high a first CLK edge at 1.2 ns clocks in a 1. Leakage is the supply
+current averaged over the last ns of each state, held 5 ns, under Gear integration.
+
+Setup, hold, recovery and removal are 3 x 3 tables over the CLK slew and the other pin's slew
+(0.01, 0.5 and 1.5 ns, both end slews of the kit's index), and the minimum pulse widths are
+tables over the pin's own slew.
+
+| constraint | probe | passes when |
+|---|---|---|
+| setup, rising and falling D | D's edge the offset ahead of CLK (50 % to 50 %) | Q takes the new value, with clk-to-Q at most 110 % of the reference |
+| hold, rising and falling D | D's edge the offset after CLK | Q keeps the old value, with clk-to-Q at most 110 % of the reference |
+| recovery of RESET_B or SET_B | the pin released the offset ahead of CLK | CLK clocks D in, with clk-to-Q at most 110 % of the reference |
+| removal of RESET_B or SET_B | the pin released the offset after CLK | Q stays as the pin set it |
+| CLK high and low, RESET_B and SET_B low | a pulse of the offset, 50 % to 50 % | Q changes, in both side states, and the wider pulse is taken |
+
+Each point is bisected to 5 ps between the near end, the pin's edge 0.3 ns plus half of both
+ramps on the failing side of CLK, and the far end, 0.8 ns plus half of both ramps on the other.
+The far end is probed first and gives the reference clk-to-Q, and the near end must fail, or the
+run stops with an error that names the cell, corner, constraint, edge and slews. A pulse no wider
+than its own ramp cannot be drawn, so a pulse that works at its ramp is given as the ramp, as the
+kit's tables do. Probes take time steps of at most 10 ps.
+
+### Verilog
+
 The Verilog `specify` delays are the tt Liberty's cell_rise and cell_fall at the third slew
-(0.0531 ns) and the third load of the cell's index (`python3 -m oxflo.charz.verilog`).
+(0.0531 ns) and the third load of the cell's index, and each flip-flop's `$setuphold`, `$recrem`
+and `$width` are the table entries at the first slew (0.01 ns) of both pins, the larger of the
+two D edges (`python3 -m oxflo.charz.verilog`).
 
 `make lib-check` compares, for oxf_inv_x1 and oxf_buf_x2 at both corners, what signoff does not
 simulate exactly with a second computation (`python3 -m oxflo.charz.checks`):
@@ -190,14 +223,21 @@ simulate exactly with a second computation (`python3 -m oxflo.charz.checks`):
 | rise_power at 0.0531 ns and the fourth load | supply charge of one output-rising edge in a second deck, times VDD, less the load's CV2 computed outside ngspice | within 5 % |
 | rise and fall capacitance of A | gate area of the devices on A times the kit's Cox (tox 4.148 nm) | 1 to 1.8 times |
 | max_capacitance | the slower transition at the smallest slew in the last column of the table | within 5 % of 1.5 ns |
+| a flip-flop's clk-to-Q and setup at 50 ps and 5 fF, at tt | the budget bench on the extracted cell | within 2 ps or 5 % |
+| a flip-flop's CLK capacitance by charge, at tt | the AC admittance of CLK at 1 MHz, the mean of CLK held low and high | within 35 % |
+
+The flip-flops' rows of `make lib-check` compare two implementations of one definition, the
+budget bench's bisection to 1 ps and the characteriser's to 5 ps. The admittance leaves out the
+Miller charge of the ck1 inverter's switching, which the charge over a full swing counts.
 
 The gate-area estimate leaves out overlap, fringe and wiring capacitance, which only add, so it
 bounds the pin from below. Rise and fall capacitance differ by under 0.3 % in these cells, so the
 estimate cannot tell them apart.
 
 `make characterisation` writes `docs/characterisation.md`: our inverter and buffer beside the
-kit's inv_1 and buf_2 at 50 ps and 5 fF, with the kit's figures from the same benches on its
-extracted cells and, for reference, from the kit's Liberty.
+kit's inv_1 and buf_2, and our flip-flops beside dfrtp_1 and dfbbp_1, at 50 ps and 5 fF, with the
+kit's figures from the same benches on its extracted cells and, for reference, from the kit's
+Liberty.
 
 ## Set-up on a fresh machine
 
@@ -260,8 +300,8 @@ which then no longer routes either, so that fault's build climbs again in the sa
 | `gds` `lef` `ext` | `build/gds/<cell>.gds`, `build/lef/<cell>.lef`, `build/ext/<cell>.spice` | one Magic run per cell on the .mag |
 | `site` | `build/lef/oxf_site.lef` | the template |
 | | `verilog/<cell>.v` (committed source) | the cell's function |
-| `lib` | `build/lib/oxflo_<corner>.lib`, `build/verilog/<cell>.v` of the inverter and buffer | `signoff extract` of oxf_inv_x1, oxf_buf_x2 and oxf_tap, and `python3 -m oxflo.charz` |
-| `update-lib` | `lib/*.lib` and the two timed `verilog/<cell>.v` (committed) | `lib` |
+| `lib` | `build/lib/oxflo_<corner>.lib`, `build/verilog/<cell>.v` of every cell with logic | `signoff extract` of every cell, and `python3 -m oxflo.charz` |
+| `update-lib` | `lib/*.lib` and the four timed `verilog/<cell>.v` (committed) | `lib` |
 | `lib-check` | `build/charz-checks/report.txt` | the Liberty against second computations |
 | `views` (default) | all of the above, every cell | |
 | `update-views` | `lef/*.lef` (committed) | `build/lef/*.lef` |
@@ -270,7 +310,7 @@ which then no longer routes either, so that fault's build climbs again in the sa
 | `report` | `docs/layout.md` (committed) | every solve of the cells and the flip-flop cases, the width climb of each flip-flop cell and case, and the pin access of each cell's LEF |
 | `bench-route` | `docs/bench-route.md` (committed) | search and acceptance of each flip-flop case at its committed placement, on one core |
 | `clock-wiring` | `docs/clock-wiring.md` (committed) | `signoff extract` of oxf_dffr_x1, oxf_dffsr_x1 and the kit's dfrtp_1 and dfbbp_1, and `oxflo wirecap` on their CLK nets |
-| `characterisation` | `docs/characterisation.md` (committed) | `lib`, `signoff extract` of the kit's inv_1 and buf_2, and `python3 -m oxflo.charz.compare` |
+| `characterisation` | `docs/characterisation.md` (committed) | `lib`, `signoff extract` of the kit's inv_1, buf_2, dfrtp_1 and dfbbp_1, and `python3 -m oxflo.charz.compare` |
 | `clean` | | removes `build/` |
 
 ## Reports
@@ -280,7 +320,7 @@ which then no longer routes either, so that fault's build climbs again in the sa
 | `docs/layout.md` | status and deterministic work of every CP-SAT solve, the searches and the width climbs, each cell's size, and the access points of every signal pin that take a stacked mcon and via1, read from the cell's LEF | `make report` |
 | `docs/bench-route.md` | seconds of search and acceptance of each flip-flop case on one core | `make bench-route` |
 | `docs/clock-wiring.md` | the CLK net's extracted wiring capacitance of oxf_dffr_x1 and oxf_dffsr_x1 beside dfrtp_1's and dfbbp_1's, summed from the C lines and measured by charge in ngspice | `make clock-wiring` |
-| `docs/characterisation.md` | oxf_inv_x1 and oxf_buf_x2 beside the kit's inv_1 and buf_2 at 50 ps and 5 fF, at both corners | `make characterisation` |
+| `docs/characterisation.md` | oxf_inv_x1, oxf_buf_x2, oxf_dffr_x1 and oxf_dffsr_x1 beside the kit's inv_1, buf_2, dfrtp_1 and dfbbp_1 at 50 ps and 5 fF, at both corners | `make characterisation` |
 | `docs/ci-budget.md` | seconds per step of a timed 2-core CI run | a timed `bash .ci/run` |
 | `doc/design_review.rst` | every design-review finding: its case, severity, fix and the test or run that covers it | updated with each issue |
 | `docs/studies/clock_slew.md` | oxf_inv_x1's delay against input slew (design-review case C1) | `python benches/studies/run_clock_slew.py` |
