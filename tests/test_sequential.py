@@ -261,3 +261,15 @@ def test_garbled_flop_netlist_fails_with_the_cell_and_corner(tmp_path):
               limits=ROOT / "signoff" / "oxflo.limits.toml", sources=ROOT / "cells",
               netlists=netlists, lefs=ROOT / "lef")
     print(e.value)
+
+
+def test_worst_edge_in_both_orders():
+    from oxflo.charz.bench import Edge
+    view = S.FlopView("oxf_dffr_x1", 0.0, "", S.FLOPS["dffr"])
+    for early, late in ((0.3, 0.4), (0.4, 0.3)):
+        view.delays["CLK"] = {"rise": {(0, 0): Edge(early, 0.1, 0.0, 0.0)},
+                              "fall": {(0, 0): Edge(late, 0.1, 0.0, 0.0)}}
+        for kind in ("setup", "hold"):
+            view.constraints[f"{kind}_rise"] = [[early - 0.2]]
+            view.constraints[f"{kind}_fall"] = [[late - 0.2]]
+        assert S.worst_at(view) == pytest.approx({"clkq": 0.4, "setup": 0.2, "hold": 0.2})

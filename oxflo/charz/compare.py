@@ -123,14 +123,11 @@ def flop_figures(cell: str, topology: str, corner, results: dict) -> dict:
     sequential.read_constraints(view, "setup_hold", results["setup_hold"], corner, (SLEW_NS,))
     for group in ("CLK", "RESET_B"):
         sequential.read_delays(view, group, results[group], corner)
-    clock = view.delays["CLK"]
+    worst = sequential.worst_at(view)
     return {"capacitance": sum(view.caps["CLK"]) / 2 * 1e3,
             "clock_energy": (view.pin_power["CLK"][0][0] + view.pin_power["CLK"][1][0]) * 1e3,
-            "clkq": max(clock["rise"][(0, 0)].delay, clock["fall"][(0, 0)].delay) * 1e3,
-            "setup": max(view.constraints["setup_rise"][0][0],
-                         view.constraints["setup_fall"][0][0]) * 1e3,
-            "hold": max(view.constraints["hold_rise"][0][0],
-                        view.constraints["hold_fall"][0][0]) * 1e3,
+            "clkq": worst["clkq"] * 1e3, "setup": worst["setup"] * 1e3,
+            "hold": worst["hold"] * 1e3,
             "clear": view.delays["RESET_B"]["fall"][(0, 0)].delay * 1e3,
             "leakage": sum(nw for _, nw in view.leakage) / len(view.leakage) * 1e3}
 

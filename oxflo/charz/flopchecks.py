@@ -63,10 +63,8 @@ def table_figures(cell: str, topology: str, netlist, corner, run_dir) -> dict:
     view.slews, view.loads = (BUDGET_SLEW,), (BUDGET_LOAD,)
     sequential.read_delays(view, "CLK", found["CLK"], corner)
     sequential.read_constraints(view, "setup_hold", found["setup_hold"], corner, (BUDGET_SLEW,))
-    clock = view.delays["CLK"]
-    return {"clkq_ps": 1e3 * max(clock["rise"][(0, 0)].delay, clock["fall"][(0, 0)].delay),
-            "setup_ps": 1e3 * max(view.constraints["setup_rise"][0][0],
-                                  view.constraints["setup_fall"][0][0])}
+    worst = sequential.worst_at(view)
+    return {"clkq_ps": 1e3 * worst["clkq"], "setup_ps": 1e3 * worst["setup"]}
 
 
 def clock_admittance(cell: str, netlist, corner, run_dir) -> float:

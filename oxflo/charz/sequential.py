@@ -675,6 +675,16 @@ class FlopView:
     constraints: dict = field(default_factory=dict)  # name -> 3 x 3 rows or 3 values, ns
 
 
+def worst_at(view: FlopView, point=(0, 0)) -> dict:
+    """clk-to-Q, setup and hold (ns) of a table point, each the worse of its two edges."""
+    clock = view.delays["CLK"]
+    i, j = point
+    return {"clkq": max(clock["rise"][point].delay, clock["fall"][point].delay),
+            "setup": max(view.constraints["setup_rise"][i][j],
+                         view.constraints["setup_fall"][i][j]),
+            "hold": max(view.constraints["hold_rise"][i][j], view.constraints["hold_fall"][i][j])}
+
+
 def _need(results: dict, tags, cell: str, corner: str, what: str) -> None:
     missing = [t for t in tags if t not in results]
     if missing:
