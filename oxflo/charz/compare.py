@@ -221,7 +221,10 @@ def report(lib, work, commit: str, workers: int = 1) -> str:
               "charge and supply energy of a clock cycle with D held, clk-to-Q and RESET_B to Q, "
               "setup and hold bisected to 5 ps at a 10 % clk-to-Q push-out, and leakage in "
               "each state. The CLK pin's own CV2 is left out of the energy, because a power "
-              "report counts it on the clock net.", ""]
+              "report counts it on the clock net. Each state that the clock sets up is held "
+              f"{HOLD_NS / 1000:g} us before its leakage is read, because the extracted dfrtp_1 "
+              "holds a node that settles over microseconds; the kit cells' leakage under the "
+              "bench stays above their Liberty's.", ""]
     for name in corners:
         kit_text = (Path(root) / KIT_LIB.format(corner=name)).read_text()
         our_text = (Path(lib) / f"oxflo_{name}.lib").read_text()
