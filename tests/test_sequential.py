@@ -198,7 +198,8 @@ def test_committed_flops_have_the_kit_s_groups():
         ff = cell.one("ff")
         assert ff.attributes["clocked_on"] == "CLK" and ff.attributes["next_state"] == "D"
         assert ff.attributes.get("clear_preset_var1") == clear_preset
-        types = {t.attributes["timing_type"] for pin in cell.find("pin") for t in pin.find("timing")}
+        types = {t.attributes["timing_type"]
+                 for pin in cell.find("pin") for t in pin.find("timing")}
         assert {"rising_edge", "clear", "setup_rising", "hold_rising", "recovery_rising",
                 "removal_rising", "min_pulse_width"} <= types
         setup = next(t for t in cell.one("pin", "D").find("timing")

@@ -177,7 +177,8 @@ def check_cell(liberty_path, cell_toml, netlist, corner, work) -> list[Row]:
                       for kind in ("rise_transition", "fall_transition"))
         max_cap = float(output.attributes["max_capacitance"])
         input_pin = group.one("pin", pin)
-        caps = {edge: float(input_pin.attributes[f"{edge}_capacitance"]) for edge in ("rise", "fall")}
+        caps = {edge: float(input_pin.attributes[f"{edge}_capacitance"])
+                for edge in ("rise", "fall")}
     except (LibertyError, KeyError, StopIteration, ValueError) as e:
         raise CharzError(name, corner.name, f"the Liberty lacks a figure: {e!r}") from None
     state = pin if not rising else f"!{pin}"

@@ -197,9 +197,10 @@ def report(lib, work, commit: str, workers: int = 1) -> str:
              "CV2 and leakage, and the kit's Liberty splits it between the edges in its own "
              "way, so only the sum of both edges is compared.",
              ""]
+    texts = {name: ((Path(root) / KIT_LIB.format(corner=name)).read_text(),
+                    (Path(lib) / f"oxflo_{name}.lib").read_text()) for name in corners}
     for name in corners:
-        kit_text = (Path(root) / KIT_LIB.format(corner=name)).read_text()
-        our_text = (Path(lib) / f"oxflo_{name}.lib").read_text()
+        kit_text, our_text = texts[name]
         for ours, kit, topology, pin, out in PAIRS:
             mine = from_liberty(cell_group(our_text, ours), pin, out)
             kit_lib = from_liberty(cell_group(kit_text, kit), pin, out)
@@ -226,8 +227,7 @@ def report(lib, work, commit: str, workers: int = 1) -> str:
               "holds a node that settles over microseconds; the kit cells' leakage under the "
               "bench stays above their Liberty's.", ""]
     for name in corners:
-        kit_text = (Path(root) / KIT_LIB.format(corner=name)).read_text()
-        our_text = (Path(lib) / f"oxflo_{name}.lib").read_text()
+        kit_text, our_text = texts[name]
         corner = corners[name]
         for ours, kit, topology in FLOP_PAIRS:
             figures = {}
@@ -246,7 +246,7 @@ def report(lib, work, commit: str, workers: int = 1) -> str:
 
     # State the leakage gap with the devices that cause it
     name = next(iter(corners))
-    our_text = (Path(lib) / f"oxflo_{name}.lib").read_text()
+    our_text = texts[name][1]
     gaps = []
     for ours, kit, topology, pin, out in PAIRS:
         mine = from_liberty(cell_group(our_text, ours), pin, out)["leakage"]

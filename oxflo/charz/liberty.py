@@ -2,7 +2,8 @@
 import re
 from dataclasses import dataclass, field
 
-from oxflo.charz.tables import MAX_TRANSITION, Corner
+from oxflo.charz.sequential import CONSTRAINT_INDEX, pulse_kinds
+from oxflo.charz.tables import MAX_TRANSITION, SLEW_INDEX, Corner
 
 TEMPLATE_DELAY = "del_1_7_7"
 TEMPLATE_POWER = "power_outputs_1"
@@ -75,7 +76,8 @@ def cell_text(cell: CellView) -> list[str]:
         mean = sum(cell.leakage.values()) / len(cell.leakage)
         lines.append(f"        cell_leakage_power : {number(mean)};")
     if not cell.physical:
-        lines += ["        driver_waveform_fall : \"ramp\";", "        driver_waveform_rise : \"ramp\";"]
+        lines += ["        driver_waveform_fall : \"ramp\";",
+                  "        driver_waveform_rise : \"ramp\";"]
     lines += _pg_pins(cell)
     for pin, (rise, fall) in sorted(cell.inputs.items()):
         lines += [f"        pin (\"{pin}\") {{",
@@ -218,7 +220,8 @@ class Group:
     groups: list = field(default_factory=list)
 
     def find(self, kind: str, *args) -> list:
-        return [g for g in self.groups if g.kind == kind and (not args or g.args[:len(args)] == list(args))]
+        return [g for g in self.groups
+                if g.kind == kind and (not args or g.args[:len(args)] == list(args))]
 
     def one(self, kind: str, *args):
         found = self.find(kind, *args)
@@ -256,7 +259,8 @@ def parse(text: str) -> Group:
         raise LibertyError("the text holds no library group")
     root, position = _group(tokens, 0)
     if position != len(tokens):
-        raise LibertyError(f"text after the library group: {' '.join(tokens[position:position + 5])}")
+        rest = " ".join(tokens[position:position + 5])
+        raise LibertyError(f"text after the library group: {rest}")
     return root
 
 
@@ -347,7 +351,10 @@ def interpolate(group: Group, x: float, y: float) -> float:
     def span(index, v, what):
         if not index[0] <= v <= index[-1]:
             raise LibertyError(f"{what} {v} is outside the index {index[0]} to {index[-1]}")
-        k = max(i for i in range(len(index) - 1) if index[i] <= v) if v < index[-1] else len(index) - 2
+        if v < index[-1]:
+            k = max(i for i in range(len(index) - 1) if index[i] <= v)
+        else:
+            k = len(index) - 2
         return k, (v - index[k]) / (index[k + 1] - index[k])
 
     i, u = span(index_1, x, "slew")
@@ -372,7 +379,6 @@ def _constraint(kind: str, clock_index, other_index, rows, indent: str) -> list[
 
 def flop_text(view) -> list[str]:
     """A flip-flop cell as the kit's dfrtp_1 and dfbbp_1: ff group, pins and their arcs."""
-    from oxflo.charz.sequential import CONSTRAINT_INDEX, pulse_kinds
     flop, indent = view.flop, " " * 16
     clear, preset = flop.clear, flop.preset
     lines = [f"    cell (\"{view.name}\") {{"]
@@ -383,11 +389,13 @@ def flop_text(view) -> list[str]:
     lines += [f"        area : {number(view.area)};",
               f"        cell_footprint : \"{view.footprint}\";",
               f"        cell_leakage_power : {number(mean)};",
-              "        driver_waveform_fall : \"ramp\";", "        driver_waveform_rise : \"ramp\";",
+              "        driver_waveform_fall : \"ramp\";",
+              "        driver_waveform_rise : \"ramp\";",
               "        ff (\"IQ\",\"IQ_N\") {", f"            clear : \"!{clear}\";"]
     if preset:
         # Both low leave Q low: the clear wins
-        lines += ["            clear_preset_var1 : \"L\";", "            clear_preset_var2 : \"H\";"]
+        lines += ["            clear_preset_var1 : \"L\";",
+                  "            clear_preset_var2 : \"H\";"]
     lines += ["            clocked_on : \"CLK\";", "            next_state : \"D\";"]
     if preset:
         lines.append(f"            preset : \"!{preset}\";")
@@ -398,15 +406,17 @@ def flop_text(view) -> list[str]:
     def input_pin(pin, clock, timings):
         rise, fall = view.caps[pin]
         rise_power, fall_power = view.pin_power[pin]
-        from oxflo.charz.tables import SLEW_INDEX
-        out = [f"        pin (\"{pin}\") {{", f"            capacitance : {number((rise + fall) / 2)};",
+        out = [f"        pin (\"{pin}\") {{",
+               f"            capacitance : {number((rise + fall) / 2)};",
                f"            clock : \"{'true' if clock else 'false'}\";",
-               "            direction : \"input\";", f"            fall_capacitance : {number(fall)};",
+               "            direction : \"input\";",
+               f"            fall_capacitance : {number(fall)};",
                "            internal_power () {"]
         out += _one("fall_power", "power_inputs_1", SLEW_INDEX, fall_power, indent)
         out += _one("rise_power", "power_inputs_1", SLEW_INDEX, rise_power, indent)
         out += ["            }", f"            max_transition : {number(MAX_TRANSITION)};",
-                "            related_ground_pin : \"VGND\";", "            related_power_pin : \"VPWR\";",
+                "            related_ground_pin : \"VGND\";",
+                "            related_power_pin : \"VPWR\";",
                 f"            rise_capacitance : {number(rise)};"]
         for timing in timings:
             out += ["            timing () {"] + timing + ["            }"]
@@ -416,10 +426,13 @@ def flop_text(view) -> list[str]:
     def pulse_timing(pin, rise_name, fall_name):
         timing = []
         if fall_name:
-            timing += _one("fall_constraint", "constraint_3_0_1", CONSTRAINT_INDEX, pulses[fall_name], indent)
-        timing += ["                related_output_pin : \"Q\";", f"                related_pin : \"{pin}\";"]
+            timing += _one("fall_constraint", "constraint_3_0_1", CONSTRAINT_INDEX,
+                           pulses[fall_name], indent)
+        timing += ["                related_output_pin : \"Q\";",
+                   f"                related_pin : \"{pin}\";"]
         if rise_name:
-            timing += _one("rise_constraint", "constraint_3_0_1", CONSTRAINT_INDEX, pulses[rise_name], indent)
+            timing += _one("rise_constraint", "constraint_3_0_1", CONSTRAINT_INDEX,
+                           pulses[rise_name], indent)
         timing.append("                timing_type : \"min_pulse_width\";")
         return timing
 
@@ -472,7 +485,8 @@ def _q_pin(view, indent: str) -> list[str]:
     lines += [f"            max_capacitance : {number(view.max_capacitance)};",
               f"            max_transition : {number(MAX_TRANSITION)};",
               "            power_down_function : \"(!VPWR + VGND)\";",
-              "            related_ground_pin : \"VGND\";", "            related_power_pin : \"VPWR\";"]
+              "            related_ground_pin : \"VGND\";",
+              "            related_power_pin : \"VPWR\";"]
     for pin, timing_type, sense, edges in arcs:
         tables = view.delays[pin]
         lines.append("            timing () {")

@@ -452,7 +452,8 @@ def delay_deck(cell, netlist, ports, corner: Corner, flop: Flop, group: str, sle
 
 
 def maxcap_deck(cell, netlist, ports, corner: Corner, flop: Flop, probe_loads):
-    lines = deck_header(cell, netlist, ports, corner, flop, f"{cell} max_capacitance at {corner.name}")
+    lines = deck_header(cell, netlist, ports, corner, flop,
+                        f"{cell} max_capacitance at {corner.name}")
     lines.append(".control")
     tags = []
     for k, load in enumerate(probe_loads):
@@ -496,8 +497,9 @@ def pins_deck(cell, netlist, ports, corner: Corner, flop: Flop, slews, states, i
             lines += _alter_all(waves, flop, corner.vdd)
             lines.append(tran_line(step_ns(slew, FAST), stop))
             first, second = (rise, fall)
-            for suffix, start, end in (("a", first - ramp(slew) / 2 - 0.02, second - ramp(slew) / 2 - 0.02),
-                                       ("z", second - ramp(slew) / 2 - 0.02, stop)):
+            lead = ramp(slew) / 2 + 0.02
+            for suffix, start, end in (("a", first - lead, second - lead),
+                                       ("z", second - lead, stop)):
                 tag = f"{pin.lower()}{i}{suffix}"
                 lines.append(f"meas tran {tag}c integ i(v{pin.lower()}) from={start:.6g}n "
                              f"to={end:.6g}n")
@@ -613,7 +615,8 @@ def constraint_deck(cell, netlist, ports, corner: Corner, flop: Flop, group: str
             for side in (0, 1):
                 for i, slew in enumerate(index):
                     tag = f"w{name}{side}{i}"
-                    what = f"{where}: {name} pulse width of {pin}, side state {side}, slew {slew} ns"
+                    what = (f"{where}: {name} pulse width of {pin}, side state {side}, "
+                            f"slew {slew} ns")
                     lines += bisect_lines(tag, pulse_probe(flop, pin, high_pulse, slew, side),
                                           ramp(slew) + 0.001, ramp(slew) + 1.5, flop, vdd, what,
                                           floor=True)
@@ -719,7 +722,8 @@ def read_pins(view: FlopView, results: dict, corner: Corner, slews=SLEW_INDEX,
         for i, slew in enumerate(slews):
             _waves, first, second, stop = pin_waves(flop, pin, slew)
             windows = {"a": second - first, "z": stop - second + ramp(slew) / 2 + 0.02}
-            energy = {w: (-vdd * (results[f"{pin.lower()}{i}{w}p"] + results[f"{pin.lower()}{i}{w}b"])
+            tag = f"{pin.lower()}{i}"
+            energy = {w: (-vdd * (results[f"{tag}{w}p"] + results[f"{tag}{w}b"])
                           - mean_watts * windows[w] * 1e-9) * 1e12 for w in "az"}
             charge = {w: results[f"{pin.lower()}{i}{w}c"] for w in "az"}
             up, down = ("a", "z") if pin in ("CLK", "D") else ("z", "a")

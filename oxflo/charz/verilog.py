@@ -79,7 +79,8 @@ def flop_specify(library_text: str, cell: str) -> list[str]:
                 if values:
                     checks[kind] = max(values)
                 if kind == "min_pulse_width":
-                    for name, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                    for name, edge in (("rise_constraint", "posedge"),
+                                       ("fall_constraint", "negedge")):
                         if timing.find(name):
                             width = floats(timing.one(name).attributes["values"][0])[i]
                             lines.append(f"$width({edge} {pin}, {_ns(width)});")
