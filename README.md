@@ -4,7 +4,9 @@ Oxflo is a Python package and a Makefile flow that generates SKY130 standard cel
 low-clock-load master-slave flip-flops with asynchronous set and reset, on its own 3.33 um template.
 Each cell's schematic is written from a width vector, placed and routed by CP-SAT and turned by
 Magic into GDS, a LEF abstract and an extracted netlist. Every cell is characterised into Liberty
-at tt_025C_1v80 and ss_100C_1v60 (`lib/oxflo_<corner>.lib`). Each cell with logic has a Verilog
+at tt_025C_1v80 and ss_100C_1v60 (`lib/oxflo_<corner>.lib`), and at no other corner. At ss and
+1.6 V most delays grow below 100 C, oxf_dffr_x1's clk-to-Q and setup among them, so the
+ss_100C_1v60 Liberty does not bound a chip that runs colder. Each cell with logic has a Verilog
 functional model, `verilog/<cell>.v`, written as the kit's behavioural models are, with a
 `specify` block from the tt Liberty.
 
