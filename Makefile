@@ -99,13 +99,21 @@ lib: $(LIBS) $(TIMED_V)
 
 # What signoff does not simulate exactly, against second computations: leakage, one arc's
 # internal energy, input capacitance and max_capacitance of the inverter and buffer at each
-# corner, and the flip-flops' clk-to-Q and setup against the budget benches and CLK's charge
-# against its admittance at tt
+# corner; the flip-flops' clk-to-Q and setup against the budget benches and CLK's charge
+# against its admittance at tt; their RESET_B and SET_B to Q tables against both CLK phases
+# and the set-ups of their probes against the same held twice as long, at each corner; and
+# oxf_dffsr_x1's setup and recovery against the settled bench at ss
 lib-check: $(LIBS)
 	$(PYTHON) -m oxflo.charz.checks $(CHECKED_CELLS) $(CORNERS:%=--corner %) --lib build/lib \
 	  --work build/charz-checks --report build/charz-checks/report.txt --workers $(NPROC)
 	$(PYTHON) -m oxflo.charz.checks $(FLOP_CELLS) --corner tt_025C_1v80 --lib build/lib \
 	  --work build/charz-checks --report build/charz-checks/flops.txt --workers $(NPROC)
+	$(PYTHON) -m oxflo.charz.checks $(FLOP_CELLS) $(CORNERS:%=--corner %) --check phases \
+	  --check settling --lib build/lib --work build/charz-checks \
+	  --report build/charz-checks/flop-corners.txt --workers $(NPROC)
+	$(PYTHON) -m oxflo.charz.checks oxf_dffsr_x1 --corner ss_100C_1v60 --check settled \
+	  --lib build/lib --work build/charz-checks --report build/charz-checks/settled.txt \
+	  --workers $(NPROC)
 
 # Our cells beside the kit's inv_1, buf_2, dfrtp_1 and dfbbp_1 at one slew and load (committed)
 characterisation: lib

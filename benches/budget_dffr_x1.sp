@@ -19,12 +19,14 @@ cq q 0 5f
 set ramp = 83.3e-12
 set clock = ( 2.04165e-9 6.04165e-9 )
 
-* Time both edges with D 1 ns ahead of CLK (50 % to 50 %)
-let a = $clock[1] - 1e-9 - $ramp / 2
-let c = $clock[2] - 1e-9 - $ramp / 2
+* Time both edges from a settled cell: D is high from t = 0, through the reset, for the first
+* edge and falls 2 ns ahead of the second (50 % to 50 %), because D 1 ns ahead still moves
+* clk-to-Q of oxf_dffsr_x1
+let a = 0.1e-9
+let c = $clock[2] - 2e-9 - $ramp / 2
 let b = a + $ramp
 let d = c + $ramp
-alter @vdctl[pwl] = [ 0 0 $&a 0 $&b 1 $&c 1 $&d 0 ]
+alter @vdctl[pwl] = [ 0 1 $&a 1 $&b 1 $&c 1 $&d 0 ]
 tran 2p 8n
 let vdd_level = v(vpwr)[0]
 let half = vdd_level / 2

@@ -12,7 +12,8 @@ probes of the flip-flop cases found, C6-C8 what the router on the grid at the ru
 C9-C10 what the first listed flip-flop, oxf_dffr_x1, found, C11-C12 what the second, oxf_dffsr_x1,
 found, C13-C14 what the characterisation of oxf_inv_x1, oxf_buf_x2 and oxf_tap found, C15-C16 what
 the flip-flops' characterisation found, C17-C19 what the routed workload block found, C20 what the
-seed model's fits found, and R1-R3 the findings of one reviewer's reading of that
+seed model's fits found, C21-C22 what second runs of the flip-flops' asynchronous arcs and
+constraints found, and R1-R3 the findings of one reviewer's reading of that
 router (the change, the issue and the plan, with scratch layouts through Magic, KLayout and
 signoff). An entry marked open names the
 build-order step of "Oxflo architecture", Sect. 10, and the row of ``signoff/pending`` or
@@ -132,8 +133,8 @@ cell that misses the specification be signed off, and medium otherwise.
      - high
      - Scalar constraints at the middle slew at first. C1 brought back 3 x 3 tables (about 5,000
        transients, 21 minutes), which batching and a shorter search must bring within budget.
-     - One ngspice run per (cell, corner, arc group) bisects every point of its tables to 5 ps
-       with time steps of at most 10 ps; ``docs/ci-budget.md`` gives the ``lib`` step of a timed
+     - One ngspice run per (cell, corner, arc group) bisects every point of its tables to 1 ps
+       (5 ps before C22) with time steps of at most 10 ps; ``docs/ci-budget.md`` gives the ``lib`` step of a timed
        2-core run, and ``signoff run`` passes liberty and arcs for both flip-flops at tt and
        ss
    * - DR11
@@ -442,7 +443,9 @@ cell that misses the specification be signed off, and medium otherwise.
      - Constraint tables overrun the CI budget
      - About 3,900 transients at 1 ps and 5 ns windows, 36 minutes on 2 cores.
      - medium
-     - Tables bisected to 5 ps with 2 ns windows, the budget benches to 1 ps.
+     - Tables bisected to 5 ps with 2 ns windows, the budget benches to 1 ps. C22 took the
+       tables to 1 ps from settled starts, and a pool that starts the longest ready run first
+       keeps the ``lib`` step in the budget.
      - The flip-flops' constraint tables in ``make lib``, whose line in ``docs/ci-budget.md`` is
        from a timed 2-core run
    * - N1
@@ -694,6 +697,18 @@ cell that misses the specification be signed off, and medium otherwise.
      - ``tests/test_fit.py`` (parameters recovered within 1 %, the slope check one step past each
        limit); ``make fit`` at b42b596 (``docs/studies/seed_model.md``);
        ``brief:fit:slope_check``
+   * - C21
+     - Clear and preset tables held for CLK low only
+     - With CLK high, oxf_dffsr_x1's SET_B rise_transition at tt was 10 to 13 % over its table.
+     - high
+     - Each arc runs in both CLK phases and takes the slower.
+     - ``make lib-check`` (phases rows)
+   * - C22
+     - Constraint probes started unsettled, bisected to 5 ps
+     - At ss, oxf_dffsr_x1's rising-D setup read 528.9 ps, settled 559.1 ps.
+     - high
+     - Settled starts, a 2 ns reference lead, 1 ps bisection.
+     - ``make lib-check`` (settled and settling rows)
    * - R1
      - A poly contact on the flip-flops' top channel row breaks Magic's rule to P diffusion
      - Magic's full rules keep a poly contact 0.235 um from P diffusion (licon.9 + psdm.5a, the

@@ -375,3 +375,36 @@ def test_sense():
 def test_evaluate_refuses_an_unknown_token(function):
     with pytest.raises(ValueError, match="is neither a pin nor an operator"):
         evaluate(function, {"A": 1, "B": 0})
+
+
+def test_jobs_start_by_rank_and_open_their_followers(monkeypatch):
+    from oxflo.charz import characterise as C
+    started = []
+
+    def job(args):
+        started.append(args[1][4] if args[0] == "flop" else "cell")
+        return args
+
+    monkeypatch.setattr(C, "_job", job)
+
+    def flop(group):
+        return ("flop", ("oxf_dffr_x1", None, None, "dffr", group, None, None))
+
+    jobs = {"cell": ("cell", ()), "pins": flop("pins"), "setup": flop("setup_hold"),
+            "max": flop("max_capacitance"), "pulse": flop("pulse")}
+    opened = {"max": {"clk": flop("CLK"), "reset": flop("RESET_B_clk_high")}}
+    results = C._run(jobs, lambda key, _result: opened.get(key, {}), workers=1)
+    assert started == ["max_capacitance", "setup_hold", "CLK", "RESET_B_clk_high", "pulse",
+                       "pins", "cell"]
+    assert set(results) == set(jobs) | {"clk", "reset"}
+
+
+def test_a_flip_flop_check_of_an_inverter_fails(tmp_path, capsys):
+    code = checks.main(["oxf_inv_x1", "--corner", "tt_025C_1v80", "--check", "phases", "--lib",
+                        str(tmp_path), "--work", str(tmp_path / "work"), "--report",
+                        str(tmp_path / "report.txt"), "--workers", "1"])
+    err = capsys.readouterr().err
+    print(err)
+    assert code == 1
+    assert "oxf_inv_x1: the phases check is for flip-flops, not inverter" in err
+    assert not (tmp_path / "report.txt").exists()

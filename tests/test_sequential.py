@@ -47,14 +47,20 @@ def test_every_probe_keeps_its_pwl_in_order(flop):
             for side in (0, 1):
                 builders.append((S.pulse_probe(flop, pin, high, slew, side),
                                  (S.ramp(slew) + 0.001, S.ramp(slew) + 1.5)))
-    for build, (low, high) in builders:
-        for offset in (low, (low + high) / 2, high):
-            probe = build(str(offset))
+    references = 0
+    for (build, reference), (low, high) in builders:
+        probes = [build(str(offset)) for offset in (low, (low + high) / 2, high)]
+        if reference:
+            probes.append(reference)
+            references += 1
+        for probe in probes:
             for pin, wave in probe.waves.items():
                 times = corners_of(wave)
-                assert all(b > a for a, b in zip(times, times[1:])), (pin, offset, times)
+                assert all(b > a for a, b in zip(times, times[1:])), (pin, times)
                 assert not times or times[0] > 0, (pin, times)
-    print(f"{len(builders)} probes, each in order at both ends and the middle")
+    assert references
+    print(f"{len(builders)} probes, each in order at both ends and the middle, "
+          f"and {references} reference probes")
 
 
 def test_leakage_states_are_the_kit_s():
@@ -68,8 +74,8 @@ def test_leakage_states_are_the_kit_s():
 
 
 def test_transient_stops_on_the_10_ps_grid():
-    assert S.tran_line(0.001, 3.558333) == "tran 0.001n 3.61n"
-    assert S.tran_line(0.01, 6.0) == "tran 0.01n 6.05n"
+    assert S.tran_line(0.001, 3.558333) == "tran 0.001n 3.61n 0 0.00099n"
+    assert S.tran_line(0.01, 6.0) == "tran 0.01n 6.05n 0 0.0099n"
 
 
 def test_a_wave_of_too_many_edges_is_refused():
@@ -94,10 +100,10 @@ def stuck_run(tmp_path_factory):
 
 
 def test_a_probe_that_never_captures_fails_with_the_cell_and_corner(stuck_run):
-    # Recovery wants Q clocked high, which the far end never gives
+    # Recovery wants Q clocked high, which the reference probe never gives
     assert (stuck_run.cell, stuck_run.corner) == ("oxf_dffr_x1", TT)
     assert ("error: oxf_dffr_x1 at tt_025C_1v80: recovery of RESET_B, CLK slew 0.01 ns, "
-            "RESET_B slew 0.01 ns: fails at the far end") in str(stuck_run)
+            "RESET_B slew 0.01 ns: fails at the reference lead, 2 ns") in str(stuck_run)
 
 
 def test_a_bracket_that_does_not_straddle_fails(stuck_run):
@@ -157,6 +163,44 @@ def test_budget_bench_without_its_figures_fails(tmp_path):
                                          "no clkq_ps, setup_ps"):
         budget_figures("oxf_dffr_x1", bench, CASES / "stuck_dffr.spice", typical(),
                        tmp_path / "run")
+
+
+@pytest.mark.parametrize("as_held,longer,passed", [
+    (518.6, 519.09, True), (518.6, 519.11, False), (519.11, 518.6, False),
+    (519.09, 518.6, True), (527.9, 518.6, False)])
+def test_settling_limits(as_held, longer, passed):
+    from oxflo.charz.flopchecks import judge_settling
+    row = judge_settling("oxf_dffsr_x1", TT, "D's edge", as_held, longer)
+    print(row.text())
+    assert row.passed == passed
+
+
+@pytest.mark.parametrize("flop", ["dffr", "dffsr"])
+def test_settling_set_ups_keep_their_pwl_in_order(flop):
+    from oxflo.charz.flopchecks import settling_waves
+    flop = S.FLOPS[flop]
+    cases = settling_waves(flop, S.SETTLED, S.LEAD)
+    assert len(cases) == 4 + bool(flop.preset)
+    for name, waves, edge, _timed in cases:
+        assert set(waves) == set(flop.inputs), name
+        for pin, wave in waves.items():
+            times = corners_of(wave)
+            assert all(b > a for a, b in zip(times, times[1:])), (name, pin, times)
+            assert not times or (times[0] > 0 and times[-1] <= edge + 0.01), (name, pin)
+
+
+def test_settling_of_a_garbled_or_stuck_cell_fails(tmp_path):
+    from oxflo.charz.flopchecks import check_settling
+    with pytest.raises(CharzError, match="oxf_dffr_x1 at tt_025C_1v80: the extracted netlist "
+                                         "cannot be read"):
+        check_settling("oxf_dffr_x1", "dffr", CASES / "stuck_dffr.spice", typical(), tmp_path)
+
+    # Q held at VGND by a capacitor alone never crosses, so no clk-to-Q is measured
+    stuck = tmp_path / "held.spice"
+    stuck.write_text(".subckt oxf_dffr_x1 " + " ".join(PORTS) + "\ncq Q VGND 1f\n.ends\n")
+    with pytest.raises(CharzError, match="oxf_dffr_x1 at tt_025C_1v80: run .*settling") as e:
+        check_settling("oxf_dffr_x1", "dffr", stuck, typical(), tmp_path / "held")
+    print(e.value)
 
 
 def test_flop_check_refuses_a_liberty_without_the_cell(tmp_path):
@@ -274,3 +318,36 @@ def test_worst_edge_in_both_orders():
             view.constraints[f"{kind}_rise"] = [[early - 0.2]]
             view.constraints[f"{kind}_fall"] = [[late - 0.2]]
         assert S.worst_at(view) == pytest.approx({"clkq": 0.4, "setup": 0.2, "hold": 0.2})
+
+
+def test_asynchronous_arcs_take_the_slower_clock_phase_in_both_orders():
+    from oxflo.charz.bench import Edge
+    view = S.FlopView("oxf_dffsr_x1", 0.0, "", S.FLOPS["dffsr"])
+    for low, high in ((Edge(0.46, 0.041, 0.002, 0.0), Edge(0.47, 0.046, 0.001, 0.0)),
+                      (Edge(0.47, 0.046, 0.001, 0.0), Edge(0.46, 0.041, 0.002, 0.0))):
+        view.delays = {"CLK": {"rise": {}, "fall": {}},
+                       "SET_B": {"rise": {(0, 0): low}},
+                       "SET_B" + S.CLOCK_HIGH: {"rise": {(0, 0): high}}}
+        S.merge_phases(view)
+        assert set(view.delays) == {"CLK", "SET_B"}
+        assert view.delays["SET_B"]["rise"][(0, 0)] == Edge(0.47, 0.046, 0.002, 0.0)
+
+
+def test_asynchronous_arcs_run_in_both_clock_phases():
+    first, second = S.groups(S.FLOPS["dffsr"])
+    assert second == ["CLK", "RESET_B", "RESET_B_clk_high", "SET_B", "SET_B_clk_high"]
+    for group in second[1:]:
+        waves, stop, edges = S.delay_points(S.FLOPS["dffsr"], group, 0.01, 0.0005)
+        pin = group.removesuffix(S.CLOCK_HIGH)
+        edge = max(eval(when) for when, _level, _slew in waves[pin].edges)
+        clock = [(eval(when), level) for when, level, _slew in waves["CLK"].edges
+                 if eval(when) < edge]
+        level = clock[-1][1] if clock else waves["CLK"].start
+        assert level == int(group.endswith(S.CLOCK_HIGH)), group
+        assert edge - max([t for t, _l in clock] + [S.RELEASE]) >= S.SETTLED, group
+
+    # Wait for Q to reach its rail under the largest load before it is cleared
+    waves, _stop, _edges = S.delay_points(S.FLOPS["dffsr"], "RESET_B", 0.01, 0.08)
+    edge = max(eval(when) for when, _level, _slew in waves["RESET_B"].edges)
+    assert edge - S.READY >= S.SETTLED + 0.08 * S.RAIL_NS_PER_PF
+

@@ -2,7 +2,7 @@
 import re
 import shutil
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from oxflo.charz import bench, sequential
@@ -100,11 +100,49 @@ def _job(args):
     return characterise(*rest)
 
 
-def _map(jobs, workers: int) -> list:
-    if workers > 1 and len(jobs) > 1:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            return list(pool.map(_job, jobs))
-    return [_job(job) for job in jobs]
+def _rank(job) -> int:
+    """Order of a ready job: max_capacitance first, which opens the delay groups, then the
+    longest runs, so that the pool does not end on one long run."""
+    kind, rest = job
+    if kind != "flop":
+        return 6
+    group = rest[4]
+    order = ("max_capacitance", "setup_hold", "recovery_", "pulse", "pins")
+    return next((k for k, name in enumerate(order) if group.startswith(name)), 2)
+
+
+def _run(jobs: dict, then, workers: int) -> dict:
+    """Run `jobs` (key -> job) on `workers` processes and return each result by key. A finished
+    job's `then(key, result)` gives the jobs it opens. The ready job of the least rank starts
+    next, and a failure stops the pool."""
+    results, ready = {}, dict(jobs)
+
+    def pop():
+        key = min(ready, key=lambda k: (_rank(ready[k]), list(ready).index(k)))
+        return key, ready.pop(key)
+
+    if workers <= 1:
+        while ready:
+            key, job = pop()
+            results[key] = _job(job)
+            ready.update(then(key, results[key]))
+        return results
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        running = {}
+        try:
+            while ready or running:
+                while ready and len(running) < workers:
+                    key, job = pop()
+                    running[pool.submit(_job, job)] = key
+                finished, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in finished:
+                    key = running.pop(future)
+                    results[key] = future.result()
+                    ready.update(then(key, results[key]))
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return results
 
 
 def _flop_view(cell, cell_toml, lef, corner, topology, results) -> "sequential.FlopView":
@@ -125,7 +163,7 @@ def build(cells, corner_names, out, work, workers: int = 1, limits=None, sources
     runs as arc groups, one ngspice run a group, and its delay tables once max_capacitance is
     known."""
     corners = read_corners(limits) if limits else read_corners()
-    jobs, flops = [], []
+    jobs, flops = {}, {}
     for corner_name in corner_names:
         for cell in cells:
             corner = corner_of(corners, cell, corner_name)
@@ -133,43 +171,44 @@ def build(cells, corner_names, out, work, workers: int = 1, limits=None, sources
             netlist, lef = Path(netlists) / f"{cell}.spice", Path(lefs) / f"{cell}.lef"
             topology = _topology(source, corner_name)
             if topology in sequential.FLOPS:
-                flops.append((cell, source, netlist, lef, corner, topology))
+                flops[(cell, corner_name)] = (cell, source, netlist, lef, corner, topology)
                 first, _second = sequential.groups(sequential.FLOPS[topology])
-                jobs += [("flop", (cell, netlist, corner, topology, group, work, None))
-                         for group in first]
+                jobs.update({(cell, corner_name, group): (
+                    "flop", (cell, netlist, corner, topology, group, work, None))
+                    for group in first})
             else:
-                jobs.append(("cell", (source, netlist, lef, corner, Path(work))))
-    done = _map(jobs, workers)
+                jobs[(cell, corner_name)] = ("cell", (source, netlist, lef, corner, Path(work)))
 
-    # Run the delay tables of each flip-flop up to its max_capacitance
-    results = {key: value for key, value in (d for d in done if isinstance(d, tuple))}
-    second_jobs, loads_of = [], {}
-    for cell, source, netlist, lef, corner, topology in flops:
-        found = results[(cell, corner.name, "max_capacitance")]
-        probe = {f"m{k}{o.lower()}{d}": found[f"m{k}{d}t"] for k in (0, 1) for d in "rf"
-                 for o in ("Q",)}
+    # Open the delay tables of each flip-flop up to its max_capacitance
+    loads_of = {}
+
+    def then(key, found) -> dict:
+        if len(key) < 3 or key[2] != "max_capacitance":
+            return {}
+        cell, source, netlist, lef, corner, topology = flops[key[:2]]
+        found = found[1]
+        probe = {f"m{k}q{d}": found[f"m{k}{d}t"] for k in (0, 1) for d in "rf"}
         max_cap = significant(bench.max_capacitance(probe, ("Q",), cell, corner.name), 4)
         try:
             loads = load_index(max_cap)
         except ValueError as e:
             raise CharzError(cell, corner.name, str(e)) from None
-        loads_of[(cell, corner.name)] = (max_cap, loads)
+        loads_of[key[:2]] = (max_cap, loads)
         _first, second = sequential.groups(sequential.FLOPS[topology])
-        second_jobs += [("flop", (cell, netlist, corner, topology, group, work, loads))
-                        for group in second]
-    for key, value in _map(second_jobs, workers):
-        results[key] = value
+        return {(cell, corner.name, group): (
+            "flop", (cell, netlist, corner, topology, group, work, loads)) for group in second}
+
+    done = _run(jobs, then, workers)
+    results = {key: value[1] for key, value in done.items() if len(key) == 3}
 
     # Assemble each corner's cells in the order given
     views = []
-    flop_at = {(f[0], f[4].name): f for f in flops}
-    combinational = iter(d for d in done if not isinstance(d, tuple))
     for corner_name in corner_names:
         for cell in cells:
-            if (cell, corner_name) not in flop_at:
-                views.append(next(combinational))
+            if (cell, corner_name) not in flops:
+                views.append(done[(cell, corner_name)])
                 continue
-            _cell, source, netlist, lef, corner, topology = flop_at[(cell, corner_name)]
+            _cell, source, netlist, lef, corner, topology = flops[(cell, corner_name)]
             by_group = {group: value for (name, at, group), value in results.items()
                         if name == cell and at == corner_name}
             view = _flop_view(cell, source, lef, corner, topology, by_group)
@@ -177,6 +216,7 @@ def build(cells, corner_names, out, work, workers: int = 1, limits=None, sources
             view.slews = SLEW_INDEX
             for group in sequential.groups(view.flop)[1]:
                 sequential.read_delays(view, group, by_group[group], corner)
+            sequential.merge_phases(view)
             views.append(view)
     order = [name for name in corner_names for _cell in cells]
     written = []

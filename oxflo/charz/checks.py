@@ -224,15 +224,31 @@ def check_cell(liberty_path, cell_toml, netlist, corner, work) -> list[Row]:
     return rows
 
 
+# Flip-flop checks beside the default ones, by name
+FLOP_CHECKS = ("phases", "settling", "settled")
+
+
 def _check_job(args):
-    liberty, source, netlist, corner, work = args
+    kind, liberty, source, netlist, corner, work = args
     topology = tomllib.loads(Path(source).read_text()).get("topology")
+    cell = Path(source).stem
+    if kind != "default" and topology not in FLOPS:
+        raise CheckError(f"{cell}: the {kind} check is for flip-flops, not {topology}")
+    if kind == "phases":
+        from oxflo.charz.asyncarcs import check_async_arcs
+        return check_async_arcs(liberty, cell, topology, netlist, corner, work)
+    if kind == "settling":
+        from oxflo.charz.flopchecks import check_settling
+        return check_settling(cell, topology, netlist, corner, work)
+    if kind == "settled":
+        from oxflo.charz.settled import check_settled
+        bench = Path("benches") / f"settled_{cell.removeprefix('oxf_')}.sp"
+        return check_settled(liberty, cell, netlist, bench, corner, work)
     if topology in FLOPS:
         from oxflo.charz.flopchecks import check_flop
-        cell = Path(source).stem
         bench = Path("benches") / f"budget_{cell.removeprefix('oxf_')}.sp"
         return check_flop(liberty, cell, topology, netlist, bench, corner, work)
-    return check_cell(*args)
+    return check_cell(liberty, source, netlist, corner, work)
 
 
 def main(argv=None) -> int:
@@ -243,13 +259,17 @@ def main(argv=None) -> int:
     parser.add_argument("--work", required=True)
     parser.add_argument("--report", required=True)
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--check", action="append", choices=FLOP_CHECKS,
+                        help="a flip-flop check to run in place of the default ones")
     args = parser.parse_args(argv)
     rows = []
     try:
         corners = read_corners()
-        jobs = [(Path(args.lib) / f"oxflo_{name}.lib", Path("cells") / f"{cell}.toml",
+        jobs = [(kind, Path(args.lib) / f"oxflo_{name}.lib", Path("cells") / f"{cell}.toml",
                  Path("build/extracted") / f"{cell}.spice", corner_of(corners, cell, name),
-                 args.work) for name in args.corner for cell in args.cells]
+                 Path(args.work) / kind if args.check else args.work)
+                for kind in args.check or ["default"] for name in args.corner
+                for cell in args.cells]
         with ProcessPoolExecutor(max_workers=max(1, min(args.workers, len(jobs)))) as pool:
             for found in pool.map(_check_job, jobs):
                 rows += found

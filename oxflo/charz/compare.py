@@ -23,7 +23,7 @@ PAIRS = (("oxf_inv_x1", "sky130_fd_sc_hd__inv_1", "inverter", "A", "Y"),
 # Our flip-flop, the kit's of the same function and the topology
 FLOP_PAIRS = (("oxf_dffr_x1", "sky130_fd_sc_hd__dfrtp_1", "dffr"),
               ("oxf_dffsr_x1", "sky130_fd_sc_hd__dfbbp_1", "dffsr"))
-FLOP_GROUPS = ("pins", "CLK", "RESET_B", "setup_hold")
+FLOP_GROUPS = ("pins", "CLK", "RESET_B", "RESET_B" + sequential.CLOCK_HIGH, "setup_hold")
 # The kit's dfbbp_1 leaves Q high with both RESET_B and SET_B low.
 KIT_FLOPS = {"sky130_fd_sc_hd__dfbbp_1": sequential.Flop(preset="SET_B", clear_wins=False)}
 # A state that the clock sets up is held 10 us before its current is read, because a node of
@@ -32,7 +32,8 @@ HOLD_NS = 10000.0
 FLOP_FIGURES = (("area", "area, um2"), ("capacitance", "CLK capacitance, fF"),
                 ("clock_energy", "CLK internal energy, rise plus fall, D held, fJ"),
                 ("clkq", "clk-to-Q, worse edge, ps"), ("setup", "setup, worse D edge, ps"),
-                ("hold", "hold, worse D edge, ps"), ("clear", "RESET_B to Q, ps"),
+                ("hold", "hold, worse D edge, ps"),
+                ("clear", "RESET_B to Q, slower CLK phase, ps"),
                 ("leakage", "leakage, mean of the states, pW"))
 FIGURES = (("area", "area, um2"), ("capacitance", "A capacitance, fF"),
            ("leakage", "leakage, mean of both states, pW"),
@@ -102,8 +103,9 @@ def flop_figures(cell: str, topology: str, corner, results: dict) -> dict:
     view.slews, view.loads = (SLEW_NS,), (LOAD_PF,)
     sequential.read_pins(view, results["pins"], corner, (SLEW_NS,), 0, HOLD_NS)
     sequential.read_constraints(view, "setup_hold", results["setup_hold"], corner, (SLEW_NS,))
-    for group in ("CLK", "RESET_B"):
+    for group in ("CLK", "RESET_B", "RESET_B" + sequential.CLOCK_HIGH):
         sequential.read_delays(view, group, results[group], corner)
+    sequential.merge_phases(view)
     worst = sequential.worst_at(view)
     return {"capacitance": sum(view.caps["CLK"]) / 2 * 1e3,
             "clock_energy": (view.pin_power["CLK"][0][0] + view.pin_power["CLK"][1][0]) * 1e3,
@@ -200,11 +202,12 @@ def report(lib, work, commit: str, workers: int = 1) -> str:
     lines += ["## Flip-flops", "",
               "Each flip-flop and its kit counterpart run the characteriser's flip-flop benches "
               f"at {SLEW_NS * 1e3:g} ps on every input and {LOAD_PF * 1e3:g} fF on Q: the CLK "
-              "charge and supply energy of a clock cycle with D held, clk-to-Q and RESET_B to Q, "
-              "setup and hold bisected to 5 ps at a 10 % clk-to-Q push-out, and leakage in "
-              "each state. The CLK pin's own CV2 is left out of the energy, because a power "
-              "report counts it on the clock net. Each state that the clock sets up is held "
-              f"{HOLD_NS / 1000:g} us before its leakage is read, because the extracted dfrtp_1 "
+              "charge and supply energy of a clock cycle with D held, clk-to-Q, RESET_B to Q "
+              "with CLK held low and high, setup and hold bisected to 1 ps at a 10 % clk-to-Q "
+              "push-out, and leakage in each state. The CLK pin's own CV2 is left out of the "
+              "energy, because a power report counts it on the clock net. Each state that the "
+              f"clock sets up is held {HOLD_NS / 1000:g} us before its leakage is read, because "
+              "the extracted dfrtp_1 "
               "holds a node that settles over microseconds; the kit cells' leakage under the "
               "bench stays above their Liberty's.", ""]
     for name in corners:

@@ -23,6 +23,8 @@ BUDGET_LOAD = 0.005
 # other, which catches a factor of 2.
 CAP_TOLERANCE = 0.35
 AC_HERTZ = 1e6
+# A level held twice as long as the probes hold it moves clk-to-Q by less than this (ps)
+SETTLED_PS = 0.5
 _FIGURE = re.compile(r"^(\w+_ps) = (\S+)$", re.M)
 
 
@@ -35,16 +37,29 @@ def judge_agreement(cell, corner, figure, bench_ps, table_ps) -> Row:
                ("characteriser", "budget bench"))
 
 
-def budget_figures(cell: str, bench, netlist, corner, run_dir) -> dict:
-    """clkq_ps and setup_ps of the budget bench run on the extracted netlist."""
-    lines = Path(bench).read_text().splitlines(keepends=True)
+def bench_output(cell: str, bench, netlist, corner, run_dir) -> str:
+    """What a bench prints when run on `netlist` at `corner`, its VDD, temperature and netlist
+    placed after its title line."""
+    if not Path(netlist).is_file():
+        raise CharzError(cell, corner.name, f"no netlist {netlist}")
+    try:
+        lines = Path(bench).read_text().splitlines(keepends=True)
+    except OSError as e:
+        raise CharzError(cell, corner.name, f"cannot read the bench {bench}: {e}") from None
+    if not lines:
+        raise CharzError(cell, corner.name, f"the bench {bench} is empty")
     deck = (lines[0] + f".param vdd={corner.vdd:g}\n.temp {corner.temp:g}\n"
             + f'.include "{Path(netlist).resolve()}"\n' + "".join(lines[1:]))
     try:
         run_control(deck, run_dir, corner.process, [])
     except SimError as e:
         raise CharzError(cell, corner.name, str(e)) from None
-    figures = dict(_FIGURE.findall((Path(run_dir) / "ngspice.out").read_text()))
+    return (Path(run_dir) / "ngspice.out").read_text()
+
+
+def budget_figures(cell: str, bench, netlist, corner, run_dir) -> dict:
+    """clkq_ps and setup_ps of the budget bench run on the extracted netlist."""
+    figures = dict(_FIGURE.findall(bench_output(cell, bench, netlist, corner, run_dir)))
     missing = [name for name in ("clkq_ps", "setup_ps") if name not in figures]
     if missing:
         raise CharzError(cell, corner.name, f"the budget bench printed no {', '.join(missing)}")
@@ -57,7 +72,7 @@ def table_figures(cell: str, topology: str, netlist, corner, run_dir) -> dict:
     ports = read_netlist(netlist, cell, corner.name).ports
     found = {group: sequential.run_group(cell, netlist, ports, corner, flop, group, run_dir,
                                          loads=(BUDGET_LOAD,), slews=(BUDGET_SLEW,),
-                                         index=(BUDGET_SLEW,))
+                                         index=(BUDGET_SLEW,), probe_load=BUDGET_LOAD)
              for group in ("CLK", "setup_hold")}
     view = sequential.FlopView(cell, 0.0, "", flop)
     view.slews, view.loads = (BUDGET_SLEW,), (BUDGET_LOAD,)
@@ -114,3 +129,86 @@ def check_flop(liberty_path, cell: str, topology: str, netlist, bench, corner, w
                             "admittance, mean of CLK low and high", clock_cap, admittance, "pF",
                             CAP_TOLERANCE))
     return rows
+
+
+def settling_waves(flop, hold: float, lead: float) -> list:
+    """(name, waves, stop, timed) of each set-up that the probes hold: D's edge `lead` ahead of
+    CLK, the clear and the preset released `lead` ahead of CLK with D held through the reset,
+    a release `hold` ahead of CLK, and CLK falling `hold` ahead of the edge that takes a 0."""
+    Wave = sequential.Wave
+    release = sequential.RELEASE
+    found = []
+
+    def held(data):
+        waves = {"CLK": Wave(0), "D": Wave(data), flop.clear: Wave(0).to(release, 1)}
+        if flop.preset:
+            waves[flop.preset] = Wave(1)
+        return waves
+
+    waves = held(0)
+    waves["D"].to(release + hold, 1, 0.01)
+    waves["CLK"].to(release + hold + lead, 1, 0.01)
+    found.append(("D's edge", waves, release + hold + lead, ("CLK", 1, "rise")))
+    for pin in filter(None, (flop.clear, flop.preset)):
+        clears = pin == flop.clear
+        waves = {"CLK": Wave(0).to(release + lead, 1, 0.01), "D": Wave(int(clears)),
+                 pin: Wave(0).to(release, 1, 0.01)}
+        for other in filter(None, (flop.clear, flop.preset)):
+            if other != pin:
+                waves[other] = Wave(1)
+        found.append((f"{pin}'s release", waves, release + lead,
+                      ("CLK", 1, "rise" if clears else "fall")))
+    waves = held(1)
+    waves["CLK"].to(release + hold, 1, 0.01)
+    found.append(("the release before CLK", waves, release + hold, ("CLK", 1, "rise")))
+    waves = held(1)
+    ready = release + hold
+    waves["D"].to(ready + 0.7, 0)
+    waves["CLK"].to(ready, 1).to(ready + sequential.HIGH_TIME, 0)
+    waves["CLK"].to(ready + sequential.HIGH_TIME + hold, 1, 0.01)
+    found.append(("CLK's fall before CLK", waves, ready + sequential.HIGH_TIME + hold,
+                  ("CLK", 2, "fall")))
+    return found
+
+
+def settling_delays(cell: str, topology: str, netlist, corner, run_dir, scale: float) -> dict:
+    """clk-to-Q (ps) of each set-up, held `scale` times as long as the probes hold it."""
+    flop = sequential.FLOPS[topology]
+    ports = read_netlist(netlist, cell, corner.name).ports
+    lines = sequential.deck_header(cell, netlist, ports, corner, flop,
+                                   f"{cell} settling at {corner.name}")
+    lines.append(".control")
+    half = corner.vdd / 2
+    tags = {}
+    cases = settling_waves(flop, scale * sequential.SETTLED, scale * sequential.LEAD)
+    for k, (name, waves, edge, (pin, count, direction)) in enumerate(cases):
+        lines += sequential._alter_all(waves, flop, corner.vdd)
+        lines += [sequential.tran_line(0.002, edge + 1.5),
+                  f"meas tran s{k} trig v({pin.lower()}) val={half:g} rise={count} "
+                  f"targ v(q) val={half:g} {direction}=1",
+                  f'echo "@ s{k} $&s{k}"']
+        tags[f"s{k}"] = name
+    lines += [".endc", ".end"]
+    try:
+        results = run_control("\n".join(lines) + "\n", run_dir, corner.process, list(tags))
+    except SimError as e:
+        raise CharzError(cell, corner.name, str(e)) from None
+    return {name: 1e12 * results[tag] for tag, name in tags.items()}
+
+
+def judge_settling(cell, corner, name, as_held, held_longer) -> Row:
+    return Row(cell, corner, f"clk-to-Q after {name}, as the probes hold it and twice as long",
+               as_held, held_longer, "ps", f"within {SETTLED_PS:g} ps",
+               abs(as_held - held_longer) < SETTLED_PS, ("as held", "twice as long"))
+
+
+def check_settling(cell: str, topology: str, netlist, corner, work) -> list:
+    """Each set-up of the probes against the same held twice as long."""
+    run_dir = Path(work) / corner.name / cell
+    found = {}
+    for scale, folder in ((1.0, "settling"), (2.0, "settling_twice")):
+        if (run_dir / folder).exists():
+            shutil.rmtree(run_dir / folder)
+        found[scale] = settling_delays(cell, topology, netlist, corner, run_dir / folder, scale)
+    return [judge_settling(cell, corner.name, name, found[1.0][name], found[2.0][name])
+            for name in found[1.0]]

@@ -14,11 +14,12 @@ CONSTRAINT_INDEX = (0.01, 0.5, 1.5)
 FAST = 0.05
 # Constraints are bisected to this resolution (ns), and a probe decides capture by Q's level
 # this long after the last edge of the probe can have reached it.
-RESOLUTION = 0.005
+RESOLUTION = 0.001
 SETTLE = 1.0
 # A probe passes when clk-to-Q is at most this share of the reference, as the kit's
-# violation_delay_degrade_pct of 10.
+# violation_delay_degrade_pct of 10, with this load on Q (pF).
 PUSHOUT = 1.1
+PROBE_LOAD = 0.001
 
 
 @dataclass(frozen=True)
@@ -38,9 +39,11 @@ FLOPS = {"dffr": Flop(), "dffsr": Flop(preset="SET_B")}
 
 
 def tran_line(step: float, stop: float) -> str:
-    """A transient past `stop` (ns) to the next 10 ps, because a stop time off that grid can
-    end the run with a time step too small at its last point."""
-    return f"tran {step:.4g}n {math.ceil((stop + 0.05) * 100) / 100:.2f}n"
+    """A transient past `stop` (ns) to the next 10 ps, with time steps of at most 0.99 `step`.
+    Steps of exactly 1 ps could land a hair short of a stop on that grid or of a breakpoint,
+    where ngspice 45 ends with a time step too small (seen at 8.91 ns and 3.523 ns)."""
+    return (f"tran {step:.4g}n {math.ceil((stop + 0.05) * 100) / 100:.2f}n 0 "
+            f"{0.99 * step:.4g}n")
 
 
 def ramp(slew: float) -> float:
@@ -124,8 +127,10 @@ def deck_header(cell: str, netlist, ports, corner: Corner, flop: Flop, title: st
     return lines
 
 
-def _probe_lines(probe: Probe, flop: Flop, vdd: float) -> list[str]:
-    """Run a probe and set the variable passed; with a reference, time it against $reference."""
+def _probe_lines(probe: Probe, flop: Flop, vdd: float, sets_reference: str = "$step = 0"
+                 ) -> list[str]:
+    """Run a probe and set the variable passed. A timed probe sets $reference when the
+    condition `sets_reference` holds and is timed against it otherwise."""
     lines = []
     for pin in flop.inputs:
         lines += _alter(pin.lower(), probe.waves[pin], vdd)
@@ -138,7 +143,7 @@ def _probe_lines(probe: Probe, flop: Flop, vdd: float) -> list[str]:
         pin, count, direction = probe.timed
         lines += [f"  meas tran probe_clkq trig v({pin.lower()}) val={vdd / 2:g} rise={count} "
                   f"targ v(q) val={vdd / 2:g} {direction}=1",
-                  "  if $step = 0",
+                  f"  if {sets_reference}",
                   '    set reference = "$&probe_clkq"',
                   "    set passed = 1",
                   "  else",
@@ -153,51 +158,67 @@ def _probe_lines(probe: Probe, flop: Flop, vdd: float) -> list[str]:
 
 
 def bisect_lines(tag: str, build, low: float, high: float, flop: Flop, vdd: float,
-                 what: str, floor: bool = False) -> list[str]:
+                 what: str, floor: bool = False, reference: Probe | None = None) -> list[str]:
     """Control lines that find, to RESOLUTION, the least offset (ns) at which `build(offset)`
-    passes, and echo it as `@ tag value`. The far end (high) is probed first and gives the
-    reference clk-to-Q; the near end (low) must then fail, unless `floor` lets it stand as the
-    result (a pulse cannot be narrower than its ramp)."""
-    probe = _probe_lines(build("$offset"), flop, vdd)
+    passes, and echo it as `@ tag value`. A separate `reference` probe runs first and gives the
+    reference clk-to-Q; without one, the far end (high) gives it. The far end must pass and the
+    near end (low) must then fail, unless `floor` lets it stand as the result (a pulse cannot be
+    narrower than its ramp)."""
+    first = 1 if reference else 0
+    probe = _probe_lines(build("$offset"), flop, vdd,
+                         "$step = -1" if reference else "$step = 0")
     probe.insert(0, f'echo "probe {tag} $offset"')
     lines = [f"* {what}",
              f"set low = {low:.6g}", f"set high = {high:.6g}", "set step = 0", "set done = 0",
-             "while $done = 0",
-             "  if $step = 0",
-             "    set offset = $high",
-             "  else",
-             "    if $step = 1",
-             "      set offset = $low",
-             "    else",
-             "      let middle = ($high + $low) / 2",
-             '      set offset = "$&middle"',
+             "while $done = 0"]
+    if reference:
+        lines += ["  if $step = 0",
+                  f'    echo "probe {tag} reference"']
+        lines += ["    " + line for line in _probe_lines(reference, flop, vdd, "$step = 0")]
+        lines += ["    if $passed = 0",
+                  f'      echo "error: {what}: fails at the reference lead, {LEAD:g} ns"',
+                  "      set done = 2",
+                  "    end",
+                  "  else"]
+    body = [f"if $step = {first}",
+            "  set offset = $high",
+            "else",
+            f"  if $step = {first + 1}",
+            "    set offset = $low",
+            "  else",
+            "    let middle = ($high + $low) / 2",
+            '    set offset = "$&middle"',
+            "  end",
+            "end"]
+    body += probe
+    end_low = ["      set high = $low", "      set done = 1"] if floor else [
+        f'      echo "error: {what}: passes at the near end too, {low:.6g} ns"',
+        "      set done = 2"]
+    body += [f"if $step = {first}",
+             "  if $passed = 0",
+             f'    echo "error: {what}: fails at the far end, {high:.6g} ns"',
+             "    set done = 2",
+             "  end",
+             "else",
+             f"  if $step = {first + 1}",
+             "    if $passed = 1"] + end_low + [
              "    end",
-             "  end"]
-    lines += ["  " + line for line in probe]
-    end_low = ["        set high = $low", "        set done = 1"] if floor else [
-        f'        echo "error: {what}: passes at the near end too, {low:.6g} ns"',
-        "        set done = 2"]
-    lines += ["  if $step = 0",
-              "    if $passed = 0",
-              f'      echo "error: {what}: fails at the far end, {high:.6g} ns"',
-              "      set done = 2",
-              "    end",
-              "  else",
-              "    if $step = 1",
-              "      if $passed = 1"] + end_low + [
-              "      end",
-              "    else",
-              "      if $passed = 1",
-              "        set high = $offset",
-              "      else",
-              "        set low = $offset",
-              "      end",
-              "    end",
-              "  end",
-              "  if $done = 0",
+             "  else",
+             "    if $passed = 1",
+             "      set high = $offset",
+             "    else",
+             "      set low = $offset",
+             "    end",
+             "  end",
+             "end"]
+    indent = "    " if reference else "  "
+    lines += [indent + line for line in body]
+    if reference:
+        lines.append("  end")
+    lines += ["  if $done = 0",
               "    let width = $high - $low",
               f"    if width <= {RESOLUTION}",
-              "      if $step > 0",
+              f"      if $step > {first}",
               "        set done = 1",
               "      end",
               "    end",
@@ -211,18 +232,24 @@ def bisect_lines(tag: str, build, low: float, high: float, flop: Flop, vdd: floa
     return lines
 
 
-# Probe builders. Each starts from a known state: RESET_B low at t = 0 clears the cell and is
-# released at RELEASE. No measured CLK edge comes before READY, which leaves the release and
-# every D edge of the set-up 1 ns or more ahead of it, past the recovery and setup of either
-# flip-flop at ss. Where Q must start high, a first CLK edge at READY clocks in a 1, CLK falls
-# 1 ns later, and the next CLK edge comes no sooner than AGAIN.
+# Probe builders. Each starts from the operating point of its set-up levels, with RESET_B low
+# (or the pin under test held) and D at the level it keeps through the reset, so that no node
+# of the master floats to a level of the past. RESET_B is released at RELEASE, and every level
+# or set-up edge is held SETTLED ns before the next edge of the probe: a release 1 ns ahead of
+# CLK moved clk-to-Q of oxf_dffsr_x1 at ss by 2.2 ps, 1.5 ns ahead by under 0.1 ps. Where Q
+# must start high, a CLK edge at READY clocks in a 1 and CLK falls HIGH_TIME later.
 RELEASE = 0.2
-READY = 1.2
-AGAIN = 3.0
+SETTLED = 1.5
+HIGH_TIME = 1.0
+READY = RELEASE + SETTLED
+AGAIN = READY + HIGH_TIME + SETTLED
+# The reference clk-to-Q of setup and recovery has D, or the released pin, this far ahead of
+# CLK: at 0.82 ns ahead clk-to-Q of oxf_dffsr_x1 at ss was 9.4 ps longer, at 1.5 ns 0.1 ps.
+LEAD = 2.0
 
 
-def _idle(flop: Flop) -> dict:
-    waves = {"CLK": Wave(0), "D": Wave(0), flop.clear: Wave(0).to(RELEASE, 1)}
+def _idle(flop: Flop, data: int = 0) -> dict:
+    waves = {"CLK": Wave(0), "D": Wave(data), flop.clear: Wave(0).to(RELEASE, 1)}
     if flop.preset:
         waves[flop.preset] = Wave(1)
     return waves
@@ -230,96 +257,94 @@ def _idle(flop: Flop) -> dict:
 
 def _start_high(flop: Flop, data_back: bool = False, clock_stays: bool = False) -> dict:
     """Q clocked high at READY; D returns low 0.7 ns after the edge if asked, and CLK falls
-    1 ns after it unless it stays high."""
-    waves = _idle(flop)
-    waves["D"].to(RELEASE, 1)
+    HIGH_TIME after it unless it stays high."""
+    waves = _idle(flop, data=1)
     if data_back:
         waves["D"].to(READY + 0.7, 0)
     waves["CLK"].to(READY, 1)
     if not clock_stays:
-        waves["CLK"].to(READY + 1.0, 0)
+        waves["CLK"].to(READY + HIGH_TIME, 0)
     return waves
 
 
 def setup_probe(flop: Flop, clock: float, data: float, rising: bool, bracket):
-    """D's edge `offset` ns ahead of CLK's (50 % to 50 %); Q must take the new value."""
+    """D's edge `offset` ns ahead of CLK's (50 % to 50 %); Q must take the new value. Returns
+    the builder and the reference probe, D LEAD ns ahead."""
     low, high = bracket
-    def build(offset):
-        if rising:
-            waves = _idle(flop)
-            edge = max(READY + ramp(clock) / 2, 0.4 + high + ramp(data) / 2)
-            waves["D"].to(f"{edge} - {offset}", 1, data)
-            count = 1
-        else:
-            waves = _start_high(flop)
-            edge = max(AGAIN + ramp(clock) / 2, READY + 0.6 + high + ramp(data) / 2)
-            waves["D"].to(f"{edge} - {offset}", 0, data)
-            count = 2
+    start = READY if rising else AGAIN
+
+    def build(offset, lead=high):
+        waves = _idle(flop) if rising else _start_high(flop)
+        edge = start + max(ramp(clock) / 2, lead + ramp(data) / 2)
+        waves["D"].to(f"{edge} - {offset}", int(rising), data)
         waves["CLK"].to(edge, 1, clock)
         stop = edge + ramp(clock) / 2 + SETTLE
         return Probe(waves, stop, step_ns(clock, data, least=PROBE_STEP), int(rising),
-                     ("CLK", count, "rise" if rising else "fall"))
-    return build
+                     ("CLK", 1 if rising else 2, "rise" if rising else "fall"))
+    return build, build(LEAD, LEAD)
 
 
 def hold_probe(flop: Flop, clock: float, data: float, rising: bool, bracket):
-    """D's edge `offset` ns after CLK's; Q must keep the value D had before it."""
+    """D's edge `offset` ns after CLK's; Q must keep the value D had before it. The far end
+    gives the reference."""
     low, high = bracket
+
     def build(offset):
         if rising:
             waves = _start_high(flop, data_back=True)
-            edge = max(AGAIN + ramp(clock) / 2, READY + 1.0 + ramp(data) / 2 - low)
-            count, direction = 2, "fall"
+            start, count, direction = AGAIN, 2, "fall"
         else:
-            waves = _idle(flop)
-            waves["D"].to(RELEASE, 1)
-            edge = max(READY + ramp(clock) / 2, 0.4 + ramp(data) / 2 - low)
-            count, direction = 1, "rise"
+            waves = _idle(flop, data=1)
+            start, count, direction = READY, 1, "rise"
+        edge = start + max(ramp(clock) / 2, ramp(data) / 2 - low)
         waves["D"].to(f"{edge} + {offset}", int(rising), data)
         waves["CLK"].to(edge, 1, clock)
         stop = edge + max(ramp(clock) / 2, high + ramp(data) / 2) + SETTLE
         return Probe(waves, stop, step_ns(clock, data, least=PROBE_STEP), 1 - int(rising),
                      ("CLK", count, direction))
-    return build
+    return build, None
 
 
 def _released(flop: Flop, pin: str, when: str, release: float) -> dict:
-    """`pin` (clear or preset) held from t = 0 and released at `when`, with D at the level that
-    a CLK edge after the release would clock in against it."""
-    waves = _idle(flop)
-    waves[pin] = Wave(0).to(when, 1, release)
-    if pin == flop.clear:
-        waves["D"].to(RELEASE, 1)
-    else:
+    """`pin` (clear or preset) held from t = 0 and released at `when`, with D from t = 0 at
+    the level that a CLK edge after the release clocks in against it."""
+    clears = pin == flop.clear
+    waves = {"CLK": Wave(0), "D": Wave(int(clears)), pin: Wave(0).to(when, 1, release)}
+    if flop.preset and clears:
+        waves[flop.preset] = Wave(1)
+    elif not clears:
         waves[flop.clear] = Wave(1)
     return waves
 
 
 def recovery_probe(flop: Flop, pin: str, clock: float, release: float, bracket):
-    """`pin` (clear or preset) released `offset` ns ahead of CLK; the edge must clock D in."""
+    """`pin` (clear or preset) released `offset` ns ahead of CLK; the edge must clock D in.
+    Returns the builder and the reference probe, the pin released LEAD ns ahead."""
     low, high = bracket
-    def build(offset):
-        clears = pin == flop.clear
-        edge = max(READY + ramp(clock) / 2, 0.4 + high + ramp(release) / 2)
+    clears = pin == flop.clear
+
+    def build(offset, lead=high):
+        edge = RELEASE + max(ramp(clock) / 2, lead + ramp(release) / 2)
         waves = _released(flop, pin, f"{edge} - {offset}", release)
         waves["CLK"].to(edge, 1, clock)
         stop = edge + ramp(clock) / 2 + SETTLE
         return Probe(waves, stop, step_ns(clock, release, least=PROBE_STEP), int(clears),
                      ("CLK", 1, "rise" if clears else "fall"))
-    return build
+    return build, build(LEAD, LEAD)
 
 
 def removal_probe(flop: Flop, pin: str, clock: float, release: float, bracket):
     """`pin` released `offset` ns after CLK; the edge must leave Q as the pin set it."""
     low, high = bracket
+
     def build(offset):
         clears = pin == flop.clear
-        edge = max(READY + ramp(clock) / 2, 0.4 + ramp(release) / 2 - low)
+        edge = RELEASE + max(ramp(clock) / 2, ramp(release) / 2 - low)
         waves = _released(flop, pin, f"{edge} + {offset}", release)
         waves["CLK"].to(edge, 1, clock)
         stop = edge + max(ramp(clock) / 2, high + ramp(release) / 2) + SETTLE
         return Probe(waves, stop, step_ns(clock, release, least=PROBE_STEP), 1 - int(clears))
-    return build
+    return build, None
 
 
 def pulse_probe(flop: Flop, pin: str, high_pulse: bool, slew: float, side: int):
@@ -327,20 +352,19 @@ def pulse_probe(flop: Flop, pin: str, high_pulse: bool, slew: float, side: int):
     state: for CLK the value clocked in, for clear or preset the level CLK holds."""
     def build(offset):
         if pin == "CLK" and high_pulse:
-            waves = _start_high(flop, data_back=True) if side == 0 else _idle(flop)
-            if side:
-                waves["D"].to(RELEASE, 1)
+            waves = _start_high(flop, data_back=True) if side == 0 else _idle(flop, data=1)
             edge = (AGAIN if side == 0 else READY) + ramp(slew) / 2
             waves["CLK"].to(edge, 1, slew).to(f"{edge} + {offset}", 0, slew)
         elif pin == "CLK":
             if side == 0:
                 waves = _start_high(flop, data_back=True, clock_stays=True)
+                start = AGAIN
             else:
-                # CLK high from the start, so that Q stays cleared while D rises
-                waves = _idle(flop)
+                # CLK high from the start, so that Q stays cleared with D high
+                waves = _idle(flop, data=1)
                 waves["CLK"] = Wave(1)
-                waves["D"].to(0.5, 1)
-            edge = AGAIN + ramp(slew) / 2
+                start = READY
+            edge = start + ramp(slew) / 2
             waves["CLK"].to(edge, 0, slew).to(f"{edge} + {offset}", 1, slew)
         elif pin == flop.clear:
             waves = _start_high(flop, clock_stays=bool(side))
@@ -348,15 +372,17 @@ def pulse_probe(flop: Flop, pin: str, high_pulse: bool, slew: float, side: int):
             waves[pin].to(edge, 0, slew).to(f"{edge} + {offset}", 1, slew)
         else:
             waves = _idle(flop)
+            start = READY
             if side:
                 waves["CLK"].to(READY, 1)
-            edge = AGAIN + ramp(slew) / 2
+                start = READY + SETTLED
+            edge = start + ramp(slew) / 2
             waves[pin].to(edge, 0, slew).to(f"{edge} + {offset}", 1, slew)
         expect = {("CLK", True): side, ("CLK", False): side}.get(
             (pin, high_pulse), 0 if pin == flop.clear else 1)
         stop = edge + 3 * ramp(slew) + 1.5 + SETTLE
         return Probe(waves, stop, step_ns(slew, least=PROBE_STEP), expect)
-    return build
+    return build, None
 
 
 def constraint_bracket(clock: float, data: float) -> tuple[float, float]:
@@ -380,6 +406,17 @@ def _settle(load: float) -> float:
     return SETTLE_NS + SETTLE_NS_PER_PF * load
 
 
+# Q closes its last mV to a rail slowly under a large load, and an edge that starts from short
+# of the rail is early: RESET_B to Q of oxf_dffr_x1 at ss and 55 fF read 770 ps 2.65 ns after
+# CLK fell and 808 ps 8 ns after. A measured edge that moves Q back waits this long after the
+# edge that moved Q.
+RAIL_NS_PER_PF = 120.0
+
+
+def _rail(load: float) -> float:
+    return SETTLED + RAIL_NS_PER_PF * load
+
+
 def _window_lines(tag: str, start: float, end: float) -> list[str]:
     """Supply charge over a window (ns)."""
     return [f"meas tran {tag}p integ i(vvpwr) from={start:.6g}n to={end:.6g}n",
@@ -395,36 +432,50 @@ def _edge_lines(tag: str, trigger: str, trigger_dir: str, count: int, direction:
             f"{direction}=1"]
 
 
+# An asynchronous arc is run with CLK held low and again with CLK held high, in a group of
+# its own named with this suffix, and its tables take the slower of the two.
+CLOCK_HIGH = "_clk_high"
+
+
 def delay_points(flop: Flop, group: str, slew: float, load: float):
     """Waves, stop and the measured edges of one point of a delay table from `group`:
     (tag suffix, trigger pin, trigger direction, count, Q direction, window start, end)."""
     settle = _settle(load)
+    pin = group.removesuffix(CLOCK_HIGH)
+    clock_high = group.endswith(CLOCK_HIGH)
     if group == "CLK":
-        waves = _idle(flop)
-        waves["D"].to(0.2, 1)
+        waves = _idle(flop, data=1)
         first = READY + ramp(slew) / 2
         data_back = first + ramp(slew) / 2 + settle + 0.1
         clock_back = data_back + 0.2 + ramp(slew) / 2
-        second = clock_back + ramp(slew) + 1.5
+        second = max(clock_back + ramp(slew) + SETTLED, first + _rail(load))
         waves["D"].to(data_back, 0)
         waves["CLK"].to(first, 1, slew).to(clock_back, 0, slew).to(second, 1, slew)
         stop = second + ramp(slew) / 2 + settle
-        edges = [("r", "clk", "rise", 1, "rise", first - ramp(slew) / 2 - 0.02,
-                  first + ramp(slew) / 2 + settle),
-                 ("f", "clk", "rise", 2, "fall", second - ramp(slew) / 2 - 0.02, stop)]
-    elif group == flop.clear:
-        waves = _start_high(flop)
-        edge = READY + 1.0 + settle + ramp(slew) / 2
-        waves[group].to(edge, 0, slew)
-        stop = edge + ramp(slew) / 2 + settle
-        edges = [("f", group.lower(), "fall", 1, "fall", edge - ramp(slew) / 2 - 0.02, stop)]
-    else:
+        return waves, stop, [("r", "clk", "rise", 1, "rise", first - ramp(slew) / 2 - 0.02,
+                              first + ramp(slew) / 2 + settle),
+                             ("f", "clk", "rise", 2, "fall", second - ramp(slew) / 2 - 0.02,
+                              stop)]
+    if pin == flop.clear:
+        waves = _start_high(flop, clock_stays=clock_high)
+        last = READY if clock_high else READY + HIGH_TIME
+        start = max(last + SETTLED, READY + _rail(load))
+        direction = "fall"
+    elif pin == flop.preset:
         waves = _idle(flop)
-        edge = READY + ramp(slew) / 2
-        waves[group].to(edge, 0, slew)
-        stop = edge + ramp(slew) / 2 + settle
-        edges = [("r", group.lower(), "fall", 1, "rise", edge - ramp(slew) / 2 - 0.02, stop)]
-    return waves, stop, edges
+        last = RELEASE
+        if clock_high:
+            waves["CLK"].to(READY, 1)
+            last = READY
+        start = last + SETTLED
+        direction = "rise"
+    else:
+        raise ValueError(f"no delay group {group!r}")
+    edge = start + ramp(slew) / 2
+    waves[pin].to(edge, 0, slew)
+    stop = edge + ramp(slew) / 2 + settle
+    return waves, stop, [(direction[0], pin.lower(), "fall", 1, direction,
+                          edge - ramp(slew) / 2 - 0.02, stop)]
 
 
 def delay_deck(cell, netlist, ports, corner: Corner, flop: Flop, group: str, slews, loads):
@@ -579,11 +630,11 @@ def _slew_words(clock: float, other: str, slew: float) -> str:
 
 
 def constraint_deck(cell, netlist, ports, corner: Corner, flop: Flop, group: str,
-                    index=CONSTRAINT_INDEX):
+                    index=CONSTRAINT_INDEX, load: float = PROBE_LOAD):
     """One ngspice run bisecting every point of the constraint tables of `group`: setup and
     hold of D, recovery and removal of one asynchronous pin, or every minimum pulse width."""
     lines = deck_header(cell, netlist, ports, corner, flop, f"{cell} {group} at {corner.name}")
-    lines.append(".control")
+    lines += [".control", f"alter cload = {load:g}p"]
     tags = []
     where = f"{cell} at {corner.name}"
     vdd = corner.vdd
@@ -596,8 +647,9 @@ def constraint_deck(cell, netlist, ports, corner: Corner, flop: Flop, group: str
                         tag = f"{kind[0]}{'r' if rising else 'f'}{i}{j}"
                         what = (f"{where}: {kind} of the {'rising' if rising else 'falling'} D "
                                 f"edge, {_slew_words(clock, 'D', data)}")
-                        lines += bisect_lines(tag, probe(flop, clock, data, rising, bracket),
-                                              *bracket, flop, vdd, what)
+                        build, reference = probe(flop, clock, data, rising, bracket)
+                        lines += bisect_lines(tag, build, *bracket, flop, vdd, what,
+                                              reference=reference)
                         tags.append(tag)
     elif group.startswith("recovery_"):
         pin = group.removeprefix("recovery_")
@@ -607,8 +659,9 @@ def constraint_deck(cell, netlist, ports, corner: Corner, flop: Flop, group: str
                 for kind, probe in (("recovery", recovery_probe), ("removal", removal_probe)):
                     tag = f"{kind[:3]}{i}{j}"
                     what = f"{where}: {kind} of {pin}, {_slew_words(clock, pin, release)}"
-                    lines += bisect_lines(tag, probe(flop, pin, clock, release, bracket),
-                                          *bracket, flop, vdd, what)
+                    build, reference = probe(flop, pin, clock, release, bracket)
+                    lines += bisect_lines(tag, build, *bracket, flop, vdd, what,
+                                          reference=reference)
                     tags.append(tag)
     elif group == "pulse":
         for name, pin, high_pulse in pulse_kinds(flop):
@@ -617,9 +670,9 @@ def constraint_deck(cell, netlist, ports, corner: Corner, flop: Flop, group: str
                     tag = f"w{name}{side}{i}"
                     what = (f"{where}: {name} pulse width of {pin}, side state {side}, "
                             f"slew {slew} ns")
-                    lines += bisect_lines(tag, pulse_probe(flop, pin, high_pulse, slew, side),
-                                          ramp(slew) + 0.001, ramp(slew) + 1.5, flop, vdd, what,
-                                          floor=True)
+                    build, _reference = pulse_probe(flop, pin, high_pulse, slew, side)
+                    lines += bisect_lines(tag, build, ramp(slew) + 0.001, ramp(slew) + 1.5,
+                                          flop, vdd, what, floor=True)
                     tags.append(tag)
     else:
         raise CharzError(cell, corner.name, f"no constraint group {group!r}")
@@ -640,22 +693,26 @@ def groups(flop: Flop) -> tuple[list[str], list[str]]:
     first = ["max_capacitance", "setup_hold", f"recovery_{flop.clear}", "pulse", "pins"]
     if flop.preset:
         first.insert(3, f"recovery_{flop.preset}")
-    second = ["CLK", flop.clear] + ([flop.preset] if flop.preset else [])
+    second = ["CLK"] + [pin + phase for pin in (flop.clear, flop.preset) if pin
+                        for phase in ("", CLOCK_HIGH)]
     return first, second
 
 
 def run_group(cell: str, netlist, ports, corner: Corner, flop: Flop, group: str, work,
-              loads=None, slews=SLEW_INDEX, index=CONSTRAINT_INDEX, hold: float = 5.0) -> dict:
-    """Run one arc group in its own folder; its results by tag."""
+              loads=None, slews=SLEW_INDEX, index=CONSTRAINT_INDEX, hold: float = 5.0,
+              probe_load: float = PROBE_LOAD) -> dict:
+    """Run one arc group in its own folder; its results by tag. A constraint group loads Q
+    with `probe_load` (pF)."""
     if group == "max_capacitance":
         deck, tags = maxcap_deck(cell, netlist, ports, corner, flop, PROBE_LOADS)
     elif group == "pins":
         deck, tags = pins_deck(cell, netlist, ports, corner, flop, slews,
                                leakage_states(flop, hold))
-    elif group in ("CLK", flop.clear, flop.preset):
+    elif group == "CLK" or group.removesuffix(CLOCK_HIGH) in (flop.clear, flop.preset):
         deck, tags = delay_deck(cell, netlist, ports, corner, flop, group, slews, loads)
     else:
-        deck, tags = constraint_deck(cell, netlist, ports, corner, flop, group, index)
+        deck, tags = constraint_deck(cell, netlist, ports, corner, flop, group, index,
+                                     probe_load)
     try:
         return run_control(deck, Path(work) / group, corner.process, tags)
     except SimError as e:
@@ -760,6 +817,20 @@ def read_delays(view: FlopView, group: str, results: dict, corner: Corner) -> No
                                      f"load {load}")
                 tables[direction][(i, j)] = edge
     view.delays[group] = tables
+
+
+def merge_phases(view: FlopView) -> None:
+    """Give each asynchronous arc the slower delay, the slower transition and the larger
+    energy of its two CLK phases at every point."""
+    for group in [g for g in view.delays if g.endswith(CLOCK_HIGH)]:
+        high = view.delays.pop(group)
+        low = view.delays[group.removesuffix(CLOCK_HIGH)]
+        for direction, points in high.items():
+            for point, edge in points.items():
+                other = low[direction][point]
+                low[direction][point] = Edge(max(edge.delay, other.delay),
+                                             max(edge.transition, other.transition),
+                                             max(edge.energy, other.energy), 0.0)
 
 
 def read_constraints(view: FlopView, group: str, results: dict, corner: Corner,

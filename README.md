@@ -130,8 +130,8 @@ repeats the climb and says whether it still ends at the committed placement.
 `benches/budget_dffr_x1.sp` and `benches/budget_dffsr_x1.sp` print the figures of the
 specification's budget rows, and `signoff run` runs them on each flip-flop's extracted netlist
 at both corners. CLK and D have 50 ps ramps (20-80 %) and Q carries 5 fF. clk-to-Q runs from CLK
-at 50 % to Q at 50 % with D 1 ns ahead of the clock, and the worse of the rising and falling Q is
-taken. Setup is the D-to-CLK offset (50 % to 50 %) at which clk-to-Q has grown by 10 %, for the
+at 50 % to Q at 50 % from a settled cell, D high from the start for the rising Q and falling 2 ns
+ahead of the clock for the falling Q, and the worse of the rising and falling Q is taken. Setup is the D-to-CLK offset (50 % to 50 %) at which clk-to-Q has grown by 10 %, for the
 worse D edge, bisected to 1 ps between D 300 ps after CLK and D 1 ns before it. Each probe
 decides capture by Q's level 1.9 ns after the clock edge, a measure that always exists, and
 times clk-to-Q only when Q was captured. The two ends are probed first, and a bracket whose ends
@@ -185,10 +185,22 @@ A flip-flop is characterised in arc groups, each one ngspice run in its own fold
 `build/charz/<corner>/<cell>/`: max_capacitance, setup and hold of D, recovery and removal of
 RESET_B (and of SET_B), the minimum pulse widths, and the pins (the charge and supply energy of
 each input's edges at each slew, with Q unchanged, and leakage in each state). The delay tables
-from CLK, RESET_B and SET_B follow once max_capacitance is known. Every probe starts from a known
-state: RESET_B is low at t = 0 and is released at 0.2 ns, no measured CLK edge comes before
-1.2 ns, and where Q must start high a first CLK edge at 1.2 ns clocks in a 1. Leakage is the supply
-current averaged over the last ns of each state, held 5 ns, under Gear integration.
+from CLK, RESET_B and SET_B follow once max_capacitance is known. The pool starts max_capacitance
+first and then the ready group that runs longest (setup and hold, then recovery and the delay
+tables), so that it does not end on one long run. Leakage is the supply current
+averaged over the last ns of each state, held 5 ns, under Gear integration.
+
+Every run starts from a settled cell. The transient starts at the operating point of its set-up
+levels, with RESET_B (or the pin under test) low and D at the level it keeps through the reset.
+RESET_B is released at 0.2 ns, and each release or set-up CLK edge is held 1.5 ns before the next
+edge of the run. Where Q must start high, a CLK edge at 1.7 ns clocks in a 1 and CLK falls 1 ns
+later. A delay edge that moves Q back waits 1.5 ns plus 120 ns per pF of load after the edge that
+moved Q, so that Q starts from its rail. Holding every level twice as long moves no clk-to-Q by 0.5 ps or more (the settling rows
+of `make lib-check`, on the extracted cells at both corners).
+
+The RESET_B to Q and SET_B to Q tables have no `when`, so they hold for either CLK level. Each is
+run once with CLK held low and once with CLK held high, and every point takes the slower delay,
+the slower transition and the larger internal energy of the two.
 
 Setup, hold, recovery and removal are 3 x 3 tables over the CLK slew and the other pin's slew
 (0.01, 0.5 and 1.5 ns, both end slews of the kit's index), and the minimum pulse widths are
@@ -202,12 +214,14 @@ tables over the pin's own slew.
 | removal of RESET_B or SET_B | the pin released the offset after CLK | Q stays as the pin set it |
 | CLK high and low, RESET_B and SET_B low | a pulse of the offset, 50 % to 50 % | Q changes, in both side states, and the wider pulse is taken |
 
-Each point is bisected to 5 ps between the near end, the pin's edge 0.3 ns plus half of both
-ramps on the failing side of CLK, and the far end, 0.8 ns plus half of both ramps on the other.
-The far end is probed first and gives the reference clk-to-Q, and the near end must fail, or the
-run stops with an error that names the cell, corner, constraint, edge and slews. A pulse no wider
-than its own ramp cannot be drawn, so a pulse that works at its ramp is given as the ramp, as the
-kit's tables do. Probes take time steps of at most 10 ps.
+Each point is bisected to 1 ps between the near end, the pin's edge 0.3 ns plus half of both
+ramps on the failing side of CLK, and the far end, 0.8 ns plus half of both ramps on the other,
+and the passing end is written. The reference clk-to-Q of setup and recovery comes from a probe of
+its own with D, or the released pin, 2 ns ahead of CLK, and that of hold from the far end. The far
+end must pass and the near end must fail, or the run stops with an error that names the cell,
+corner, constraint, edge and slews. A pulse no wider than its own ramp cannot be drawn, so a
+pulse that works at its ramp is given as the ramp, as the kit's tables do. Probes take time steps
+of at most 10 ps.
 
 ### Verilog
 
@@ -227,9 +241,12 @@ simulate exactly with a second computation (`python3 -m oxflo.charz.checks`):
 | max_capacitance | the slower transition at the smallest slew in the last column of the table | within 5 % of 1.5 ns |
 | a flip-flop's clk-to-Q and setup at 50 ps and 5 fF, at tt | the budget bench on the extracted cell | within 2 ps or 5 % |
 | a flip-flop's CLK capacitance by charge, at tt | the AC admittance of CLK at 1 MHz, the mean of CLK held low and high | within 35 % |
+| a flip-flop's RESET_B and SET_B to Q delay and transition at the first and last slew and load, at each corner | a second deck (`oxflo.charz.asyncarcs`) that clocks the cell to the other level and holds CLK low, then high, 8 ns before the edge, and takes the slower | within 2 ps or 5 % |
+| the set-ups that the flip-flops' probes hold, at each corner | clk-to-Q after each set-up held twice as long | within 0.5 ps |
+| oxf_dffsr_x1's setup of the rising D and RESET_B recovery at the smallest slews, and its recovery at a 1.5 ns CLK slew, at ss | the settled bench (`benches/settled_dffsr_x1.sp`), references 3 ns ahead, bisected to 0.5 ps | within 2 ps or 5 % |
 
 The flip-flops' rows of `make lib-check` compare two implementations of one definition, the
-budget bench's bisection to 1 ps and the characteriser's to 5 ps. The admittance leaves out the
+budget bench's bisection and the characteriser's, each to 1 ps. The admittance leaves out the
 Miller charge of the ck1 inverter's switching, which the charge over a full swing counts.
 
 The gate-area estimate leaves out overlap, fringe and wiring capacitance, which only add, so it
@@ -374,7 +391,7 @@ which then no longer routes either, so that fault's build climbs again in the sa
 | | `verilog/<cell>.v` (committed source) | the cell's function |
 | `lib` | `build/lib/oxflo_<corner>.lib`, `build/verilog/<cell>.v` of every cell with logic | `signoff extract` of every cell, and `python3 -m oxflo.charz` |
 | `update-lib` | `lib/*.lib` and the four timed `verilog/<cell>.v` (committed) | `lib` |
-| `lib-check` | `build/charz-checks/report.txt` | the Liberty against second computations |
+| `lib-check` | `build/charz-checks/report.txt`, `flops.txt`, `flop-corners.txt`, `settled.txt` | the Liberty against second computations |
 | `views` (default) | all of the above, every cell | |
 | `update-views` | `lef/*.lef` (committed) | `build/lef/*.lef` |
 | `test` | | the unit tests |
