@@ -42,13 +42,13 @@ module oxf_dffr_x1 (CLK, D, Q, RESET_B);
     // Delays from the table entry at the third slew and third load, checks at the first slew of both pins
     specify
         (posedge CLK => (Q : D)) = (0.340:0.340:0.340, 0.341:0.341:0.341);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.158:0.158:0.158);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.159:0.159:0.159);
         $width(posedge CLK, 0.149:0.149:0.149);
-        $width(negedge CLK, 0.234:0.234:0.234);
-        $setuphold(posedge CLK, posedge D, 0.144:0.144:0.144, -0.042:-0.042:-0.042);
-        $setuphold(posedge CLK, negedge D, 0.144:0.144:0.144, -0.042:-0.042:-0.042);
-        $width(negedge RESET_B, 0.187:0.187:0.187);
-        $recrem(posedge RESET_B, posedge CLK, -0.104:-0.104:-0.104, 0.144:0.144:0.144);
+        $width(negedge CLK, 0.232:0.232:0.232);
+        $setuphold(posedge CLK, posedge D, 0.141:0.141:0.141, -0.044:-0.044:-0.044);
+        $setuphold(posedge CLK, negedge D, 0.141:0.141:0.141, -0.044:-0.044:-0.044);
+        $width(negedge RESET_B, 0.186:0.186:0.186);
+        $recrem(posedge RESET_B, posedge CLK, -0.106:-0.106:-0.106, 0.139:0.139:0.139);
     endspecify
 
 endmodule

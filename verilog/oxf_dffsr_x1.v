@@ -50,16 +50,16 @@ module oxf_dffsr_x1 (CLK, D, Q, RESET_B, SET_B);
     // Delays from the table entry at the third slew and third load, checks at the first slew of both pins
     specify
         (posedge CLK => (Q : D)) = (0.321:0.321:0.321, 0.356:0.356:0.356);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.342:0.342:0.342);
-        (negedge SET_B => (Q -: SET_B)) = (0.500:0.500:0.500);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.351:0.351:0.351);
+        (negedge SET_B => (Q -: SET_B)) = (0.518:0.518:0.518);
         $width(posedge CLK, 0.155:0.155:0.155);
         $width(negedge CLK, 0.264:0.264:0.264);
-        $setuphold(posedge CLK, posedge D, 0.378:0.378:0.378, -0.042:-0.042:-0.042);
-        $setuphold(posedge CLK, negedge D, 0.378:0.378:0.378, -0.042:-0.042:-0.042);
-        $width(negedge RESET_B, 0.182:0.182:0.182);
-        $recrem(posedge RESET_B, posedge CLK, 0.361:0.361:0.361, -0.100:-0.100:-0.100);
-        $width(negedge SET_B, 0.343:0.343:0.343);
-        $recrem(posedge SET_B, posedge CLK, 0.007:0.007:0.007, 0.037:0.037:0.037);
+        $setuphold(posedge CLK, posedge D, 0.376:0.376:0.376, -0.046:-0.046:-0.046);
+        $setuphold(posedge CLK, negedge D, 0.376:0.376:0.376, -0.046:-0.046:-0.046);
+        $width(negedge RESET_B, 0.180:0.180:0.180);
+        $recrem(posedge RESET_B, posedge CLK, 0.365:0.365:0.365, -0.106:-0.106:-0.106);
+        $width(negedge SET_B, 0.342:0.342:0.342);
+        $recrem(posedge SET_B, posedge CLK, 0.003:0.003:0.003, 0.037:0.037:0.037);
     endspecify
 
 endmodule
