@@ -140,14 +140,14 @@ setup figure is printed and the row fails.
 
 Every device is at the width floor, and the sizing loop has not run, so five of the eight rows
 are not met and stand in `signoff/pending` with their figures. The figures below are from
-`signoff sim signoff/oxflo.toml budget_dffr_x1` and `budget_dffsr_x1` at 3399b00.
+`signoff sim signoff/oxflo.toml budget_dffr_x1 budget_dffsr_x1` at 121a88e.
 
 | cell | corner | clk-to-Q rise / fall, ps | clk-to-Q, ps (budget) | setup rising / falling D, ps | setup, ps (budget) |
 |---|---|---|---|---|---|
 | oxf_dffr_x1 | tt_025C_1v80 | 371.6 / 359.6 | 371.6 (370) | 113.9 / 139.3 | 139.3 (120) |
 | oxf_dffr_x1 | ss_100C_1v60 | 660.1 / 640.0 | 660.1 (750) | 209.1 / 270.7 | 270.7 (280) |
 | oxf_dffsr_x1 | tt_025C_1v80 | 350.7 / 373.0 | 373.0 (370) | 351.3 / 179.9 | 351.3 (180) |
-| oxf_dffsr_x1 | ss_100C_1v60 | 619.0 / 675.0 | 675.0 (750) | 523.3 / 375.4 | 523.3 (400) |
+| oxf_dffsr_x1 | ss_100C_1v60 | 616.3 / 675.1 | 675.1 (750) | 530.9 / 375.4 | 530.9 (400) |
 
 ## Characterisation and Liberty
 
