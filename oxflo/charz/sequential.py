@@ -127,10 +127,10 @@ def deck_header(cell: str, netlist, ports, corner: Corner, flop: Flop, title: st
     return lines
 
 
-def _probe_lines(probe: Probe, flop: Flop, vdd: float, sets_reference: str = "$step = 0"
-                 ) -> list[str]:
+def _probe_lines(probe: Probe, flop: Flop, vdd: float, sets_reference: str | None) -> list[str]:
     """Run a probe and set the variable passed. A timed probe sets $reference when the
-    condition `sets_reference` holds and is timed against it otherwise."""
+    condition `sets_reference` holds, and is timed against $reference otherwise or when there
+    is no condition."""
     lines = []
     for pin in flop.inputs:
         lines += _alter(pin.lower(), probe.waves[pin], vdd)
@@ -141,16 +141,13 @@ def _probe_lines(probe: Probe, flop: Flop, vdd: float, sets_reference: str = "$s
     lines.append(f"if probe_level {compare} {vdd / 2:g}")
     if probe.timed:
         pin, count, direction = probe.timed
-        lines += [f"  meas tran probe_clkq trig v({pin.lower()}) val={vdd / 2:g} rise={count} "
-                  f"targ v(q) val={vdd / 2:g} {direction}=1",
-                  f"  if {sets_reference}",
-                  '    set reference = "$&probe_clkq"',
-                  "    set passed = 1",
-                  "  else",
-                  f"    if probe_clkq <= {PUSHOUT} * $reference",
-                  "      set passed = 1",
-                  "    end",
-                  "  end"]
+        timed = [f"if probe_clkq <= {PUSHOUT} * $reference", "  set passed = 1", "end"]
+        if sets_reference:
+            timed = [f"if {sets_reference}", '  set reference = "$&probe_clkq"',
+                     "  set passed = 1", "else"] + ["  " + line for line in timed] + ["end"]
+        lines.append(f"  meas tran probe_clkq trig v({pin.lower()}) val={vdd / 2:g} "
+                     f"rise={count} targ v(q) val={vdd / 2:g} {direction}=1")
+        lines += ["  " + line for line in timed]
     else:
         lines.append("  set passed = 1")
     lines.append("end")
@@ -165,8 +162,7 @@ def bisect_lines(tag: str, build, low: float, high: float, flop: Flop, vdd: floa
     near end (low) must then fail, unless `floor` lets it stand as the result (a pulse cannot be
     narrower than its ramp)."""
     first = 1 if reference else 0
-    probe = _probe_lines(build("$offset"), flop, vdd,
-                         "$step = -1" if reference else "$step = 0")
+    probe = _probe_lines(build("$offset"), flop, vdd, None if reference else "$step = 0")
     probe.insert(0, f'echo "probe {tag} $offset"')
     lines = [f"* {what}",
              f"set low = {low:.6g}", f"set high = {high:.6g}", "set step = 0", "set done = 0",
