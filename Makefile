@@ -102,18 +102,28 @@ lib: $(LIBS) $(TIMED_V)
 # corner; the flip-flops' clk-to-Q and setup against the budget benches and CLK's charge
 # against its admittance at tt; their RESET_B and SET_B to Q tables against both CLK phases
 # and the set-ups of their probes against the same held twice as long, at each corner; and
-# oxf_dffsr_x1's setup and recovery against the settled bench at ss
-lib-check: $(LIBS)
-	$(PYTHON) -m oxflo.charz.checks $(CHECKED_CELLS) $(CORNERS:%=--corner %) --lib build/lib \
-	  --work build/charz-checks --report build/charz-checks/report.txt --workers $(NPROC)
-	$(PYTHON) -m oxflo.charz.checks $(FLOP_CELLS) --corner tt_025C_1v80 --lib build/lib \
-	  --work build/charz-checks --report build/charz-checks/flops.txt --workers $(NPROC)
-	$(PYTHON) -m oxflo.charz.checks $(FLOP_CELLS) $(CORNERS:%=--corner %) --check phases \
-	  --check settling --lib build/lib --work build/charz-checks \
-	  --report build/charz-checks/flop-corners.txt --workers $(NPROC)
-	$(PYTHON) -m oxflo.charz.checks oxf_dffsr_x1 --corner ss_100C_1v60 --check settled \
-	  --lib build/lib --work build/charz-checks --report build/charz-checks/settled.txt \
-	  --workers $(NPROC)
+# oxf_dffsr_x1's setup and recovery against the settled bench at ss. The four parts run side by
+# side, each writing its own report.
+LIB_CHECKS = lib-check-cells lib-check-budget lib-check-corners lib-check-settled
+CHECKS     = $(PYTHON) -m oxflo.charz.checks --lib build/lib --work build/charz-checks \
+             --workers $(NPROC)
+.PHONY: $(LIB_CHECKS)
+
+lib-check: $(LIB_CHECKS)
+
+lib-check-cells: $(LIBS)
+	$(CHECKS) $(CHECKED_CELLS) $(CORNERS:%=--corner %) --report build/charz-checks/report.txt
+
+lib-check-budget: $(LIBS)
+	$(CHECKS) $(FLOP_CELLS) --corner tt_025C_1v80 --report build/charz-checks/flops.txt
+
+lib-check-corners: $(LIBS)
+	$(CHECKS) $(FLOP_CELLS) $(CORNERS:%=--corner %) --check phases --check settling \
+	  --report build/charz-checks/flop-corners.txt
+
+lib-check-settled: $(LIBS)
+	$(CHECKS) oxf_dffsr_x1 --corner ss_100C_1v60 --check settled \
+	  --report build/charz-checks/settled.txt
 
 # Our cells beside the kit's inv_1, buf_2, dfrtp_1 and dfbbp_1 at one slew and load (committed)
 characterisation: lib

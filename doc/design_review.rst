@@ -444,8 +444,8 @@ cell that misses the specification be signed off, and medium otherwise.
      - About 3,900 transients at 1 ps and 5 ns windows, 36 minutes on 2 cores.
      - medium
      - Tables bisected to 5 ps with 2 ns windows, the budget benches to 1 ps. C22 took the
-       tables to 1 ps from settled starts, and a pool that starts the longest ready run first
-       keeps the ``lib`` step in the budget.
+       tables to 1 ps from settled starts, which about doubled the ``lib`` step; the pool now
+       starts the longest ready run first.
      - The flip-flops' constraint tables in ``make lib``, whose line in ``docs/ci-budget.md`` is
        from a timed 2-core run
    * - N1
